@@ -87,6 +87,42 @@ def pump_current(charge_up_leads, charge_down_leads, lead):
     return (charge_up_leads - charge_down_leads) / (2 * lead)
 
 
+def pulse_width(t, y, level, after=0.0):
+    """Width of the first pulse after a given time, between its crossings of a level."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    rise = first_crossing(t, y, level, after, falling=False)
+
+    # look for the fall only once the pulse is above the level
+    high = np.nonzero((t > rise) & (y > level))[0]
+    if high.size == 0:
+        raise MeasureError(f"no pulse above {level:g} after {rise:g} s")
+    return first_crossing(t, y, level, t[high[0]], falling=True) - rise
+
+
+def pump_gains(charges, leads):
+    """Pump gain across the whole lead range, and the UP and DN gains about zero lead.
+
+    charges and leads are those of the runs with UP leading, with no lead and
+    with DN leading, in that order.
+    """
+    (q_up, q_zero, q_down), (lead_up, lead_zero, lead_down) = charges, leads
+    if not lead_up > lead_zero > lead_down:
+        raise MeasureError(f"leads {lead_up:g}, {lead_zero:g}, {lead_down:g} s are not in falling order")
+    gain = (q_up - q_down) / (lead_up - lead_down)
+    gain_up = (q_up - q_zero) / (lead_up - lead_zero)
+    gain_down = (q_zero - q_down) / (lead_zero - lead_down)
+    return gain, gain_up, gain_down
+
+
+def asymmetry_percent(gain_up, gain_down):
+    """|Gup - Gdn| over their mean, in percent."""
+    mean = (gain_up + gain_down) / 2
+    if mean <= 0:
+        raise MeasureError("the mean pump gain is not positive")
+    return 100 * abs(gain_up - gain_down) / mean
+
+
 def average(t, y, start, stop):
     return integrate(t, y, start, stop) / (stop - start)
 
@@ -176,6 +212,23 @@ def settle_time(t, y, tolerance, final=None):
     last = outside[-1]
     if last == t.size - 1:
         raise MeasureError("the signal has not settled by the end of the run")
+    return float(t[last + 1])
+
+
+def time_inside(t, y, low, high):
+    """Time after which y stays between two levels."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.shape != y.shape:
+        raise MeasureError("a range check needs equal vectors of two points or more")
+    if not low < high:
+        raise MeasureError(f"the range {low:g} to {high:g} is empty")
+    outside = np.nonzero((y < low) | (y > high))[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError(f"the signal ends outside {low:g} to {high:g}")
     return float(t[last + 1])
 
 

@@ -14,9 +14,11 @@ PERIOD = 1.6e-9
 WINDOW_START = 6.0e-9
 LEAD_WINDOW_START = WINDOW_START + 21 * PERIOD
 CYCLES = 8
-PHASE_LEAD = 200e-12
 
-# recovery bench: UP held until the DN command at 3 us
+# output range, 0.42 V from either rail
+RANGE_MARGIN = 0.42
+
+# recovery bench: the output held at one rail until the command at 3 us
 STUCK_UNTIL = 3.0e-6
 
 # test-pin bench: normal-mode and test-mode windows, UP then DN
@@ -42,9 +44,18 @@ def lock_charge(folder, name, current="i(vlf)", start=WINDOW_START):
 
 
 def pump(folder):
-    charge_up = lock_charge(folder, "pump_up.txt", "i(vhold)", LEAD_WINDOW_START)
-    charge_down = lock_charge(folder, "pump_down.txt", "i(vhold)", LEAD_WINDOW_START)
-    return {"icp_ua": measure.pump_current(charge_up, charge_down, PHASE_LEAD) * 1e6}
+    """Pump gain near lock from the runs with UP leading, no lead and DN leading."""
+    level = supply() / 2
+    charges, leads = [], []
+    for name in ("pump_up.txt", "pump_zero.txt", "pump_down.txt"):
+        data = table(folder, name)
+        t = measure.column(data, "time")
+        charges.append(measure.charge_per_cycle(t, measure.column(data, "i(vhold)"),
+                                                LEAD_WINDOW_START, PERIOD, CYCLES))
+        leads.append(measure.pulse_width(t, measure.column(data, "v(up_s)"), level)
+                     - measure.pulse_width(t, measure.column(data, "v(dn_s)"), level))
+    gain, gain_up, gain_down = measure.pump_gains(charges, leads)
+    return {"icp_ua": gain * 1e6, "asym_pct": measure.asymmetry_percent(gain_up, gain_down)}
 
 
 def charge(folder):
@@ -129,28 +140,42 @@ def precharge(folder):
     vdd = supply()
     data = table(folder, "precharge.txt")
     cpout = float(np.interp(PRECHARGE_END, measure.column(data, "time"), measure.column(data, "v(cpout)")))
-    return {"pre_margin_mv": min(cpout - 0.42, vdd - 0.42 - cpout) * 1e3}
+    return {"pre_margin_mv": min(cpout - RANGE_MARGIN, vdd - RANGE_MARGIN - cpout) * 1e3}
 
 
 def startup(folder):
+    """Time until the biases are settled and cpout is inside the output range."""
+    vdd = supply()
     data = table(folder, "startup.txt")
     t = measure.column(data, "time")
     worst = 0.0
     for name, band in SETTLE_BANDS.items():
         worst = max(worst, measure.settle_time(t, measure.column(data, name), band))
-    return {"settle_us": worst * 1e6}
+    cpout_in = measure.time_inside(t, measure.column(data, "v(cpout)"), RANGE_MARGIN, vdd - RANGE_MARGIN)
+    return {"settle_us": max(worst, cpout_in) * 1e6, "cpout_in_us": cpout_in * 1e6}
+
+
+def recover_time(t, cpout, vbn, vdd):
+    """Time from the command until cpout is in range and vbn is settled again."""
+    stuck = t < STUCK_UNTIL
+    if np.min(cpout[stuck]) > RANGE_MARGIN and np.max(cpout[stuck]) < vdd - RANGE_MARGIN:
+        raise measure.MeasureError("the output never left the range while it was held")
+    after = ~stuck
+    back = measure.time_inside(t[after], cpout[after], RANGE_MARGIN, vdd - RANGE_MARGIN)
+    settled = measure.settle_time(t[after], vbn[after], SETTLE_BANDS["vbn"])
+    return max(back, settled) - STUCK_UNTIL
 
 
 def recover(folder):
+    """Worst recovery of the runs with cpout held at the supply and at 0 V."""
     vdd = supply()
-    data = table(folder, "recover.txt")
-    t = measure.column(data, "time")
-    cpout = measure.column(data, "v(cpout)")
-    top = vdd - 0.42
-    if np.max(cpout[t < STUCK_UNTIL]) < top:
-        raise measure.MeasureError("the output never left the range while UP was held")
-    back = measure.first_crossing(t, cpout, top, STUCK_UNTIL, falling=True)
-    return {"return_us": (back - STUCK_UNTIL) * 1e6}
+    times = []
+    for name in ("recover_high.txt", "recover_low.txt"):
+        data = table(folder, name)
+        times.append(recover_time(measure.column(data, "time"), measure.column(data, "v(cpout)"),
+                                  measure.column(data, "vbn"), vdd))
+    return {"return_us": max(times) * 1e6, "return_high_us": times[0] * 1e6,
+            "return_low_us": times[1] * 1e6}
 
 
 def noise(folder):

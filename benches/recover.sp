@@ -1,4 +1,4 @@
-Recovery from an output stuck at the supply
+Recovery from an output held at either rail
 
 .include ../circuits/cp_top.spice
 .param vout={0.42 + 0.5*(vdd - 0.84)}
@@ -21,10 +21,20 @@ rsel sel_s test_sel 100
 vpre pre_s 0 0
 rpre pre_s pre 100
 
-* UP held for 3 us, then DN held
-vup up_s 0 pwl(0 {vdd} 3u {vdd} 3.03u 0)
+* output held at one rail for 3 us, then a command back to mid-rail
+* The command lasts as long as the pump takes to move the loop filter by half
+* the supply, and the PFD is quiet after it. After the hold at the supply, vbn
+* starts from 0 V and the DN cells sink only their fixed 80 uA, so that
+* command is timed for 80 uA.
+.param stuck_high=1
+.param c_filter=21.8p
+.param command_current={100u - stuck_high*20u}
+.param command={c_filter*vdd/2/command_current}
+.param up_hold={stuck_high*vdd}
+.param dn_hold={vdd - up_hold}
+vup up_s 0 pwl(0 {up_hold} 3u {up_hold} 3.03u {dn_hold} {3u + command} {dn_hold} {3.03u + command} 0)
 rup up_s up 100
-vdn dn_s 0 pwl(0 0 3u 0 3.03u {vdd})
+vdn dn_s 0 pwl(0 {dn_hold} 3u {dn_hold} 3.03u {up_hold} {3u + command} {up_hold} {3.03u + command} 0)
 rdn dn_s dn 100
 
 * macro
@@ -48,8 +58,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* pump up, then down
-tran 1n 5u
-wrdata recover.txt v(cpout)
+* held at the supply, then at 0 V
+tran 1n 6u
+let vbn = v(xdut.vbn)
+wrdata recover_high.txt v(cpout) vbn
+alterparam stuck_high=0
+reset
+tran 1n 6u
+let vbn = v(xdut.vbn)
+wrdata recover_low.txt v(cpout) vbn
 .endc
 .end

@@ -46,9 +46,10 @@ rdn dn_s dn 100
 * macro
 xdut vdd 0 iref up dn up_en dn_en up_frc dn_frc test_sel pre cpout atest cp_top
 
-* loop filter from 0 V
+* loop filter from 0 V, about 20 pF and 2 pF
+.param filter_side=115
 xrlf cpout lf1 0 rppd w=2u l=15u
-xclf1 lf1 0 cap_cmim w=115u l=115u
+xclf1 lf1 0 cap_cmim w={filter_side*1u} l={filter_side*1u}
 xclf2 cpout 0 cap_cmim w=36u l=36u
 
 * test pad and its leakage

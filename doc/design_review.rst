@@ -112,5 +112,62 @@ UP and DN held (``precharge`` testbench, slow).
      - high
      - ``cp_seq`` forces ``up_en``, ``dn_en``, ``up_frc`` and ``dn_frc`` low
        while ``rst_n`` is low.
-     - ``seq_bench`` reset cases, and own row ``precharge_excursion``
-       (``startup`` testbench with ``pump_en`` high and UP, then DN, held)
+     - ``seq_bench`` reset cases, and own row ``precharge_margin``
+       (``precharge`` testbench with the PFD quiet, UP held or DN held)
+
+Findings of the review of the first landing
+-------------------------------------------
+
+The macro that first met every binding row on the schematic was reviewed by
+running cases that its testbenches did not. Each case below was run on that
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With both PFD pulses 200 ps wide and one of them 25 ps longer, the pump
+       gain near lock was 133.7 uA at slow, 110.3 uA at typical and 113.6 uA
+       at fast, and the UP and DN gains differed by 7.5% at slow. The drivers'
+       first stage and the pass gate into the weak latch were still 60 to
+       110 mV from the rail when a 200 ps pulse ended, so it reached the
+       switch gates 15 to 19 ps shorter than a longer pulse. The testbench's
+       200 ps phase lead hid this (108.6 uA at slow).
+     - high
+     - The pump testbench measures the gain with leads of plus and minus
+       25 ps. The drivers were redesigned with wide static devices in the AOI
+       gate, a small split stage and two skewed predriver stages, so that
+       each switch of a pair turns on before its partner turns off.
+     - Rows ``pump_typical`` and ``pump_corners`` near lock, own rows
+       ``pump_wide`` and ``pump_asymmetry``, stretch row ``pump_narrow``
+   * - 12
+     - A loop filter larger than the precharge can charge within the 2 us of
+       reset ended start-up with ``cpout`` near 0.15 V, outside the range,
+       while ``startup.settle_us`` passed, because it watched only the biases.
+     - medium
+     - Start-up counts as settled only once ``cpout`` is also inside 0.42 V to
+       vdd - 0.42 V. The largest loop filter that the precharge serves is
+       stated in the README as a condition of use.
+     - Row ``startup``, and the start-up run that the README names
+   * - 13
+     - With DN held until ``cpout`` reached 0 V and then UP asked for,
+       ``cpout`` was back in range in about 0.07 us, but ``vbn`` swung from the
+       supply to 0 V and the DN trim stayed wrong for about 1.5 us. The
+       recovery testbench tried only the hold at the supply.
+     - medium
+     - The recovery testbench holds ``cpout`` at each rail in turn and counts
+       the time until ``cpout`` is in range and ``vbn`` is back within its
+       settle band.
+     - Own row ``recovery``
+   * - 14
+     - This table named a row ``precharge_excursion`` that the configuration
+       calls ``precharge_margin``.
+     - low
+     - Name corrected.
+     - Own row ``precharge_margin``

@@ -92,3 +92,73 @@ fast reached 3.4 fC against 2 fC. Resizing the final stages only shifts that
 balance by the same amount at every corner. The four-stage drivers were kept.
 A predriver behind a smaller pass gate, or a self-timed final pair, are the
 next candidates.
+
+Pump testbench read the same lead twice
+---------------------------------------
+
+The first near-lock pump runs gave leads of +25, 0 and +25 ps instead of +25,
+0 and -25 ps. The DN width was written as ``shift < 0 ? -shift : 0``, and
+ngspice's parameter parser loses the unary minus after ``?``, so the DN pulse
+became 25 ps shorter instead of longer. Each run now sets a flag of 0 or 1 for
+the leading pulse with ``alterparam``, and the post-processing measures both
+pulse widths at half the supply and refuses leads that are not in falling order.
+
+Recovery command that missed the range at slow
+----------------------------------------------
+
+The first two-direction recovery runs held DN for the time that 100 uA takes
+to move the loop filter by half the supply. After the hold at the supply,
+``vbn`` starts from 0 V, so the DN cells sink only the 80 uA of their fixed
+parts, and at slow ``cpout`` stopped at 0.685 V, above the 0.42 to 0.66 V
+range. The command after that hold is now timed for 80 uA, and ``cpout`` lands
+inside the range at every corner.
+
+Drivers that stretched short pulses at slow
+-------------------------------------------
+
+Near lock, with both pulses 200 ps wide and one 25 ps longer, the pump gain
+was 133.7 uA at slow, because the drivers' first stage and the pass gate into
+the weak cross-coupled pair had not reached the rail when a 200 ps pulse ended.
+Four attempts led to the present drivers.
+
+#. The four-stage drivers were resized with a stronger AOI gate and a pass
+   gate sized like its inverter, with the weak pair kept or removed. At slow
+   the AOI's PMOS stack and the pass-gate output still took 40 to 100 ps an
+   edge, and the width still grew by about 1 ps for every 25 ps of input. The
+   enable and force devices, which switch only in test, were then made wide,
+   and the split stage was made small and followed by two predriver stages.
+#. Inverters alone, with one more inversion on the true side, left 60 ps of
+   skew between the pair at slow, and both UP switches were off for a moment
+   at turn-off. They were dropped.
+#. Balanced five-stage drivers without skew brought slow to 111.7 uA, but the
+   UP and DN gains differed by 8% at typical. The UP dump switch turned off
+   before the output switch turned on, which kicked the UP cell's common node.
+   Every stage is now skewed so that each switch of a pair turns on before its
+   partner turns off, and the UP and DN switch events are lined up within 1 to
+   4 ps at typical.
+#. A weaker pull-up on the UP dump gate brought the asymmetry at fast to 0.7%,
+   but raised the gain at slow to 110.7 uA, and less overlap on both channels
+   raised fast to 111.4 uA. Neither was adopted.
+
+The skew that makes the switches overlap shortens the dump-switch gate pulse
+by about 50 ps at slow, so a 100 ps overlap still does not pass at slow.
+
+Pump testbench step too coarse for a 25 ps lead
+-----------------------------------------------
+
+With a 5 ps largest time step, the present drivers read an asymmetry of 10.3%
+at fast on the schematic core, 2.8% with a 2 ps step and 2.5% with a 1 ps step
+(``signoff sim`` of the pump testbench at fast), because the charge that a
+25 ps lead adds is only about 2.5 fC a cycle. The pump testbench now runs with
+a 2 ps largest step. A 1 ps step took about 15 minutes for the three
+transients of one corner, which CI cannot afford for every row that uses them.
+
+DRC errors in the first core layout
+-----------------------------------
+
+The first drawn core failed the kit's DRC deck in two rules. The UP output and
+dump switches were 0.66 um apart, which left a 0.30 um gap in pSD against
+0.31 um (pSD.b), so the dump switch was moved by 0.1 um. Two Via1 pads stacked
+on a 0.16 um device strip left 108 Metal1 notches (M1.b), because the kit's
+device strips are narrower than a Via1 with its enclosure. Every column of
+vias on a strip is now covered by one Metal1 pad.

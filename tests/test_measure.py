@@ -83,16 +83,80 @@ def test_pump_current_from_both_leads():
     assert measure.pump_current(down_leads, up_leads, 200e-12) == pytest.approx(-100e-6, rel=1e-9)
 
 
-def test_pump_figure_from_tables(tmp_path, monkeypatch):
-    for name, up_leads in (("pump_up.txt", True), ("pump_down.txt", False)):
-        t, up = pulse_train(0.2e-9, 400e-12, 100e-6, cycles=34)
-        _, down = pulse_train(0.4e-9, 200e-12, 100e-6, cycles=34)
-        if not up_leads:
-            up, down = down, up
-        write_table(tmp_path, name, ["time", "i(vhold)"], np.column_stack([t, up - down])[::5])
+def test_pulse_width_between_crossings():
+    t = np.linspace(0, 2e-9, 2001)
+    y = np.interp(t, [0, 0.2e-9, 0.23e-9, 0.6e-9, 0.63e-9, 2e-9], [0, 0, 1.2, 1.2, 0, 0])
+    width = measure.pulse_width(t, y, 0.6)
+    print(f"pulse width {width * 1e12:.2f} ps, expected 400 ps")
+    assert width == pytest.approx(400e-12, abs=0.1e-12)
+
+
+def test_pump_gains_of_unequal_cells_in_both_orders():
+    lead = 25e-12
+    for i_up, i_down in ((102e-6, 98e-6), (98e-6, 102e-6)):
+        charges = [i_up * (200e-12 + lead) - i_down * 200e-12,
+                   (i_up - i_down) * 200e-12,
+                   i_up * 200e-12 - i_down * (200e-12 + lead)]
+        gain, gain_up, gain_down = measure.pump_gains(charges, (lead, 0.0, -lead))
+        print(f"gain {gain * 1e6:.3f} uA, UP {gain_up * 1e6:.3f} uA, DN {gain_down * 1e6:.3f} uA")
+        assert gain == pytest.approx(100e-6, rel=1e-9)
+        assert gain_up == pytest.approx(i_up, rel=1e-9)
+        assert gain_down == pytest.approx(i_down, rel=1e-9)
+        assert measure.asymmetry_percent(gain_up, gain_down) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_pump_gains_need_falling_leads():
+    with pytest.raises(measure.MeasureError):
+        measure.pump_gains([-2.5e-15, 0.0, 2.5e-15], (-25e-12, 0.0, 25e-12))
+
+
+def trapezoid_train(rise_start, width, vdd, t, edge=30e-12, period=post.PERIOD):
+    """PFD pulses of a given 50% width with linear edges, one a cycle."""
+    phase = np.mod(t - rise_start, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - width) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def write_pump_tables(folder, i_up, i_down, lead, width=200e-12, vdd=1.2):
+    """Tables of the three lock runs of cells with known currents."""
+    t = np.arange(0, 34 * post.PERIOD, 1e-12)
+    end = 0.6e-9
+    for name, shift in (("pump_up.txt", lead), ("pump_zero.txt", 0.0), ("pump_down.txt", -lead)):
+        up_width = width + max(shift, 0)
+        down_width = width + max(-shift, 0)
+        _, up = pulse_train(end - up_width, up_width, i_up, cycles=34)
+        _, down = pulse_train(end - down_width, down_width, i_down, cycles=34)
+        v_up = trapezoid_train(end - up_width - 15e-12, up_width, vdd, t)
+        v_down = trapezoid_train(end - down_width - 15e-12, down_width, vdd, t)
+        write_table(folder, name, ["time", "i(vhold)", "v(up_s)", "v(dn_s)"],
+                    np.column_stack([t, up - down, v_up, v_down])[::5])
+
+
+def test_pump_figures_from_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 104e-6, 96e-6, 25e-12)
     figures = post.pump(str(tmp_path))
     print("pump figures", figures)
-    assert figures["icp_ua"] == pytest.approx(100, rel=2e-3)
+    assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
+    assert figures["asym_pct"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_pump_figures_at_a_wide_lead(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 50e-6, 50e-6, 200e-12, width=100e-12)
+    figures = post.pump(str(tmp_path))
+    print("pump figures", figures)
+    assert figures["icp_ua"] == pytest.approx(50, rel=3e-3)
+    assert figures["asym_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_pump_figure_without_a_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12)
+    os.remove(os.path.join(tmp_path, "pump_zero.txt"))
+    with pytest.raises(measure.MeasureError):
+        post.pump(str(tmp_path))
 
 
 def test_window_outside_data_fails():
@@ -234,16 +298,69 @@ def test_first_crossing_direction():
         measure.first_crossing(t, y, 5, 0, falling=False)
 
 
-def test_recover_figure(tmp_path, monkeypatch):
+def test_time_inside_a_range():
+    t = np.linspace(0, 10, 1001)
+    y = np.minimum(t, 5.0)
+    assert measure.time_inside(t, y, 2.0, 6.0) == pytest.approx(2.0, abs=0.011)
+    assert measure.time_inside(t, 6.0 - y, 0.5, 4.5) == pytest.approx(1.5, abs=0.011)
+    assert measure.time_inside(t, np.full_like(t, 3.0), 2.0, 6.0) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.time_inside(t, y, 6.0, 7.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_inside(t, y, 2.0, 2.0)
+
+
+def write_recovery(folder, name, t, rail, land, vbn_final, vbn_settled_at):
+    """cpout held at a rail until 3 us, then a 0.5 us ramp to land; vbn steps late."""
+    ramp = np.clip((t - 3e-6) / 0.5e-6, 0, 1)
+    cpout = rail + (land - rail) * ramp
+    vbn = np.where(t < vbn_settled_at, 0.0, vbn_final)
+    write_table(folder, name, ["time", "v(cpout)", "vbn"], np.column_stack([t, cpout, vbn]))
+
+
+def test_recover_figure_takes_worst_direction(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    t = np.linspace(0, 5e-6, 5001)
-    cpout = np.where(t < 3e-6, 1.2, np.maximum(0.6, 1.2 - (t - 3e-6) * 1e6))
-    write_table(tmp_path, "recover.txt", ["time", "v(cpout)"], np.column_stack([t, cpout]))
+    t = np.linspace(0, 6e-6, 6001)
+    cases = ((4.0e-6, 4.5e-6, 1.0, 1.5), (4.5e-6, 4.0e-6, 1.5, 1.0))
+    for high_settled, low_settled, high_us, low_us in cases:
+        write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, high_settled)
+        write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, low_settled)
+        figures = post.recover(str(tmp_path))
+        print("recover figures", figures)
+        assert figures["return_high_us"] == pytest.approx(high_us, abs=2e-3)
+        assert figures["return_low_us"] == pytest.approx(low_us, abs=2e-3)
+        assert figures["return_us"] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_recover_figure_counts_the_output_when_vbn_is_quick(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 6e-6, 6001)
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.5, 0.4, 3.1e-6)
+    write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 3.1e-6)
     figures = post.recover(str(tmp_path))
-    print("recover figures", figures)
-    assert figures["return_us"] == pytest.approx(0.42, abs=2e-3)
-    stuck_low = np.full_like(t, 0.6)
-    write_table(tmp_path, "recover.txt", ["time", "v(cpout)"], np.column_stack([t, stuck_low]))
+
+    # cpout enters 0.42 to 0.78 V 0.3 us (from the supply) and 0.35 us (from 0 V) after the command
+    assert figures["return_high_us"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["return_low_us"] == pytest.approx(0.35, abs=2e-3)
+
+
+def test_recover_figure_fails_on_a_bad_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 6e-6, 6001)
+
+    # output never left the range
+    write_recovery(tmp_path, "recover_high.txt", t, 0.6, 0.6, 0.4, 4e-6)
+    write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        post.recover(str(tmp_path))
+
+    # output ends outside the range
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.3, 0.4, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        post.recover(str(tmp_path))
+
+    # one direction missing
+    (tmp_path / "recover_high.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.recover(str(tmp_path))
 
@@ -311,7 +428,8 @@ def test_precharge_margin_both_edges(tmp_path, monkeypatch):
         assert post.precharge(str(tmp_path))["pre_margin_mv"] == pytest.approx(expected, abs=1e-6)
 
 
-def test_startup_figure_takes_slowest_gate(tmp_path):
+def test_startup_figure_takes_slowest_gate(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     t = np.linspace(0, 12e-6, 12001)
     vbp = 0.7 + 0.1 * np.exp(-t / 0.3e-6)
     vbn0 = 0.35 + 0.1 * np.exp(-t / 0.5e-6)
@@ -322,6 +440,27 @@ def test_startup_figure_takes_slowest_gate(tmp_path):
     expected = 0.5e-6 * math.log(0.1 / 0.5e-3)
     print(f"settled at {figures['settle_us']:.3f} us, expected {expected * 1e6:.3f} us")
     assert figures["settle_us"] == pytest.approx(expected * 1e6, rel=2e-3)
+    assert figures["cpout_in_us"] == 0.0
+
+
+def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 12e-6, 12001)
+    settled = np.full_like(t, 0.5)
+    cpout = 0.6 * (1 - np.exp(-t / 2e-6))
+    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "v(cpout)"],
+                np.column_stack([t, settled, settled, settled, cpout]))
+    figures = post.startup(str(tmp_path))
+    expected = -2e-6 * math.log(1 - 0.42 / 0.6)
+    print(f"cpout in range at {figures['cpout_in_us']:.3f} us, expected {expected * 1e6:.3f} us")
+    assert figures["cpout_in_us"] == pytest.approx(expected * 1e6, abs=2e-3)
+    assert figures["settle_us"] == figures["cpout_in_us"]
+
+    # an output left below the range never counts as settled
+    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "v(cpout)"],
+                np.column_stack([t, settled, settled, settled, np.full_like(t, 0.15)]))
+    with pytest.raises(measure.MeasureError):
+        post.startup(str(tmp_path))
 
 
 def test_noise_figure(tmp_path):

@@ -14,7 +14,7 @@ echo "setup: Python packages"
 python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # tools that come with the machine
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp klayout magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "setup: missing tool $tool"; exit 1; }
 done
 echo "setup: done"

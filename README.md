@@ -38,6 +38,17 @@ evaluates gain, poles and phase margin from the fits, after the method of
 Monomials and Semidefinite Relaxation" (Wang, Caramanis and Orshansky),
 Sections 3.1 and 4.
 
+The current cells, steering switches and replica units of `cp_core` are drawn
+by the KLayout script `layout/cp_core.py` from the kit's `nmos` and `pmos`
+device cells (118.6 um by 45.4 um). Every unit is split into two halves, and
+each array is placed as `D 1 2 R 3 4 D` over `D 4 3 R 2 1 D`, so that the four
+main units and the replica unit share one centroid, with dummies at both ends.
+The switches sit in a column beside the output, UP above DN. Every row of the
+specification simulates the extracted core (capacitance only) together with
+the schematics of the other blocks.
+
+![Layout of cp_core](doc/cp_core_layout.png)
+
 ## Ports
 
 | Port | Direction | Function |
@@ -57,6 +68,20 @@ inputs. While `test_en` is low its outputs follow `pump_en` without a clock,
 and while `rst_n` is low it asserts `pre` and holds every enable low. With
 `test_en` high, each synchronised `step` moves it through UP only, DN only,
 both and tri-state, so that a tester can read each current on `atest`.
+
+## Conditions of use
+
+While `rst_n` is low, the sequencer asserts `pre`, and `cp_mux` ties `cpout`
+to a mid-rail divider that charges the loop filter. At slow, a loop filter of
+up to 150 pF in all (nominal value, about 165 pF at the slow capacitor corner)
+ends a 2 us reset with `cpout` inside the output range. With a larger filter,
+hold reset longer in proportion to its capacitance. These figures come from
+`signoff sim signoff/chargepump.toml startup --corner slow --at
+filter_side=115,300,315,330` on the extracted core, which sizes the large
+capacitor of the start-up testbench's filter (2 pF at `cpout`, then about
+2 kohm in series with the large capacitor). A 315 um side (149 pF) leaves
+`cpout` at 0.420 V after reset, and a 330 um side (163 pF) leaves it at
+0.404 V, below the range.
 
 ## Results
 
@@ -104,9 +129,10 @@ tools/setup.sh && make test
 ```
 
 `tools/setup.sh` installs the Debian and Python packages that the build uses
-and checks that ngspice, Icarus Verilog and `signoff` are on the path. `make`
-builds the sequencer for ngspice's `d_cosim` and runs the amplifier sizing
-(`make sizing`, about 5 s), both under `build/`.
+and checks that ngspice, Icarus Verilog, KLayout, Magic, Netgen and `signoff`
+are on the path. `make` builds the sequencer for ngspice's `d_cosim`, runs the
+amplifier sizing (`make sizing`, about 5 s) and draws the core into
+`build/gds/cp_core.gds` (`make layout`), all under `build/`.
 
 ## Sign-off
 
@@ -114,8 +140,17 @@ The project needs the `signoff` tool, which judges the benches against the
 rows of the specification at the typical, slow and fast corners. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A row or part that is not met
 yet is listed with its reason in `signoff/pending`, and the run then ends with
-`SIGNOFF OPEN`. While you design, `signoff sim signoff/chargepump.toml BENCH
---corner typical` runs one testbench at one corner.
+`SIGNOFF OPEN`. CI runs every configuration in `signoff/`:
+`signoff/chargepump.toml` holds every row of the macro, and
+`signoff/cp_core.toml` holds the drawn core to the kit's DRC deck, LVS and
+extraction, with one row of its own. While you design, `signoff sim
+signoff/chargepump.toml BENCH --corner typical` runs one testbench at one
+corner.
+
+`make crossings` runs the shortest testbench of each block at the crossings of
+the process, supply, temperature and passive ranges
+(`signoff/crossings/chargepump_crossings.toml`). It takes too long for CI, and
+its results are kept in `doc/crossings.rst`.
 
 ## Folders
 
@@ -123,8 +158,9 @@ yet is listed with its reason in `signoff/pending`, and the run then ends with
 |---|---|
 | `circuits/` | one block a file (`cp_bias`, `cp_drive`, `cp_core`, `cp_amp`, `cp_mux`) and `cp_top` |
 | `benches/` | one ngspice testbench a row, and the Python measurements of their results |
+| `layout/` | the KLayout script of `cp_core`, and the project's own check of the kit's rules LU.b and wide-metal spacing |
 | `rtl/`, `tb/` | the sequencer and its self-checking testbench |
 | `sizing/` | the amplifier sizing package |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs written here |
-| `doc/` | design review table and design failures |
+| `signoff/` | the sign-off configurations, the copy of the locked limits and `pending` |
+| `tests/` | pytest tests, with `cases/` for inputs written here and `faults/` for the planted faults |
+| `doc/` | design review table, design failures, crossings and the layout plot (`make layout-plot`) |
