@@ -64,7 +64,9 @@ Corners
 Results
 -------
 
-Every row was met at every crossing, and the run ended with ``SIGNOFF PASS``.
+The figures come from one run of ``make crossings`` on the circuits and
+testbenches of commit 4b24d80. Every row was met at every crossing, and the
+run ended with ``SIGNOFF PASS``.
 The table gives the worst value of each row over its sweep points (output
 voltage and steering state) and the crossing where it occurred.
 

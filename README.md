@@ -77,42 +77,61 @@ up to 150 pF in all (nominal value, about 165 pF at the slow capacitor corner)
 ends a 2 us reset with `cpout` inside the output range. With a larger filter,
 hold reset longer in proportion to its capacitance. These figures come from
 `signoff sim signoff/chargepump.toml startup --corner slow --at
-filter_side=115,300,315,330` on the extracted core, which sizes the large
-capacitor of the start-up testbench's filter (2 pF at `cpout`, then about
-2 kohm in series with the large capacitor). A 315 um side (149 pF) leaves
+filter_side=115,300,315,330` on commit 4b24d80 (extracted core). The
+parameter sizes the large capacitor of the start-up testbench's filter, which
+has 2 pF at `cpout` and about 2 kohm in series with the large capacitor. A 315 um side (149 pF) leaves
 `cpout` at 0.420 V after reset, and a 330 um side (163 pF) leaves it at
 0.404 V, below the range.
 
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-5e3f87a, whose `signoff run signoff/chargepump.toml` simulated every row on the
-schematic (no layout is extracted yet) at typical (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C). The run ended with
-`SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet.
+4b24d80 with an empty HOME, which took 10 minutes 46 seconds on 8 cores. Its
+`signoff run signoff/chargepump.toml` simulated every row at typical (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
+`cp_core` from its extracted layout (capacitance only) and the other blocks
+from their schematics. The run ended with `SIGNOFF OPEN`, because every item
+that failed is in `signoff/pending`. `signoff run signoff/cp_core.toml` ended
+with `SIGNOFF PASS` (DRC with the kit's deck, LVS, extraction, and the core's
+own row).
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| Pump current, typical (`pump.icp_ua`) | 95 to 105 uA | 102.7 uA | | met |
-| Pump current, every corner | 90 to 110 uA | 102.7 uA | 108.6 uA (slow) | met |
-| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0004% | 0.008% (fast) | met |
-| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.3 to 3.0% | | met |
-| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 75.3 deg | 71.5 deg (fast) | met |
-| Phase margin, replica loop, same points | 55 deg | 76.2 deg | 68.7 deg (fast) | met |
-| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.33 fC | 0.72 fC (fast) | met |
-| Tri-state leakage, fast only | 20 nA | | 0.98 nA (fast) | met |
-| Test-pin error, UP only and DN only | 1% | 0.003% | 0.013% (fast) | met |
-| Power in lock, typical only | 0.9 mW | 0.82 mW | | met |
-| Start-up settling after a 1 us supply ramp | 5 us | 2.8 us | 3.3 us (slow) | met |
-| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 20.9 pA/rtHz | 22.6 pA/rtHz (fast) | missed |
-| Sequencer testbench failures | 0 | 0 | | met |
-| Return into range after an output stuck at the supply (own row) | 2 us | 0.10 us | 0.10 us (slow) | met |
-| Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | met |
+| Row | Limit | Typical | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Pump gain near lock, typical (`pump.icp_ua`) | 95 to 105 uA | 104.9 uA | | extracted core | met |
+| Pump gain near lock, every corner | 90 to 110 uA | 104.9 uA | 108.5 uA (slow) | extracted core | met |
+| Pump gain at 200 ps leads (own row) | 90 to 110 uA | 101.9 uA | 104.1 uA (fast) | extracted core | met |
+| UP/DN pump-gain asymmetry near lock (own row) | 2% | 3.4% | 4.2% (fast) | extracted core | missed, pending |
+| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 154.9 uA | 313.0 uA (slow) | extracted core | missed |
+| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0004% | 0.008% (fast) | extracted core | met |
+| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.4 to 3.0% | | extracted core | met |
+| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 75.3 deg | 71.6 deg (fast) | extracted core | met |
+| Phase margin, replica loop, same points | 55 deg | 75.2 deg | 68.0 deg (fast) | extracted core | met |
+| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.94 fC | 1.79 fC (fast) | extracted core | met |
+| Tri-state leakage, fast only | 20 nA | | 0.96 nA (fast) | extracted core | met |
+| Test-pin error, UP only and DN only | 1% | 0.003% | 0.013% (fast) | extracted core | met |
+| Power in lock, typical only | 0.9 mW | 0.83 mW | | extracted core | met |
+| Start-up, biases settled and `cpout` in range, after a 1 us supply ramp | 5 us | 2.8 us | 3.3 us (slow) | extracted core | met |
+| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 20.9 pA/rtHz | 22.5 pA/rtHz (fast) | extracted core | missed |
+| Sequencer testbench failures | 0 | 0 | | logic | met |
+| Recovery after `cpout` was held at either rail (own row) | 2 us | 1.84 us | 1.84 us (typical) | extracted core | met |
+| Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | extracted core | met |
+| LU.b violations, project's own script (own row) | 0 | 0 | | drawn core | met |
+| Wide-metal spacing violations, project's own script (own row) | 0 | 0 | | drawn core | met |
+| Cell current drift across the output range, `cp_core` alone (own row) | 1% | 0.46% | 0.58% (fast) | extracted core | met |
 
-The model agreement, the sequencer's reset test and its OpenROAD flow are not
-built yet. The noise estimate is the transistors' and resistors' noise from
-`.noise` at the operating point with both cells on, so it holds no switching
-noise.
+The pump gain is the charge per cycle with UP leading minus that with DN
+leading, over twice the lead, with both pulses 200 ps wide and a lead of 25 ps,
+as a locked loop sees it. The asymmetry compares the gains on the two sides of
+zero lead. Ideal switch drivers leave 3.6 to 4.2% of it on the schematic core,
+so it comes from the cells, and it stays listed in `signoff/pending`. With a
+100 ps overlap, a pulse does not pass the drivers at slow with full swing.
+
+Both planted faults are caught: `tests/faults/replica_inputs_swapped.patch`
+by the row `mismatch_range`, and `tests/faults/local_via_misplaced.patch` by
+LVS. The model agreement, the sequencer's reset test and its OpenROAD flow are
+not built yet. The noise estimate is the transistors' and resistors' noise
+from `.noise` at the operating point with both cells on, so it holds no
+switching noise.
 
 ## Getting started
 
