@@ -80,13 +80,6 @@ def charge_per_cycle(t, current, start, period, cycles):
     return integrate(t, current, start, start + cycles * period) / cycles
 
 
-def pump_current(charge_up_leads, charge_down_leads, lead):
-    """Pump current from the charge per cycle with UP leading and with DN leading."""
-    if lead <= 0:
-        raise MeasureError("the phase lead must be positive")
-    return (charge_up_leads - charge_down_leads) / (2 * lead)
-
-
 def pulse_width(t, y, level, after=0.0):
     """Width of the first pulse after a given time, between its crossings of a level."""
     t = np.asarray(t, dtype=float)
@@ -100,18 +93,18 @@ def pulse_width(t, y, level, after=0.0):
     return first_crossing(t, y, level, t[high[0]], falling=True) - rise
 
 
-def pump_gains(charges, leads):
-    """Pump gain across the whole lead range, and the UP and DN gains about zero lead.
+def pump_gains(charges, errors):
+    """Pump gain across the whole phase-error range, and the UP and DN gains about zero error.
 
-    charges and leads are those of the runs with UP leading, with no lead and
-    with DN leading, in that order.
+    charges and errors are those of the runs with UP first, with both together
+    and with DN first, in that order. A phase error is positive with UP first.
     """
-    (q_up, q_zero, q_down), (lead_up, lead_zero, lead_down) = charges, leads
-    if not lead_up > lead_zero > lead_down:
-        raise MeasureError(f"leads {lead_up:g}, {lead_zero:g}, {lead_down:g} s are not in falling order")
-    gain = (q_up - q_down) / (lead_up - lead_down)
-    gain_up = (q_up - q_zero) / (lead_up - lead_zero)
-    gain_down = (q_zero - q_down) / (lead_zero - lead_down)
+    (q_up, q_zero, q_down), (error_up, error_zero, error_down) = charges, errors
+    if not error_up > error_zero > error_down:
+        raise MeasureError(f"phase errors {error_up:g}, {error_zero:g}, {error_down:g} s are not in falling order")
+    gain = (q_up - q_down) / (error_up - error_down)
+    gain_up = (q_up - q_zero) / (error_up - error_zero)
+    gain_down = (q_zero - q_down) / (error_zero - error_down)
     return gain, gain_up, gain_down
 
 
@@ -197,6 +190,16 @@ def phase_margin(frequency, gain):
 
 # settling
 
+def time_after_last(t, outside, message):
+    """First time after the last sample flagged outside; raises with message if that is the last one."""
+    flagged = np.nonzero(outside)[0]
+    if flagged.size == 0:
+        return float(t[0])
+    if flagged[-1] == t.size - 1:
+        raise MeasureError(message)
+    return float(t[flagged[-1] + 1])
+
+
 def settle_time(t, y, tolerance, final=None):
     """Time after which y stays within tolerance (absolute) of its final value."""
     t = np.asarray(t, dtype=float)
@@ -206,13 +209,7 @@ def settle_time(t, y, tolerance, final=None):
     if tolerance <= 0:
         raise MeasureError("tolerance must be positive")
     target = y[-1] if final is None else final
-    outside = np.nonzero(np.abs(y - target) > tolerance)[0]
-    if outside.size == 0:
-        return float(t[0])
-    last = outside[-1]
-    if last == t.size - 1:
-        raise MeasureError("the signal has not settled by the end of the run")
-    return float(t[last + 1])
+    return time_after_last(t, np.abs(y - target) > tolerance, "the signal has not settled by the end of the run")
 
 
 def time_inside(t, y, low, high):
@@ -223,13 +220,7 @@ def time_inside(t, y, low, high):
         raise MeasureError("a range check needs equal vectors of two points or more")
     if not low < high:
         raise MeasureError(f"the range {low:g} to {high:g} is empty")
-    outside = np.nonzero((y < low) | (y > high))[0]
-    if outside.size == 0:
-        return float(t[0])
-    last = outside[-1]
-    if last == t.size - 1:
-        raise MeasureError(f"the signal ends outside {low:g} to {high:g}")
-    return float(t[last + 1])
+    return time_after_last(t, (y < low) | (y > high), f"the signal ends outside {low:g} to {high:g}")
 
 
 def first_crossing(t, y, level, after, falling=True):

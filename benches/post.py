@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 # 625 MHz lock transients: edges from 0.2 ns, eight whole cycles from 6 ns,
-# or 21 cycles later where a phase lead must settle first
+# or 21 cycles later where a phase error must settle first
 PERIOD = 1.6e-9
 WINDOW_START = 6.0e-9
-LEAD_WINDOW_START = WINDOW_START + 21 * PERIOD
+SETTLED_WINDOW_START = WINDOW_START + 21 * PERIOD
 CYCLES = 8
 
 # output range, 0.42 V from either rail
@@ -44,17 +44,17 @@ def lock_charge(folder, name, current="i(vlf)", start=WINDOW_START):
 
 
 def pump(folder):
-    """Pump gain near lock from the runs with UP leading, no lead and DN leading."""
+    """Pump gain near lock from the runs with UP first, both together and DN first."""
     level = supply() / 2
-    charges, leads = [], []
+    charges, errors = [], []
     for name in ("pump_up.txt", "pump_zero.txt", "pump_down.txt"):
         data = table(folder, name)
         t = measure.column(data, "time")
         charges.append(measure.charge_per_cycle(t, measure.column(data, "i(vhold)"),
-                                                LEAD_WINDOW_START, PERIOD, CYCLES))
-        leads.append(measure.pulse_width(t, measure.column(data, "v(up_s)"), level)
+                                                SETTLED_WINDOW_START, PERIOD, CYCLES))
+        errors.append(measure.pulse_width(t, measure.column(data, "v(up_s)"), level)
                      - measure.pulse_width(t, measure.column(data, "v(dn_s)"), level))
-    gain, gain_up, gain_down = measure.pump_gains(charges, leads)
+    gain, gain_up, gain_down = measure.pump_gains(charges, errors)
     return {"icp_ua": gain * 1e6, "asym_pct": measure.asymmetry_percent(gain_up, gain_down)}
 
 

@@ -1,9 +1,9 @@
 Pump gain near lock
 
 .include ../circuits/cp_top.spice
-.param lead_ps=25
+.param phase_ps=25
 .param width_ps=200
-.param lead={lead_ps*1p}
+.param phase={phase_ps*1p}
 .param width={width_ps*1p}
 .param vout={0.42 + 0.5*(vdd - 0.84)}
 
@@ -27,11 +27,11 @@ rpre pre_s pre 100
 
 * PFD pulses at 625 MHz
 * Both pulses end together at 0.6 ns, as a PFD resets them. The overlap is
-* width, and the leading pulse starts earlier by the lead.
-.param up_leads=1
-.param dn_leads=0
-.param up_width={width + up_leads*lead}
-.param dn_width={width + dn_leads*lead}
+* width, and the earlier pulse starts by the phase error before the other.
+.param up_first=1
+.param dn_first=0
+.param up_width={width + up_first*phase}
+.param dn_width={width + dn_first*phase}
 vup up_s 0 pulse(0 {vdd} {0.6n - up_width + 15p} 30p 30p {up_width - 30p} 1.6n)
 rup up_s up 100
 vdn dn_s 0 pulse(0 {vdd} {0.6n - dn_width + 15p} 30p 30p {dn_width - 30p} 1.6n)
@@ -52,17 +52,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* run with UP leading, with no lead and with DN leading
+* run with UP first, with both together and with DN first
 * The dump buffer takes about 30 ns to settle to the mean current that a
-* phase lead leaves on the dump node, so the charge is read from 40 ns. The
-* step is held to 2 ps, because a 25 ps lead adds only about 2.5 fC a cycle.
+* phase error leaves on the dump node, so the charge is read from 40 ns. The
+* step is held to 2 ps, because a 25 ps phase error adds only about 2.5 fC a cycle.
 tran 2p 54n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
-alterparam up_leads=0
+alterparam up_first=0
 reset
 tran 2p 54n 0 2p
 wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
-alterparam dn_leads=1
+alterparam dn_first=1
 reset
 tran 2p 54n 0 2p
 wrdata pump_down.txt i(vhold) v(up_s) v(dn_s)

@@ -29,7 +29,7 @@ xup_prec_p up_cc up_c vdd vdd sg13_lv_pmos w=1.9u l=0.13u ad=0.646p as=0.646p pd
 
 * UP second predrivers
 * Strong pull-ups here and strong pull-downs in the switch drivers make every falling
-* edge lead. Each PMOS switch turns on before its partner turns off, and the cell
+* edge come first. Each PMOS switch turns on before its partner turns off, and the cell
 * current is never interrupted.
 xup_drvt_n up_true_in up_tt vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xup_drvt_p up_true_in up_tt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
@@ -63,7 +63,7 @@ xdn_prec_n dn_cc dn_c vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd
 xdn_prec_p dn_cc dn_c vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.22p as=1.22p pd=7.88u ps=7.88u
 
 * DN second predrivers
-* The DN chain mirrors the UP chain. Every rising edge leads, and both NMOS switches
+* The DN chain mirrors the UP chain. Every rising edge comes first, and both NMOS switches
 * conduct during each transfer.
 xdn_drvt_n dn_true_in dn_tt vss vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xdn_drvt_p dn_true_in dn_tt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u

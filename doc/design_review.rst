@@ -138,9 +138,9 @@ commit.
        first stage and the pass gate into the weak latch were still 60 to
        110 mV from the rail when a 200 ps pulse ended, so it reached the
        switch gates 15 to 19 ps shorter than a longer pulse. The testbench's
-       200 ps phase lead hid this (108.6 uA at slow).
+       200 ps phase error hid this (108.6 uA at slow).
      - high
-     - The pump testbench measures the gain with leads of plus and minus
+     - The pump testbench measures the gain with phase errors of plus and minus
        25 ps. The drivers were redesigned with wide static devices in the AOI
        gate, a small split stage and two skewed predriver stages, so that
        each switch of a pair turns on before its partner turns off.

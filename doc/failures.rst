@@ -24,12 +24,12 @@ little phase. Rz was doubled to 10 kohm, which raises the crossover and halves
 the zero frequency. The margin is now 72 degrees or more at every corner
 (``signoff sim`` of the stability testbench at typical, slow and fast).
 
-Pump gain above its band after a phase lead
--------------------------------------------
+Pump gain above its band after a phase error
+--------------------------------------------
 
 The first pump-gain transients read the charge over cycles 4 to 11 and gave
 87 uA at typical. The dump buffer takes about 30 ns to settle to the mean
-current that a 200 ps phase lead leaves on the dump node, so the charge per
+current that a 200 ps phase error leaves on the dump node, so the charge per
 cycle was still climbing. The pump testbench now holds ``cpout`` at mid-rail
 and reads the charge from 40 ns, which gave 104.8 uA at typical and 109.8 uA
 at slow, against bands of 95 to 105 and 90 to 110. The remaining excess comes
@@ -93,15 +93,16 @@ balance by the same amount at every corner. The four-stage drivers were kept.
 A predriver behind a smaller pass gate, or a self-timed final pair, are the
 next candidates.
 
-Pump testbench read the same lead twice
----------------------------------------
+Pump testbench read the same phase error twice
+----------------------------------------------
 
-The first near-lock pump runs gave leads of +25, 0 and +25 ps instead of +25,
-0 and -25 ps. The DN width was written as ``shift < 0 ? -shift : 0``, and
-ngspice's parameter parser loses the unary minus after ``?``, so the DN pulse
-became 25 ps shorter instead of longer. Each run now sets a flag of 0 or 1 for
-the leading pulse with ``alterparam``, and the post-processing measures both
-pulse widths at half the supply and refuses leads that are not in falling order.
+The first near-lock pump runs gave phase errors of +25, 0 and +25 ps instead
+of +25, 0 and -25 ps. The DN width was written as ``shift < 0 ? -shift : 0``,
+and ngspice's parameter parser loses the unary minus after ``?``, so the DN
+pulse became 25 ps shorter instead of longer. Each run now sets a flag of 0 or
+1 for the earlier pulse with ``alterparam``, and the post-processing measures
+both pulse widths at half the supply and refuses phase errors that are not in
+falling order.
 
 Recovery command that missed the range at slow
 ----------------------------------------------
@@ -143,13 +144,13 @@ Four attempts led to the present drivers.
 The skew that makes the switches overlap shortens the dump-switch gate pulse
 by about 50 ps at slow, so a 100 ps overlap still does not pass at slow.
 
-Pump testbench step too coarse for a 25 ps lead
------------------------------------------------
+Pump testbench step too coarse for a 25 ps phase error
+------------------------------------------------------
 
 With a 5 ps largest time step, the present drivers read an asymmetry of 10.3%
 at fast on the schematic core, 2.8% with a 2 ps step and 2.5% with a 1 ps step
 (``signoff sim`` of the pump testbench at fast), because the charge that a
-25 ps lead adds is only about 2.5 fC a cycle. The pump testbench now runs with
+25 ps phase error adds is only about 2.5 fC a cycle. The pump testbench now runs with
 a 2 ps largest step. A 1 ps step took about 15 minutes for the three
 transients of one corner, which CI cannot afford for every row that uses them.
 

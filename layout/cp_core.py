@@ -349,14 +349,17 @@ UP_SOURCE = ("15u", "1u", "5")
 UP_CASCODE = ("15u", "0.3u", "5")
 
 
+def cascode(kind, size):
+    """Placer of a cascode half centred in its slot."""
+    def place(block, row, centre):
+        width = width_of(kind, *size)
+        return Device(kind, size, centre - width / 2, block.bottom(row["cascode"]))
+    return place
+
+
 def up_sources(block, row, left):
     width = width_of("pmos", *UP_SOURCE)
     return [Device("pmos", UP_SOURCE, left + (block.pitch - width) / 2, block.bottom(row["source"]))]
-
-
-def up_cascode(block, row, centre):
-    width = width_of("pmos", *UP_CASCODE)
-    return Device("pmos", UP_CASCODE, centre - width / 2, block.bottom(row["cascode"]))
 
 
 # DN half, NMOS fixed and trim sources side by side in a slot
@@ -378,11 +381,6 @@ def down_sources(block, row, left):
     x = left + (block.pitch - fixed_width - 0.7 - trim_width) / 2
     y = block.bottom(row["source"])
     return [Device("nmos", DOWN_FIXED, x, y), Device("nmos", DOWN_TRIM, x + fixed_width + 0.7, y)]
-
-
-def down_cascode(block, row, centre):
-    width = width_of("nmos", *DOWN_CASCODE)
-    return Device("nmos", DOWN_CASCODE, centre - width / 2, block.bottom(row["cascode"]))
 
 
 def draw_trims(block):
@@ -425,14 +423,14 @@ def draw_trims(block):
 
 # draw the UP half
 print("cp_core: UP sources and cascodes")
-draw_array(up, up_sources, up_cascode)
+draw_array(up, up_sources, cascode("pmos", UP_CASCODE))
 draw_gates(up, "vbp", "vcp")
 common_columns(up)
 vdd_tap = draw_taps(up, "ntap1", (1.0, 2.0), (21.6, 22.6), RAIL_X + 0.5)
 
 # draw the DN half
 print("cp_core: DN sources and cascodes")
-draw_array(down, down_sources, down_cascode)
+draw_array(down, down_sources, cascode("nmos", DOWN_CASCODE))
 draw_gates(down, "vbn0", "vcn")
 draw_trims(down)
 common_columns(down)

@@ -74,15 +74,6 @@ def test_charge_per_cycle_of_known_pulses():
     assert charge == pytest.approx(20e-15, rel=1e-3)
 
 
-def test_pump_current_from_both_leads():
-    up_leads = 100e-6 * 200e-12 + 0.3e-15
-    down_leads = -100e-6 * 200e-12 + 0.3e-15
-    icp = measure.pump_current(up_leads, down_leads, 200e-12)
-    print(f"pump current {icp * 1e6:.3f} uA, expected 100 uA")
-    assert icp == pytest.approx(100e-6, rel=1e-9)
-    assert measure.pump_current(down_leads, up_leads, 200e-12) == pytest.approx(-100e-6, rel=1e-9)
-
-
 def test_pulse_width_between_crossings():
     t = np.linspace(0, 2e-9, 2001)
     y = np.interp(t, [0, 0.2e-9, 0.23e-9, 0.6e-9, 0.63e-9, 2e-9], [0, 0, 1.2, 1.2, 0, 0])
@@ -92,12 +83,12 @@ def test_pulse_width_between_crossings():
 
 
 def test_pump_gains_of_unequal_cells_in_both_orders():
-    lead = 25e-12
+    error = 25e-12
     for i_up, i_down in ((102e-6, 98e-6), (98e-6, 102e-6)):
-        charges = [i_up * (200e-12 + lead) - i_down * 200e-12,
+        charges = [i_up * (200e-12 + error) - i_down * 200e-12,
                    (i_up - i_down) * 200e-12,
-                   i_up * 200e-12 - i_down * (200e-12 + lead)]
-        gain, gain_up, gain_down = measure.pump_gains(charges, (lead, 0.0, -lead))
+                   i_up * 200e-12 - i_down * (200e-12 + error)]
+        gain, gain_up, gain_down = measure.pump_gains(charges, (error, 0.0, -error))
         print(f"gain {gain * 1e6:.3f} uA, UP {gain_up * 1e6:.3f} uA, DN {gain_down * 1e6:.3f} uA")
         assert gain == pytest.approx(100e-6, rel=1e-9)
         assert gain_up == pytest.approx(i_up, rel=1e-9)
@@ -105,7 +96,7 @@ def test_pump_gains_of_unequal_cells_in_both_orders():
         assert measure.asymmetry_percent(gain_up, gain_down) == pytest.approx(4.0, rel=1e-9)
 
 
-def test_pump_gains_need_falling_leads():
+def test_pump_gains_need_falling_phase_errors():
     with pytest.raises(measure.MeasureError):
         measure.pump_gains([-2.5e-15, 0.0, 2.5e-15], (-25e-12, 0.0, 25e-12))
 
@@ -118,11 +109,11 @@ def trapezoid_train(rise_start, width, vdd, t, edge=30e-12, period=post.PERIOD):
     return vdd * (up - down)
 
 
-def write_pump_tables(folder, i_up, i_down, lead, width=200e-12, vdd=1.2):
+def write_pump_tables(folder, i_up, i_down, error, width=200e-12, vdd=1.2):
     """Tables of the three lock runs of cells with known currents."""
     t = np.arange(0, 34 * post.PERIOD, 1e-12)
     end = 0.6e-9
-    for name, shift in (("pump_up.txt", lead), ("pump_zero.txt", 0.0), ("pump_down.txt", -lead)):
+    for name, shift in (("pump_up.txt", error), ("pump_zero.txt", 0.0), ("pump_down.txt", -error)):
         up_width = width + max(shift, 0)
         down_width = width + max(-shift, 0)
         _, up = pulse_train(end - up_width, up_width, i_up, cycles=34)
@@ -133,22 +124,17 @@ def write_pump_tables(folder, i_up, i_down, lead, width=200e-12, vdd=1.2):
                     np.column_stack([t, up - down, v_up, v_down])[::5])
 
 
-def test_pump_figures_from_tables(tmp_path, monkeypatch):
+@pytest.mark.parametrize("i_up, i_down, error, width, icp_ua, asym_pct", [
+    (104e-6, 96e-6, 25e-12, 200e-12, 100, 8.0),
+    (50e-6, 50e-6, 200e-12, 100e-12, 50, 0.0),
+], ids=["near lock, unequal cells", "wide phase error, narrow overlap"])
+def test_pump_figures_from_tables(tmp_path, monkeypatch, i_up, i_down, error, width, icp_ua, asym_pct):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_pump_tables(tmp_path, 104e-6, 96e-6, 25e-12)
+    write_pump_tables(tmp_path, i_up, i_down, error, width=width)
     figures = post.pump(str(tmp_path))
     print("pump figures", figures)
-    assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
-    assert figures["asym_pct"] == pytest.approx(8.0, abs=0.1)
-
-
-def test_pump_figures_at_a_wide_lead(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_pump_tables(tmp_path, 50e-6, 50e-6, 200e-12, width=100e-12)
-    figures = post.pump(str(tmp_path))
-    print("pump figures", figures)
-    assert figures["icp_ua"] == pytest.approx(50, rel=3e-3)
-    assert figures["asym_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["icp_ua"] == pytest.approx(icp_ua, rel=3e-3)
+    assert figures["asym_pct"] == pytest.approx(asym_pct, abs=0.1)
 
 
 def test_pump_figure_without_a_table_fails(tmp_path, monkeypatch):

@@ -99,7 +99,7 @@ own row).
 |---|---|---|---|---|---|
 | Pump gain near lock, typical (`pump.icp_ua`) | 95 to 105 uA | 104.9 uA | | extracted core | met |
 | Pump gain near lock, every corner | 90 to 110 uA | 104.9 uA | 108.5 uA (slow) | extracted core | met |
-| Pump gain at 200 ps leads (own row) | 90 to 110 uA | 101.9 uA | 104.1 uA (fast) | extracted core | met |
+| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.9 uA | 104.1 uA (fast) | extracted core | met |
 | UP/DN pump-gain asymmetry near lock (own row) | 2% | 3.4% | 4.2% (fast) | extracted core | missed, pending |
 | Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 154.9 uA | 313.0 uA (slow) | extracted core | missed |
 | Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0004% | 0.008% (fast) | extracted core | met |
@@ -119,10 +119,10 @@ own row).
 | Wide-metal spacing violations, project's own script (own row) | 0 | 0 | | drawn core | met |
 | Cell current drift across the output range, `cp_core` alone (own row) | 1% | 0.46% | 0.58% (fast) | extracted core | met |
 
-The pump gain is the charge per cycle with UP leading minus that with DN
-leading, over twice the lead, with both pulses 200 ps wide and a lead of 25 ps,
-as a locked loop sees it. The asymmetry compares the gains on the two sides of
-zero lead. Ideal switch drivers leave 3.6 to 4.2% of it on the schematic core,
+The pump gain is the charge per cycle with UP first minus that with DN first,
+over twice the phase error, with both pulses 200 ps wide and a phase error of
+25 ps, as a locked loop sees it. The asymmetry compares the gains on the two
+sides of zero phase error. Ideal switch drivers leave 3.6 to 4.2% of it on the schematic core,
 so it comes from the cells, and it stays listed in `signoff/pending`. With a
 100 ps overlap, a pulse does not pass the drivers at slow with full swing.
 
