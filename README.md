@@ -86,7 +86,7 @@ has 2 pF at `cpout` and about 2 kohm in series with the large capacitor. A 315 u
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-4b24d80 with an empty HOME, which took 10 minutes 46 seconds on 8 cores. Its
+bccf16d with an empty HOME, which took 13 minutes 8 seconds on 8 cores. Its
 `signoff run signoff/chargepump.toml` simulated every row at typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
