@@ -170,8 +170,12 @@ def phase_margin(frequency, gain):
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 2 or frequency.shape != gain.shape:
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != gain.shape:
         raise MeasureError("loop gain needs equal vectors of two points or more")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain or frequency is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rising")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} is below unity at the first frequency")

@@ -1,6 +1,9 @@
 * Complementary-input two-stage amplifier with class-AB output
-* sizes from sizing run amp_typ (make sizing, build/sizing/amp_typ.json),
-* rounded. Mirror, cascode-bias and class-AB bias devices are set by hand.
+* Sizes are from the sizing run amp_typ on its first fits (one drain voltage
+* of 0.4 V), rounded. Mirror, cascode-bias and class-AB bias devices are set
+* by hand. The mended fits and equations now ask for shorter cascodes and
+* output devices (l_cas 0.47 um, l_out 0.34 um), and the circuit keeps the
+* earlier sizes, which meet every stability row.
 
 .subckt cp_amp inp inn out vdd vss bias
 

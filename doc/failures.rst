@@ -163,3 +163,31 @@ dump switches were 0.66 um apart, which left a 0.30 um gap in pSD against
 on a 0.16 um device strip left 108 Metal1 notches (M1.b), because the kit's
 device strips are narrower than a Via1 with its enclosure. Every column of
 vias on a strip is now covered by one Metal1 pad.
+
+Amplifier gain predicted 2.9 dB low by the sizing
+-------------------------------------------------
+
+The sizing predicted 80.0 dB of gain and 14.0 MHz of unity-gain bandwidth at
+typical, where ngspice gives 82.9 dB and 10.9 MHz for ``cp_amp`` in a follower
+loop. Three causes were found in the operating point of the drawn amplifier
+(ngspice ``op`` of the follower in ``tests/cases/amp_gain_typ.sp``). The fits
+took every device at a drain-source voltage of 0.4 V, while the devices sit
+between 0.13 V (NMOS cascodes) and 0.93 V (PMOS pair). The equations treated
+the folded stage as one output node, while the floating class-AB pair lets the
+two output gates swing by 648 and 105 per volt of input, and they left out the
+cascodes' body effect. At mid-rail the PMOS tail is near triode, so the PMOS
+pair carries 1.7 uA of its planned 3 uA. The fits now take the drain-source
+voltage as a fourth input and fit gmb as well, and the equations solve both
+gate nodes. Fed with the simulated operating point, they give 83.6 dB and 12.2
+MHz (``make test``, ``tests/test_sizing_gain.py``). The gain test's tolerance
+is now 1.5 dB instead of 6 dB. The held-out gds error of the quadratic fits is
+5.4% (NMOS) and 10.5% (PMOS) RMS. The held-out samples are the held-out
+geometries at every drain voltage and every geometry at the held-out drain
+voltages (0.15, 0.3, 0.55 and 0.85 V), so they span more than the single drain
+voltage of the first fits (2.4% and 7.1% there). Leaving out the samples
+within 50 mV of saturation gave 3.4% and 7.9% but moved the predicted gain 2
+dB away from ngspice, because the NMOS cascodes work there. The PMOS figure
+stays above the 3.5% average device-model error that "PolyGP: Improving
+GP-Based Analog Optimization through Accurate High-Order Monomials and
+Semidefinite Relaxation" reports in Section 1, where each input spans 4X about
+its centre (Section 4). The sweeps here span three decades of current density.

@@ -29,55 +29,112 @@ def output_currents(idle, load):
     return max(root_n ** 2, floor), max(root_p ** 2, floor)
 
 
-def performance(size, models, load=0.0, pairs=("nmos", "pmos")):
+# Drain-source voltages in V at mid-rail, from the bias plan
+PLANNED_VDS = {
+    "in_n": 0.7, "in_p": 0.9,
+    "src": 0.25, "snk": 0.2,
+    "cas_p": 0.3, "cas_n": 0.15,
+    "float_n": 0.27, "float_p": 0.27,
+    "out_n": 0.6, "out_p": 0.6,
+}
+
+# Share of the right-hand branch that the floating NMOS carries
+# The class-AB gate stacks bias the floating PMOS near its threshold, so it
+# carries only a small part of the branch current at idle.
+FLOAT_NMOS_SHARE = 0.9
+
+KINDS = dict(in_n="nmos", in_p="pmos", src="pmos", snk="nmos", cas_p="pmos", cas_n="nmos",
+             float_n="nmos", float_p="pmos", out_n="nmos", out_p="pmos")
+GEOMETRY = dict(in_n=("w_in_n", "l_in_n"), in_p=("w_in_p", "l_in_p"),
+                src=("w_src", "l_src"), snk=("w_snk", "l_snk"),
+                cas_p=("w_cas_p", "l_cas"), cas_n=("w_cas_n", "l_cas"),
+                float_n=("w_float_n", "l_float"), float_p=("w_float_p", "l_float"),
+                out_n=("w_out_n", "l_out"), out_p=("w_out_p", "l_out"))
+
+
+def planned_operating(load=0.0, pairs=("nmos", "pmos")):
+    """Drain current in A and VDS in V of every sized device, from the bias plan."""
+    half_tail = TAIL_CURRENT / 2
+    branch = FOLD_CURRENT - half_tail
+    i_n, i_p = output_currents(IDLE_CURRENT, load)
+    currents = {
+        "in_n": half_tail if "nmos" in pairs else 0.0,
+        "in_p": half_tail if "pmos" in pairs else 0.0,
+        "src": FOLD_CURRENT, "snk": branch + half_tail,
+        "cas_p": branch, "cas_n": branch,
+        "float_n": FLOAT_NMOS_SHARE * branch, "float_p": (1 - FLOAT_NMOS_SHARE) * branch,
+        "out_n": i_n, "out_p": i_p,
+    }
+    return {role: (current, PLANNED_VDS[role]) for role, current in currents.items()}
+
+
+def first_stage(gm_n, gm_p, g_up, g_down, floating):
+    """Gate voltages of both output devices per volt of differential input.
+
+    The right-hand cascode of the NMOS pair's fold feeds the PMOS output gate
+    (node p), and the bottom mirror feeds the NMOS output gate (node n) with
+    the PMOS pair and the mirrored left half of the NMOS pair. The floating
+    class-AB pair couples both nodes. floating holds gm and gds of the
+    floating NMOS (drain p, source n) and PMOS (source p, drain n). Returns
+    (v_p, v_n), both of the sign of the output for a rising inverting input.
+    Derived here from nodal analysis of the two nodes.
+    """
+    pull_p = gm_n / 2
+    pull_n = gm_p + gm_n / 2
+    gm_fn, gds_fn, gm_fp, gds_fp = floating
+    coupling = gds_fn + gds_fp
+    matrix = [[g_up + gm_fp + coupling, -(gm_fn + coupling)],
+              [-(gm_fp + coupling), g_down + gm_fn + coupling]]
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    v_p = (pull_p * matrix[1][1] - matrix[0][1] * pull_n) / determinant
+    v_n = (matrix[0][0] * pull_n - matrix[1][0] * pull_p) / determinant
+    return v_p, v_n
+
+
+def performance(size, models, load=0.0, pairs=("nmos", "pmos"), operating=None):
     """Gain, poles, unity-gain bandwidth and phase margin of one sizing.
 
     size holds W and L in um, Cc in F and Rz in ohm. models maps device kind
-    to fitted gm, gds and cgs. pairs names the input pairs that conduct.
+    to fitted gm, gmb, gds and cgs. pairs names the input pairs that conduct.
+    operating maps each device role to its drain current in A and VDS in V,
+    and defaults to the bias plan.
     """
-    nmos, pmos = models["nmos"], models["pmos"]
-    half_tail = TAIL_CURRENT / 2 * 1e6
-    branch = (FOLD_CURRENT - TAIL_CURRENT / 2) * 1e6
-    sink = branch + half_tail
+    if operating is None:
+        operating = planned_operating(load, pairs)
 
-    def quantity(model, quantity_name, width, length, current_ua):
-        return model[quantity_name](width, length, current_ua)
+    def quantity(role, name):
+        current, vds = operating[role]
+        if current <= 0:
+            return 0.0
+        width, length = (size[key] for key in GEOMETRY[role])
+        return models[KINDS[role]][name](width, length, current * 1e6, vds)
 
     # Input pairs
-    gm_in = 0.0
-    gds_npair = gds_ppair = 0.0
-    if "nmos" in pairs:
-        gm_in += quantity(nmos, "gm", size["w_in_n"], size["l_in_n"], half_tail)
-        gds_npair = quantity(nmos, "gds", size["w_in_n"], size["l_in_n"], half_tail)
-    if "pmos" in pairs:
-        gm_in += quantity(pmos, "gm", size["w_in_p"], size["l_in_p"], half_tail)
-        gds_ppair = quantity(pmos, "gds", size["w_in_p"], size["l_in_p"], half_tail)
+    gm_n = quantity("in_n", "gm")
+    gm_p = quantity("in_p", "gm")
+    gm_in = gm_n + gm_p
 
-    # Folded stage output resistance
-    top_source = quantity(pmos, "gds", size["w_src"], size["l_src"], FOLD_CURRENT * 1e6)
-    bottom_sink = quantity(nmos, "gds", size["w_snk"], size["l_snk"], sink)
-    gm_cp = quantity(pmos, "gm", size["w_cas_p"], size["l_cas"], branch)
-    gds_cp = quantity(pmos, "gds", size["w_cas_p"], size["l_cas"], branch)
-    gm_cn = quantity(nmos, "gm", size["w_cas_n"], size["l_cas"], branch)
-    gds_cn = quantity(nmos, "gds", size["w_cas_n"], size["l_cas"], branch)
-    r_up = gm_cp / gds_cp / (top_source + gds_npair)
-    r_down = gm_cn / gds_cn / (bottom_sink + gds_ppair)
-    r_first = r_up * r_down / (r_up + r_down)
+    # Folded cascode outputs, with the body effect of the cascodes
+    gm_cp = quantity("cas_p", "gm")
+    gm_cn = quantity("cas_n", "gm")
+    r_up = ((gm_cp + quantity("cas_p", "gmb")) / quantity("cas_p", "gds")
+            / (quantity("src", "gds") + quantity("in_n", "gds")))
+    r_down = ((gm_cn + quantity("cas_n", "gmb")) / quantity("cas_n", "gds")
+              / (quantity("snk", "gds") + quantity("in_p", "gds")))
+    floating = (quantity("float_n", "gm") + quantity("float_n", "gmb"), quantity("float_n", "gds"),
+                quantity("float_p", "gm") + quantity("float_p", "gmb"), quantity("float_p", "gds"))
+    v_p, v_n = first_stage(gm_n, gm_p, 1 / r_up, 1 / r_down, floating)
 
-    # Class-AB output stage
-    i_n, i_p = output_currents(IDLE_CURRENT, load)
-    gm_out = (quantity(nmos, "gm", size["w_out_n"], size["l_out"], i_n * 1e6)
-              + quantity(pmos, "gm", size["w_out_p"], size["l_out"], i_p * 1e6))
-    gds_out = (quantity(nmos, "gds", size["w_out_n"], size["l_out"], i_n * 1e6)
-               + quantity(pmos, "gds", size["w_out_p"], size["l_out"], i_p * 1e6))
-    gain = gm_in * r_first * gm_out / gds_out
+    # Class-AB output stage, driven on both gates
+    gm_out_n = quantity("out_n", "gm")
+    gm_out_p = quantity("out_p", "gm")
+    gm_out = gm_out_n + gm_out_p
+    gds_out = quantity("out_n", "gds") + quantity("out_p", "gds")
+    gain = (gm_out_p * v_p + gm_out_n * v_n) / gds_out
 
     # Node capacitances
-    c_gate = (quantity(nmos, "cgs", size["w_out_n"], size["l_out"], i_n * 1e6)
-              + quantity(pmos, "cgs", size["w_out_p"], size["l_out"], i_p * 1e6))
-    c_fold = (quantity(pmos, "cgs", size["w_cas_p"], size["l_cas"], branch)
-              + quantity(pmos, "cgs", size["w_src"], size["l_src"], FOLD_CURRENT * 1e6) / 3
-              + WIRE_CAPACITANCE)
+    c_gate = quantity("out_n", "cgs") + quantity("out_p", "cgs")
+    c_fold = quantity("cas_p", "cgs") + quantity("src", "cgs") / 3 + WIRE_CAPACITANCE
     c_one = c_gate + WIRE_CAPACITANCE
     c_out = LOAD_CAPACITANCE
     cc = size["cc"]
@@ -92,6 +149,7 @@ def performance(size, models, load=0.0, pairs=("nmos", "pmos")):
     margin = (math.pi / 2 - math.atan(unity / pole2) - math.atan(unity / pole3)
               - math.atan(unity / pole_rz) + math.atan(unity / zero))
     return dict(gain=gain, gain_db=20 * math.log10(gain), gm_in=gm_in, gm_out=gm_out,
-                r_first=r_first, ugb_hz=unity / (2 * math.pi), pole2_hz=pole2 / (2 * math.pi),
-                pole3_hz=pole3 / (2 * math.pi), zero_hz=zero / (2 * math.pi),
-                phase_margin_deg=math.degrees(margin), i_out_n=i_n, i_out_p=i_p)
+                stage1_p=v_p, stage1_n=v_n, ugb_hz=unity / (2 * math.pi),
+                pole2_hz=pole2 / (2 * math.pi), pole3_hz=pole3 / (2 * math.pi),
+                zero_hz=zero / (2 * math.pi), phase_margin_deg=math.degrees(margin),
+                i_out_n=operating["out_n"][0], i_out_p=operating["out_p"][0])

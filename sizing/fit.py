@@ -77,13 +77,13 @@ def relative_errors(predicted, measured):
     return float(np.sqrt(np.mean(error ** 2))), float(np.max(error))
 
 
-# Inputs are W and L in um and Id in uA, scaled to the middle of the grids
-SCALE = (6.0, 0.7, 10.0)
-QUANTITIES = ("gm", "gds", "cgs")
+# Inputs are W and L in um, Id in uA and VDS in V, scaled to the middle of the grids
+SCALE = (6.0, 0.7, 10.0, 0.4)
+QUANTITIES = ("gm", "gmb", "gds", "cgs")
 
 
 def inputs(samples):
-    return np.array([[s["w"], s["l"], s["id"] * 1e6] for s in samples])
+    return np.array([[s["w"], s["l"], s["id"] * 1e6, s["vds"]] for s in samples])
 
 
 def fit_devices(samples, degree=2):
@@ -104,7 +104,7 @@ def fit_report(samples, models, kind, quantity, group="check"):
     if not chosen:
         raise ValueError(f"no {group} samples for {kind}")
     x = inputs(chosen)
-    predicted = models[kind][quantity](x[:, 0], x[:, 1], x[:, 2])
+    predicted = models[kind][quantity](*x.T)
     return relative_errors(predicted, [s[quantity] for s in chosen])
 
 

@@ -19,7 +19,8 @@ BOUNDS = {
 NAMES = tuple(BOUNDS)
 
 # Mirror devices, set by the bias unit rather than by the run
-FIXED = {"w_src": 9.0, "l_src": 1.0, "w_snk": 6.0, "l_snk": 2.0}
+FIXED = {"w_src": 9.0, "l_src": 1.0, "w_snk": 6.0, "l_snk": 2.0,
+         "w_float_n": 1.0, "w_float_p": 2.0, "l_float": 0.5}
 
 # Targets of the run
 MIN_GAIN_DB = 80.0
@@ -77,13 +78,16 @@ def constraints(size, models):
     # Keep cascodes at high gm/Id
     fold = amplifier.FOLD_CURRENT * 1e6
     branch = fold - amplifier.TAIL_CURRENT / 2 * 1e6
-    values.append(nmos["gm"](size["w_cas_n"], size["l_cas"], branch) / (branch * 1e-6) - 16)
-    values.append(pmos["gm"](size["w_cas_p"], size["l_cas"], branch) / (branch * 1e-6) - 16)
+    vds = amplifier.PLANNED_VDS
+    values.append(nmos["gm"](size["w_cas_n"], size["l_cas"], branch, vds["cas_n"])
+                  / (branch * 1e-6) - 16)
+    values.append(pmos["gm"](size["w_cas_p"], size["l_cas"], branch, vds["cas_p"])
+                  / (branch * 1e-6) - 16)
 
     # Output devices must carry the peak current in saturation
     peak = PEAK_CURRENT * 1e6
-    values.append(nmos["gm"](size["w_out_n"], size["l_out"], peak) / PEAK_CURRENT - 6)
-    values.append(pmos["gm"](size["w_out_p"], size["l_out"], peak) / PEAK_CURRENT - 6)
+    values.append(nmos["gm"](size["w_out_n"], size["l_out"], peak, vds["out_n"]) / PEAK_CURRENT - 6)
+    values.append(pmos["gm"](size["w_out_p"], size["l_out"], peak, vds["out_p"]) / PEAK_CURRENT - 6)
 
     # Nulling resistor above 1/gm of the weakest output state
     weakest = min(r["gm_out"] for r in results.values())

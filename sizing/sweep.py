@@ -14,7 +14,7 @@ MODEL_LIB = f"{PDK_ROOT}/{PDK}/libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = f"{PDK_ROOT}/{PDK}/libs.tech/ngspice/.spiceinit"
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-QUANTITIES = ("ids", "gm", "gds", "cgs", "vdss")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "cgs", "vdss")
 
 # Geometry grids in um (training and held-out validation)
 TRAIN_WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
@@ -22,8 +22,11 @@ TRAIN_LENGTHS = (0.25, 0.5, 1.0, 2.0)
 CHECK_WIDTHS = (1.4, 2.8, 5.6, 11.3, 22.6)
 CHECK_LENGTHS = (0.35, 0.7, 1.4)
 
-# Bias of every swept device
-VDS = 0.4
+# Drain-source voltages in V, training and held-out validation
+TRAIN_VDS = (0.1, 0.2, 0.4, 0.7, 1.0)
+CHECK_VDS = (0.15, 0.3, 0.55, 0.85)
+
+# Gate sweep of every device
 VGS_STOP = 1.2
 VGS_STEP = 0.005
 
@@ -31,7 +34,10 @@ VGS_STEP = 0.005
 CURRENTS = tuple(0.5e-6 * 2 ** (k / 2) for k in range(18))
 DENSITY_RANGE = (0.02e-6, 20e-6)  # A per um of width
 
-# Saturation voltage limit that keeps every sample in saturation at VDS
+# Saturation voltage limit of the samples
+# Samples reach down to the edge of saturation, where the amplifier's NMOS
+# cascodes sit. Leaving them out halved the held-out gds error but moved the
+# predicted gain 2 dB away from ngspice.
 VDSAT_LIMIT = 0.3
 
 
@@ -40,6 +46,16 @@ def geometries():
     rows = [("train", w, l) for w in TRAIN_WIDTHS for l in TRAIN_LENGTHS]
     rows += [("check", w, l) for w in CHECK_WIDTHS for l in CHECK_LENGTHS]
     return rows
+
+
+def drain_voltages():
+    """Return (set, VDS) for every sweep deck, VDS in V."""
+    return [("train", v) for v in TRAIN_VDS] + [("check", v) for v in CHECK_VDS]
+
+
+def sample_set(geometry_set, vds_set):
+    """A sample is held out when its geometry or its drain voltage is."""
+    return "train" if geometry_set == vds_set == "train" else "check"
 
 
 def junction(width_um):
@@ -58,14 +74,14 @@ def vector_name(kind, index, quantity):
     return f"@n.{instance_name(index)}.{inner}[{quantity}]"
 
 
-def write_deck(kind, path, data_file, corner="mos_tt"):
-    """Write the DC sweep deck of one device type."""
-    lines = [f"* {kind} sweep for sizing fits", f".lib {MODEL_LIB} {corner}",
+def write_deck(kind, path, data_file, vds, corner="mos_tt"):
+    """Write the DC sweep deck of one device type at one drain voltage."""
+    lines = [f"* {kind} sweep for sizing fits at {vds} V", f".lib {MODEL_LIB} {corner}",
              ".option num_threads=1", ".temp 27"]
 
-    # Drain at VDS from the source, gate swept by vg
+    # Drain at vds from the source, gate swept by vg
     sign = 1 if kind == "nmos" else -1
-    lines.append(f"vd d 0 {sign * VDS}")
+    lines.append(f"vd d 0 {sign * vds}")
     lines.append("vg g 0 0" if kind == "nmos" else "vg 0 g 0")
     names = []
     for index, (_, width, length) in enumerate(geometries()):
@@ -101,10 +117,10 @@ def read_table(path):
 
 
 def sample_at_currents(vgs, curves, currents=CURRENTS):
-    """Interpolate gm, gds and cgs at target drain currents.
+    """Interpolate gm, gmb, gds and cgs at target drain currents.
 
-    curves holds ids, gm, gds and cgs against vgs. Returns rows of
-    (id, vgs, gm, gds, cgs, vdss) for every target current reached inside
+    curves holds ids, gm, gmb, gds and cgs against vgs. Returns rows of
+    (id, vgs, gm, gmb, gds, cgs, vdss) for every target current reached inside
     the sweep. Interpolation runs on log current, so ids must rise with vgs.
     """
     vgs = np.asarray(vgs, dtype=float)
@@ -123,13 +139,13 @@ def sample_at_currents(vgs, curves, currents=CURRENTS):
             continue
         gate = float(np.interp(target, log_ids, vgs))
         values = [float(np.interp(gate, vgs, np.asarray(curves[q], dtype=float)))
-                  for q in ("gm", "gds", "cgs", "vdss")]
+                  for q in ("gm", "gmb", "gds", "cgs", "vdss")]
         rows.append((current, gate, *values))
     return rows
 
 
-def collect(kind, table_path):
-    """Turn one raw sweep table into sample rows for the fits."""
+def collect(kind, table_path, vds, vds_set="train"):
+    """Turn one raw sweep table at one drain voltage into sample rows for the fits."""
     names, data = read_table(table_path)
     vgs = data[:, 0]
     column = {name: i for i, name in enumerate(names)}
@@ -143,11 +159,12 @@ def collect(kind, table_path):
         # Drop the flat subthreshold floor where ids is not yet rising
         start = int(np.argmax(curves["ids"] > 1e-10))
         trimmed = {q: v[start:] for q, v in curves.items()}
-        for current, gate, gm, gds, cgs, vdsat in sample_at_currents(vgs[start:], trimmed):
+        for current, gate, gm, gmb, gds, cgs, vdsat in sample_at_currents(vgs[start:], trimmed):
             density = current / width
-            if DENSITY_RANGE[0] <= density <= DENSITY_RANGE[1] and vdsat <= VDSAT_LIMIT:
-                samples.append(dict(kind=kind, set=group, w=width, l=length, id=current,
-                                    vgs=gate, gm=gm, gds=gds, cgs=cgs))
+            if DENSITY_RANGE[0] <= density <= DENSITY_RANGE[1] and vdsat <= min(VDSAT_LIMIT, vds):
+                samples.append(dict(kind=kind, set=sample_set(group, vds_set), w=width,
+                                    l=length, id=current, vds=vds, vgs=gate, vdsat=vdsat, gm=gm, gmb=gmb,
+                                    gds=gds, cgs=cgs))
     return samples
 
 
@@ -167,27 +184,37 @@ def run_ngspice(deck, workdir, timeout=300):
     return log
 
 
-def sweep(build_dir):
-    """Run both device sweeps, two ngspice jobs at once, and return all samples."""
+def sweep(build_dir, jobs=2):
+    """Run every device and drain-voltage sweep, two ngspice jobs at once, and return all samples."""
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
-    jobs = []
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
     shutil.copy(SPICEINIT, build_dir / ".spiceinit")
-    for kind in DEVICES:
-        deck = build_dir / f"sweep_{kind}.sp"
-        write_deck(kind, deck, f"sweep_{kind}.txt")
-        print(f"sweep: starting ngspice on {deck.name}", flush=True)
-        log = open(build_dir / f"sweep_{kind}.log", "w")
-        jobs.append((kind, subprocess.Popen(["ngspice", "-b", deck.name], cwd=build_dir,
-                                            env=env, stdout=log, stderr=subprocess.STDOUT), log))
+    waiting = [(kind, group, vds) for kind in DEVICES for group, vds in drain_voltages()]
+    running = []
     samples = []
-    for kind, process, log in jobs:
+
+    # Keep at most jobs ngspice runs going
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            kind, group, vds = waiting.pop(0)
+            stem = f"sweep_{kind}_{vds * 1000:.0f}mv"
+            write_deck(kind, build_dir / f"{stem}.sp", f"{stem}.txt", vds)
+            print(f"sweep: starting ngspice on {stem}.sp", flush=True)
+            log = open(build_dir / f"{stem}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=build_dir, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running.append((kind, group, vds, stem, process, log))
+        kind, group, vds, stem, process, log = running.pop(0)
         code = process.wait(timeout=600)
         log.close()
         if code != 0:
-            raise RuntimeError(f"ngspice failed on sweep_{kind}.sp, exit {code}")
-        rows = collect(kind, build_dir / f"sweep_{kind}.txt")
-        print(f"sweep: {kind} gave {len(rows)} samples", flush=True)
+            raise RuntimeError(f"ngspice failed on {stem}.sp, exit {code}")
+
+        # ngspice exits 0 after a missing vector, so read its log as well
+        if "error" in (build_dir / f"{stem}.log").read_text().lower():
+            raise RuntimeError(f"ngspice reported an error on {stem}.sp (see {stem}.log)")
+        rows = collect(kind, build_dir / f"{stem}.txt", vds, group)
+        print(f"sweep: {stem} gave {len(rows)} samples", flush=True)
         samples += rows
     return samples

@@ -239,12 +239,38 @@ def test_double_injection_recovers_loop_gain_with_loading():
     assert np.allclose(measure.loop_gain(tv, ti), true, rtol=1e-9)
 
 
+def test_phase_margin_factor_two_and_sign():
+    f = np.logspace(1, 9, 801)
+    crossover, margin = measure.phase_margin(f, one_pole_loop(f, 1e4, 1e3, 2e7))
+    doubled, doubled_margin = measure.phase_margin(f, one_pole_loop(f, 2e4, 1e3, 2e7))
+    print(f"gain doubled: crossover {crossover / 1e6:.2f} -> {doubled / 1e6:.2f} MHz, "
+          f"margin {margin:.1f} -> {doubled_margin:.1f} deg")
+    assert doubled / crossover > 1.6
+    assert doubled_margin < margin - 5
+
+    # Positive feedback leaves no margin
+    _, inverted = measure.phase_margin(f, -one_pole_loop(f, 1e4, 1e3, 2e7))
+    print(f"inverted loop margin {inverted:.1f} deg")
+    assert abs(inverted - margin) > 150
+
+
 def test_phase_margin_needs_gain_above_unity():
     f = np.logspace(3, 6, 10)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(f, np.full(10, 0.5 + 0j))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(f, np.full(10, 5 + 0j))
+
+
+def test_phase_margin_rejects_garbled_sweeps():
+    f = np.logspace(3, 9, 200)
+    gain = one_pole_loop(f, 1000, 10e3, 10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f[::-1], gain)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, gain[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, np.where(f > 1e5, np.nan, gain))
 
 
 # settling and noise

@@ -21,11 +21,12 @@ cinject inn drive 1
 vdrive drive 0 dc 0 ac 1
 
 .control
-op
-ac dec 20 10 1g
-let loop = -v(out)/v(inn)
 set wr_singlescale
 set wr_vecnames
+op
+wrdata amp_op.txt @n.xamp.xn1.nsg13_lv_nmos[ids] @n.xamp.xn1.nsg13_lv_nmos[vds] @n.xamp.xp1.nsg13_lv_pmos[ids] @n.xamp.xp1.nsg13_lv_pmos[vds] @n.xamp.xps2.nsg13_lv_pmos[ids] @n.xamp.xps2.nsg13_lv_pmos[vds] @n.xamp.xns2.nsg13_lv_nmos[ids] @n.xamp.xns2.nsg13_lv_nmos[vds] @n.xamp.xpc2.nsg13_lv_pmos[ids] @n.xamp.xpc2.nsg13_lv_pmos[vds] @n.xamp.xnc2.nsg13_lv_nmos[ids] @n.xamp.xnc2.nsg13_lv_nmos[vds] @n.xamp.xnf2.nsg13_lv_nmos[ids] @n.xamp.xnf2.nsg13_lv_nmos[vds] @n.xamp.xpf2.nsg13_lv_pmos[ids] @n.xamp.xpf2.nsg13_lv_pmos[vds] @n.xamp.xno.nsg13_lv_nmos[ids] @n.xamp.xno.nsg13_lv_nmos[vds] @n.xamp.xpo.nsg13_lv_pmos[ids] @n.xamp.xpo.nsg13_lv_pmos[vds]
+ac dec 20 10 1g
+let loop = -v(out)/v(inn)
 wrdata amp_gain_typ.txt real(loop) imag(loop)
 .endc
 .end

@@ -1,0 +1,32 @@
+"""Command line of the model"""
+
+import argparse
+import sys
+
+from benches import measure
+
+from . import bench, records
+from .spice import ModelError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="the model bench at the corner that signoff sets")
+    record = commands.add_parser("records", help="the model over the whole range at every corner")
+    record.add_argument("--out", default="build/model")
+    record.add_argument("--step-mv", type=float, default=5.0)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "bench":
+            bench.main()
+        else:
+            records.main(arguments.out, arguments.step_mv)
+    except (ModelError, measure.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+Replica amplifier and dump buffer in place, cells in tri-state
+
+.csparam low={vout_low}
+.csparam high={vout_high}
+.csparam step={vout_step}
+.csparam diff_low={diff_low}
+.csparam diff_high={diff_high}
+.csparam diff_step={diff_step}
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* static controls through 100 ohm, both cells on the dump node
+vupen upen_s 0 0
+rupen upen_s up_en 100
+vdnen dnen_s 0 0
+rdnen dnen_s dn_en 100
+vupf upf_s 0 0
+rupf upf_s up_frc 100
+vdnf dnf_s 0 0
+rdnf dnf_s dn_frc 100
+vpre pre_s 0 0
+rpre pre_s pre 100
+vup up_s 0 0
+rup up_s up 100
+vdn dn_s 0 0
+rdn dn_s dn 100
+
+* bias, drivers and cells
+xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
+xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd 0 cp_drive
+xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 cp_core
+
+* dump buffer with its decoupling
+xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp
+xcdump dump 0 cap_cmim w=36u l=36u
+
+* replica amplifier with its zero and the vbn filter
+xreplica rep amp_in vbn vdd 0 ibias_rep cp_amp
+xrz rep zmid 0 rppd w=1u l=53u
+xcz zmid 0 cap_cmim w=82u l=82u
+xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xcvbn vbnf 0 cap_cmim w=82u l=82u
+
+* output held, amplifier inputs and replica node beside it
+vset hold 0 {vout}
+vout cpout hold 0
+vamp_in amp_in hold 0
+vdiff rep_s hold 0
+vrep rep rep_s 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* replica input swept against the output
+dc vdiff $&diff_low $&diff_high $&diff_step vset $&low $&high $&step
+wrdata amps.txt v(hold) v(vbn) v(dump) i(vout) i(vamp_in) i(vrep)
+.endc
+.end

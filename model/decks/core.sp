@@ -1,0 +1,72 @@
+Current cells against their replica at held drain voltages
+
+.param steer=1
+.csparam low={vout_low}
+.csparam high={vout_high}
+.csparam step={vout_step}
+.csparam vbn_low={vbn_low}
+.csparam vbn_high={vbn_high}
+.csparam vbn_step={vbn_step}
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* static controls through 100 ohm, one cell forced on
+vupen upen_s 0 0
+rupen upen_s up_en 100
+vdnen dnen_s 0 0
+rdnen dnen_s dn_en 100
+vupf upf_s 0 {steer > 0 ? vdd : 0}
+rupf upf_s up_frc 100
+vdnf dnf_s 0 {steer < 0 ? vdd : 0}
+rdnf dnf_s dn_frc 100
+vpre pre_s 0 0
+rpre pre_s pre 100
+vup up_s 0 0
+rup up_s up 100
+vdn dn_s 0 0
+rdn dn_s dn 100
+
+* bias and drivers
+xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
+xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd 0 cp_drive
+
+* bias inputs of both amplifiers
+xload_dump ibias_dump ibias_dump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* cells with their own supply currents measured
+vcore_vdd vdd core_vdd 0
+vcore_vss core_vss 0 0
+xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep core_vdd core_vss cp_core
+
+* trim gate voltage held, main trim gates through the macro's filter
+vvbn vbn 0 {vbn}
+xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xcvbn vbnf 0 cap_cmim w=82u l=82u
+
+* output, dump and replica nodes held together
+vset hold 0 {vout}
+vout cpout hold 0
+vdump dump hold 0
+vrep rep hold 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* bias gates at the start point
+op
+wrdata core_gates.txt v(vbp) v(vcp) v(vcn) v(vbn0)
+
+* sweep with UP on the output, then DN
+dc vset $&low $&high $&step vvbn $&vbn_low $&vbn_high $&vbn_step
+wrdata core_up.txt v(vbn) i(vout) i(vdump) i(vrep) i(vcore_vdd) i(vcore_vss)
+alterparam steer=-1
+reset
+dc vset $&low $&high $&step vvbn $&vbn_low $&vbn_high $&vbn_step
+wrdata core_down.txt v(vbn) i(vout) i(vdump) i(vrep) i(vcore_vdd) i(vcore_vss)
+.endc
+.end

@@ -1,0 +1,56 @@
+Switch drivers pulsing the cells into a held output
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* static controls through 100 ohm, normal mode
+vupen upen_s 0 {vdd}
+rupen upen_s up_en 100
+vdnen dnen_s 0 {vdd}
+rdnen dnen_s dn_en 100
+vupf upf_s 0 0
+rupf upf_s up_frc 100
+vdnf dnf_s 0 0
+rdnf dnf_s dn_frc 100
+vpre pre_s 0 0
+rpre pre_s pre 100
+
+* PFD pulses at 625 MHz, UP and DN overlapping 200 ps
+vup up_s 0 pulse(0 {vdd} 0.2n 30p 30p 170p 1.6n)
+rup up_s up 100
+vdn dn_s 0 pulse(0 {vdd} 0.2n 30p 30p 170p 1.6n)
+rdn dn_s dn 100
+
+* bias, drivers and cells
+xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
+xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd 0 cp_drive
+xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 cp_core
+
+* bias input of the replica amplifier
+xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* dump buffer with its decoupling
+xbuffer hold dump dump vdd 0 ibias_dump cp_amp
+xcdump dump 0 cap_cmim w=36u l=36u
+
+* trim gate voltage held, main trim gates through the macro's filter
+vvbn vbn 0 {vbn}
+xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xcvbn vbnf 0 cap_cmim w=82u l=82u
+
+* output and replica nodes held together
+vset hold 0 {vout}
+vout cpout hold 0
+vrep rep hold 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* four cycles after the first
+tran 2p 8.4n 0 5p
+wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
+.endc
+.end
