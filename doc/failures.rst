@@ -191,3 +191,18 @@ stays above the 3.5% average device-model error that "PolyGP: Improving
 GP-Based Analog Optimization through Accurate High-Order Monomials and
 Semidefinite Relaxation" reports in Section 1, where each input spans 4X about
 its centre (Section 4). The sweeps here span three decades of current density.
+
+Model stopped by a large amplifier offset
+-----------------------------------------
+
+With one device of the amplifier's NMOS input pair at half its width (the
+planted fault on ``cp_amp``), the ``model`` testbench stopped instead of
+giving figures, because its search for the replica amplifier's input error
+spanned only 10 mV either way, while the fault moves it by 54 mV. Its fine
+DC sweeps also stopped one point short there, because the sweep end lay only
+a thousandth of a step past the last point. The coarse search now spans
+100 mV either way in 1 mV steps, and every sweep ends half a step past its
+last point. With the fault the model gives a dump buffer offset of 60 mV and
+a net charge of 8.1 fC at typical, and still agrees with the extracted core's
+mismatch within 0.009 percentage points (``signoff sim`` of the ``model``
+testbench at typical on a patched copy).

@@ -20,10 +20,12 @@ VBN_MARGIN = 0.1
 VBN_STEP = 0.02
 
 # replica amplifier input, a coarse search and then a fine one about the crossings
-DIFF_SPAN = 10e-3
-DIFF_COARSE = 0.2e-3
-DIFF_FINE_POINTS = 120
-DIFF_FINE_MARGIN = 0.2e-3
+# The coarse search spans 100 mV either way, so that an amplifier with a large
+# systematic offset still gives its figures instead of stopping the model.
+DIFF_SPAN = 100e-3
+DIFF_COARSE = 1e-3
+DIFF_FINE_POINTS = 240
+DIFF_FINE_MARGIN = 1e-3
 
 # driver bench: pulses from 0.2 ns at 625 MHz, three whole cycles from 2.8 ns
 PERIOD = 1.6e-9
@@ -67,8 +69,8 @@ def output_range(vdd, intervals):
 def sweep(points):
     """.param values that make an ngspice sweep land on the points."""
     step = (points[-1] - points[0]) / max(len(points) - 1, 1)
-    # A sweep may stop one point short on rounding, so its end is nudged past the last point.
-    return points[0], points[-1] + step * 1e-3, step if len(points) > 1 else 1.0
+    # A sweep may stop one point short on rounding, so its end is set half a step past the last point.
+    return points[0], points[-1] + step * 0.5, step if len(points) > 1 else 1.0
 
 
 def check_points(found, expected, what):

@@ -286,3 +286,14 @@ def test_run_fails_when_a_table_is_missing(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "ngspice_silent")
     with pytest.raises(ModelError, match="wrote no"):
         spice.run(str(tmp_path), "cells", "title\n.end\n", "", ["core_up.txt"])
+
+
+def test_sweep_ends_half_a_step_past_the_last_point():
+    # A fine search about a 30 mV offset stopped one point short with a smaller margin
+    points = np.linspace(-0.0307139225, -0.0284962656, 241)
+    start, stop, step = blocks.sweep(points)
+    print(f"sweep {start:.6g} to {stop:.6g} by {step:.6g}")
+    assert start == points[0]
+    assert step == pytest.approx((points[-1] - points[0]) / 240)
+    assert stop - points[-1] == pytest.approx(step / 2)
+    assert blocks.sweep(np.array([0.6]))[2] == 1.0
