@@ -97,3 +97,14 @@ def test_missing_and_garbled_input(tmp_path):
     run, config = make_run(str(tmp_path / "corner"), ROWS + [("gain", "nocorner", 100.0)])
     with pytest.raises(results_table.TableError):
         results_table.build([(run, config)])
+
+
+def test_bars_are_escaped(tmp_path):
+    path = str(tmp_path / "table.rst")
+    results_table.write([["leak", "|output current| in tri-state", "at most 20 nA", "", "", "0.96",
+                          "extracted core", "met"]], path, "a test run")
+    with open(path) as handle:
+        text = handle.read()
+    print(text)
+    assert "\\|output current\\| in tri-state" in text
+    assert "a test run" in text.splitlines()[0]

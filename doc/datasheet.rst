@@ -1,0 +1,323 @@
+huimatch charge pump
+====================
+
+huimatch is a 100 uA charge-pump hard macro for the clock-and-data-recovery
+PLL of an optical-link transceiver, in IHP SG13G2 with sg13_lv devices only.
+It takes UP and DN pulses from a phase-frequency detector at up to 625 MHz and
+delivers a matched current into your loop filter. Its main figure is the
+untrimmed mismatch between the UP and DN currents across the output range,
+because that mismatch sets the static phase offset and the reference spurs.
+
+Four 25 uA UP units and four 25 uA DN units are cascoded and steered by
+differential switches, either to ``cpout`` or to a dump node that a buffer
+holds at ``cpout``. A quarter-scale replica branch with its own amplifier sets
+the DN gate voltage until the replica's UP and DN currents are equal at the
+voltage of ``cpout``, so the main cells match to within device mismatch with no
+trim. A transmission-gate mux brings ``cpout`` to an analog test pin, and the
+self-test sequencer ``cp_seq`` steps the pump through its test states for a
+production tester.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+   * - ``iref``
+     - in
+     - 10 uA reference current into the pin, sunk by an NMOS diode
+   * - ``up``, ``dn``
+     - in
+     - PFD pulses, active high, up to 625 MHz
+   * - ``up_en``, ``dn_en``
+     - in
+     - pass the PFD pulses (normal mode), from ``cp_seq``
+   * - ``up_frc``, ``dn_frc``
+     - in
+     - hold a cell on (self-test), from ``cp_seq``
+   * - ``test_sel``
+     - in
+     - connects ``cpout`` to ``atest``, from ``cp_seq``
+   * - ``pre``
+     - in
+     - precharges ``cpout`` to mid-rail and bypasses the bias filters, from ``cp_seq``
+   * - ``cpout``
+     - out
+     - pump output to the loop filter
+   * - ``atest``
+     - inout
+     - analog test pin
+
+The sequencer has the inputs ``clk`` (tester clock), ``rst_n``, ``pump_en``,
+``test_en`` and ``step``, and drives the six control pins above and
+``state[1:0]``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - 0 to 105 C
+   * - Reference current
+     - 10 uA
+   * - Output range
+     - 0.42 V to vdd - 0.42 V
+   * - PFD update rate
+     - up to 625 MHz, with 30 ps edges
+   * - UP and DN overlap in lock
+     - 200 ps
+   * - Reset (``rst_n`` low) after the supply is up
+     - at least 2 us
+   * - Loop filter that the precharge charges within that reset
+     - up to 150 pF in all (nominal value)
+   * - Tester clock of ``cp_seq``
+     - 10 MHz
+
+Normal operation
+----------------
+
+Hold ``rst_n`` low for at least 2 us after the supply has settled. While reset
+is asserted, ``cp_seq`` drives ``pre`` high and every enable low. ``cp_mux``
+then ties ``cpout`` to a mid-rail divider that charges the loop filter, and
+the bias filters are bypassed so that the bias settles quickly. A loop filter
+of up to 150 pF in all ends a 2 us reset with ``cpout`` inside the output
+range at slow. For a larger filter, hold reset longer in proportion to its
+capacitance. Without the precharge, a filter that starts at 0 V holds
+``cpout`` below the range and the replica loop drives the DN cells far above
+their current when pumping starts.
+
+After reset, hold ``test_en`` low and ``pump_en`` high. ``up_en`` and
+``dn_en`` then follow ``pump_en`` without a clock, so the tester clock can be
+stopped in the transceiver. The pump turns each PFD pulse into a current pulse
+into or out of ``cpout``. With ``pump_en`` low, both cells keep running into
+the dump node and ``cpout`` is in tri-state.
+
+Self-test
+---------
+
+With ``test_en`` high, ``test_sel`` connects ``cpout`` to ``atest``, and each
+rising edge of ``step`` moves the sequencer to its next state. ``step`` is
+synchronised to ``clk`` by two registers, so hold it high and low for at least
+two clock periods each. Hold ``atest`` at mid-rail with the tester's source
+and read its current in each state. ``test_en`` low returns the sequencer to
+state 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``state``
+     - ``up_frc``
+     - ``dn_frc``
+     - Current at ``atest``
+   * - 0
+     - 1
+     - 0
+     - UP current, about 100 uA out of the pin
+   * - 1
+     - 0
+     - 1
+     - DN current, about 100 uA into the pin
+   * - 2
+     - 1
+     - 1
+     - difference of both, near 0
+   * - 3
+     - 0
+     - 0
+     - tri-state leakage, near 0
+
+Results
+-------
+
+Every figure below comes from one run of ``.ci/run`` on a clean clone of
+commit aa1bfc3 with an empty HOME, which took 13 minutes 10 seconds on 8
+cores. It ran ``signoff run`` on ``signoff/chargepump.toml`` and on
+``signoff/cp_core.toml``. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, worst-case resistors and capacitors) and fast (ff, 1.32 V,
+105 C, best-case resistors and capacitors). ``cp_core`` is simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics, with estimated wire loads. A cell holds the worst value of the row
+at that corner over its sweep (output voltage, steering state, phase error),
+and is empty where the specification states the row at fewer corners. The
+model agreement compares the model with the extracted core, the sequencer rows
+come from Icarus and from the stock OpenROAD flow, and the rule counts come
+from the drawn core. ``signoff run`` ended with ``SIGNOFF OPEN`` on the macro,
+because the only row that it missed apart from the stretch rows
+(``pump_asymmetry``, a row of the project's own) is listed in
+``signoff/pending``, and with ``SIGNOFF PASS`` on ``cp_core`` (the kit's DRC
+deck, LVS, extraction and the core's own row).
+
+.. include:: results_table.rst
+
+The pump gain is the charge a cycle with UP first minus that with DN first,
+over twice the phase error, with both pulses 200 ps wide and a phase error of
+25 ps, as a locked loop sees it. The asymmetry row compares the gains on the
+two sides of zero phase error. It is missed (3.4% at typical and 4.2% at fast
+against 2%), and with ideal switch drivers the schematic core still shows 3.6
+to 4.2%, so the error lies in the cells. The stretch rows (noise and the
+100 ps overlap) are missed and gate nothing. The noise figure is a ``.noise``
+estimate with both cells held on, so it holds no switching noise.
+
+Curves
+------
+
+The plots are made by ``doc/plot_datasheet.py`` from the same run
+(``make datasheet-plots RUN=...``). Each model curve comes from the ``model``
+testbench of that run, at the sweep points of the mismatch testbench.
+
+.. figure:: plots/mismatch.png
+
+   UP/DN mismatch against output voltage at the three corners, extracted core
+   and model. The systematic mismatch stays below 0.01% across the range,
+   because the replica loop cancels the cells' output conductance.
+
+.. figure:: plots/net_charge.png
+
+   Net charge a cycle in lock at 625 MHz against output voltage, extracted core
+   at three output voltages and the model in between.
+
+.. figure:: plots/mismatch_mc.png
+
+   Random UP/DN mismatch at mid-rail, 50 fixed-seed mismatch samples of the
+   extracted core at typical.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gains of the dump-node buffer and the replica loop, each at the
+   steering state and output voltage with the least phase margin at each
+   corner.
+
+.. figure:: cp_core_layout.png
+
+   Layout of ``cp_core`` (118.6 um by 45.4 um), drawn by ``layout/cp_core.py``.
+
+Model of errors and noise
+-------------------------
+
+The Python package ``model`` computes the mismatch against output voltage,
+the net charge a cycle, the tri-state leakage and the output noise at 1 MHz
+from block simulations at the same corner, made by the ``model`` testbench.
+The mismatch is the main-to-replica ratio error of each polarity plus the
+replica amplifier's input error across the cells' output conductance. The net
+charge is the static mismatch over the on-time, the UP against DN on-time
+difference, the dump buffer's offset across both steering nodes, and the
+switching charge that a held output takes a cycle from the drivers and
+switches. The noise is the sum in power of the cells, the bias mirror through
+its filters and the replica amplifier through the vbn filter. Its worst
+difference from the extracted core's mismatch is 0.0028 percentage points at
+fast, against 0.5.
+
+``make model-records`` runs the model over the whole output range in 5 mV
+steps at every corner. On commit aa1bfc3 it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Worst mismatch magnitude, model
+     - 0.0010%
+     - 0.0003%
+     - 0.0090%
+   * - Worst mismatch magnitude, extracted core
+     - 0.0004%
+     - 0.0003%
+     - 0.0079%
+   * - Worst net charge magnitude a cycle
+     - 0.96 fC
+     - 0.83 fC
+     - 1.99 fC
+   * - Worst static phase offset
+     - 9.5 ps
+     - 8.3 ps
+     - 19.2 ps
+   * - Worst reference spur
+     - -78.6 dBc
+     - -80.0 dBc
+     - -72.9 dBc
+   * - Tri-state leakage
+     - 0.035 nA
+     - 0.005 nA
+     - 0.96 nA
+   * - Output noise at 1 MHz
+     - 20.9 pA/rtHz
+     - 19.5 pA/rtHz
+     - 22.5 pA/rtHz
+
+The phase offset and spur assume a loop filter of 2 pF at ``cpout`` and
+2 kohm in series with 20 pF, a VCO gain of 1 GHz/V and updates at 625 MHz.
+Note that the model's net charge at fast peaks at 1.99 fC near 0.62 V, close
+to the 2 fC limit, between the three output voltages that the transistor
+testbench simulates. At 0.66 V the model reads 1.97 fC where the extracted
+core gives 1.79 fC, so the model is about 0.2 fC high there. The noise is
+dominated by the bias mirror through its filters (18.9 of 20.9 pA/rtHz at
+typical), while the cells alone give 7.4 pA/rtHz.
+
+Self-test sequencer
+-------------------
+
+``cp_seq`` passes its self-checking testbench against a reference model and a
+reset test in Icarus, which starts from every level of every input, X and Z
+included, and finds no unknown output after reset. ``flow/run_flow.py`` takes
+it through the stock OpenROAD flow on sg13g2_stdcell with a 100 ns tester
+clock. It gives 40 cells (593 um2 of cells on a 120 um by 120 um die), no
+violation after detailed routing, and a worst setup slack of 58.6 ns and hold
+slack of 0.14 ns over the slow and fast corners with a 5% derate. The flow
+times both corners with one parasitic extraction, and the kit's slow and fast
+libraries are characterised at 125 C and -40 C.
+
+``test_en`` is not synchronised before it restarts the state register. When
+``test_en`` falls close to a clock edge, ``state`` can be wrong for one clock
+period, while the forced outputs are already released. When it rises, keep
+``step`` low for two clock periods before and after, so that no step is taken
+at that edge.
+
+Planted faults
+--------------
+
+Each sign-off run applies four deliberate faults to a copy of the project and
+checks that a row catches each of them. All four were caught in the run named
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - Replica amplifier inputs swapped (``cp_top``)
+     - ``mismatch_range``
+   * - One device of the amplifier's NMOS input pair at half its width, which
+       moves the model's buffer offset and net charge (``cp_amp``)
+     - ``net_charge``
+   * - The Via2 between each source half and its cascode half drawn at the
+       wrong end (``layout/cp_core.py``)
+     - LVS of ``cp_core``
+   * - State register without its asynchronous reset (``cp_seq``)
+     - ``sequencer_reset``
+
+The fault on ``cp_amp`` is one that the model sees. On a patched copy at
+typical, the ``model`` testbench gives a dump buffer offset of 60 mV instead
+of 0.3 mV and a net charge of 8.1 fC instead of 0.96 fC, and still agrees with
+the extracted core's mismatch within 0.009 percentage points.
+
+Open items
+----------
+
+The UP/DN gain asymmetry near lock (``pump_asymmetry``, 2%) is missed after
+four recorded driver attempts, and the stretch rows for noise and for a 100 ps
+overlap are missed. ``signoff/pending`` lists each of them with its figure and
+reason.

@@ -32,8 +32,9 @@ sink 80 uA when an output stuck at the supply has driven `vbn` to 0 V.
 
 Both amplifiers are one two-stage Miller design with complementary input pairs
 and a class-AB output. It is sized by the Python package `sizing`, which fits
-log-domain quadratic monomials to ngspice sweeps of the sg13_lv devices and
-evaluates gain, poles and phase margin from the fits, after the method of
+log-domain quadratic monomials of width, length, current and drain-source
+voltage to ngspice sweeps of the sg13_lv devices and evaluates gain, poles and
+phase margin from the fits, after the method of
 "PolyGP: Improving GP-Based Analog Optimization through Accurate High-Order
 Monomials and Semidefinite Relaxation" (Wang, Caramanis and Orshansky),
 Sections 3.1 and 4.
@@ -83,10 +84,14 @@ has 2 pF at `cpout` and about 2 kohm in series with the large capacitor. A 315 u
 `cpout` at 0.420 V after reset, and a 330 um side (163 pF) leaves it at
 0.404 V, below the range.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the
+operating conditions, the self-test procedure, the results of every row at
+every corner, the main curves and the model's records.
+
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-bccf16d with an empty HOME, which took 13 minutes 8 seconds on 8 cores. Its
+aa1bfc3 with an empty HOME, which took 13 minutes 10 seconds on 8 cores. Its
 `signoff run signoff/chargepump.toml` simulated every row at typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
@@ -112,7 +117,12 @@ own row).
 | Power in lock, typical only | 0.9 mW | 0.83 mW | | extracted core | met |
 | Start-up, biases settled and `cpout` in range, after a 1 us supply ramp | 5 us | 2.8 us | 3.3 us (slow) | extracted core | met |
 | Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 20.9 pA/rtHz | 22.5 pA/rtHz (fast) | extracted core | missed |
+| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0006 pp | 0.0028 pp (fast) | model and extracted core | met |
 | Sequencer testbench failures | 0 | 0 | | logic | met |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | logic | met |
+| Sequencer routing violations (stock OpenROAD flow) | 0 | 0 | | sg13g2_stdcell | met |
+| Sequencer setup slack, slow and fast with a 5% derate | 0 ns | | 58.6 ns (slow) | sg13g2_stdcell | met |
+| Sequencer hold slack, slow and fast with a 5% derate | 0 ns | | 0.14 ns (fast) | sg13g2_stdcell | met |
 | Recovery after `cpout` was held at either rail (own row) | 2 us | 1.84 us | 1.84 us (typical) | extracted core | met |
 | Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | extracted core | met |
 | LU.b violations, project's own script (own row) | 0 | 0 | | drawn core | met |
@@ -126,10 +136,10 @@ sides of zero phase error. Ideal switch drivers leave 3.6 to 4.2% of it on the s
 so it comes from the cells, and it stays listed in `signoff/pending`. With a
 100 ps overlap, a pulse does not pass the drivers at slow with full swing.
 
-Both planted faults are caught: `tests/faults/replica_inputs_swapped.patch`
-by the row `mismatch_range`, and `tests/faults/local_via_misplaced.patch` by
-LVS. The model agreement, the sequencer's reset test and its OpenROAD flow are
-not built yet. The noise estimate is the transistors' and resistors' noise
+All four planted faults are caught: `tests/faults/replica_inputs_swapped.patch`
+by the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
+`net_charge`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
+and `tests/faults/local_via_misplaced.patch` by LVS. The noise estimate is the transistors' and resistors' noise
 from `.noise` at the operating point with both cells on, so it holds no
 switching noise.
 
@@ -150,7 +160,7 @@ tools/setup.sh && make test
 `tools/setup.sh` installs the Debian and Python packages that the build uses
 and checks that ngspice, Icarus Verilog, KLayout, Magic, Netgen and `signoff`
 are on the path. `make` builds the sequencer for ngspice's `d_cosim`, runs the
-amplifier sizing (`make sizing`, about 5 s) and draws the core into
+amplifier sizing (`make sizing`, about 6 s) and draws the core into
 `build/gds/cp_core.gds` (`make layout`), all under `build/`.
 
 ## Sign-off
@@ -171,6 +181,14 @@ the process, supply, temperature and passive ranges
 (`signoff/crossings/chargepump_crossings.toml`). It takes too long for CI, and
 its results are kept in `doc/crossings.rst`.
 
+Other targets run outside CI:
+
+| Target | Does |
+|---|---|
+| `make model-records` | the model over the whole output range in 5 mV steps at every corner, with the static phase offset and reference spur (about 4 minutes, results in the datasheet) |
+| `make seq-reset`, `make seq-flow` | the sequencer's reset test in Icarus, and its run through the stock OpenROAD flow (under a minute) |
+| `make datasheet-plots RUN=...`, `make datasheet-table RUN=... CORE_RUN=... RUN_LABEL=...` | the datasheet's plots and results table from the run folders of a sign-off run |
+
 ## Folders
 
 | Folder | Contents |
@@ -178,8 +196,8 @@ its results are kept in `doc/crossings.rst`.
 | `circuits/` | one block a file (`cp_bias`, `cp_drive`, `cp_core`, `cp_amp`, `cp_mux`) and `cp_top` |
 | `benches/` | one ngspice testbench a row, and the Python measurements of their results |
 | `layout/` | the KLayout script of `cp_core`, and the project's own check of the kit's rules LU.b and wide-metal spacing |
-| `rtl/`, `tb/` | the sequencer and its self-checking testbench |
-| `sizing/` | the amplifier sizing package |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its self-checking and reset testbenches, and its OpenROAD flow script |
+| `sizing/`, `model/` | the amplifier sizing package, and the model of errors and noise with its block testbenches |
 | `signoff/` | the sign-off configurations, the copy of the locked limits and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs written here and `faults/` for the planted faults |
-| `doc/` | design review table, design failures, crossings and the layout plot (`make layout-plot`) |
+| `doc/` | datasheet with its plots and results table, design review table, design failures, crossings and the layout plot (`make layout-plot`) |
