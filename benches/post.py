@@ -100,7 +100,8 @@ def mc(folder):
     return {"mismatch_pct": float(measure.mismatch_percent(up[middle], down[middle]))}
 
 
-def loop_margin(folder, loop):
+def loop_curve(folder, loop):
+    """Frequency and loop gain T of one amplifier from its two injection runs."""
     voltage = table(folder, f"loop_{loop}_v.txt")
     current = table(folder, f"loop_{loop}_i.txt")
     frequency = measure.column(voltage, "frequency")
@@ -109,7 +110,11 @@ def loop_margin(folder, loop):
     tv = -measure.complex_column(voltage, "drive") / measure.complex_column(voltage, "load")
     into_driver = measure.complex_column(current, "vinj")
     ti = into_driver / (1 - into_driver)
-    return measure.phase_margin(frequency, measure.loop_gain(tv, ti))
+    return frequency, measure.loop_gain(tv, ti)
+
+
+def loop_margin(folder, loop):
+    return measure.phase_margin(*loop_curve(folder, loop))
 
 
 def stability(folder):

@@ -283,20 +283,9 @@ def read_mc(run, values, limits):
 # loop gains
 
 def loop_tables(folder, loop):
-    """Frequency and loop gain T of one amplifier, formed as in post.loop_margin."""
-    voltage = post.table(folder, f"loop_{loop}_v.txt")
-    current = post.table(folder, f"loop_{loop}_i.txt")
-    frequency = measure.column(voltage, "frequency")
-    if not np.allclose(frequency, measure.column(current, "frequency")):
-        raise measure.MeasureError("the two injection runs have different frequencies")
-    tv = -measure.complex_column(voltage, "drive") / measure.complex_column(voltage, "load")
-    into_driver = measure.complex_column(current, "vinj")
-    gain = measure.loop_gain(tv, into_driver / (1 - into_driver))
+    """Frequency, loop gain T, crossover and margin of one amplifier."""
+    frequency, gain = post.loop_curve(folder, loop)
     crossover, margin = measure.phase_margin(frequency, gain)
-
-    # post.py judges the row, so a change there must show here
-    if not math.isclose(margin, post.loop_margin(folder, loop)[1], abs_tol=1e-6):
-        raise measure.MeasureError(f"the {loop} margin differs from post.loop_margin")
     return {"frequency": frequency, "gain": gain, "crossover": crossover, "margin": margin}
 
 

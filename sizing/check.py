@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import amplifier
+from . import amplifier, optimize
 
 # Device of cp_amp that stands for each sized role
 ROLE_DEVICES = {
@@ -15,7 +15,6 @@ ROLE_DEVICES = {
 }
 MILLER_CAPACITORS = ("xccp", "xccn")
 NULLING_RESISTORS = ("xrzp", "xrzn")
-CMIM_DENSITY = 1.5e-15  # F per um2
 RPPD_SHEET = 260.0  # ohm per square, nominal rppd
 
 NUMBER = r"([0-9.]+)u"
@@ -44,7 +43,7 @@ def circuit_sizes(path):
         size[width_key], size[length_key] = geometry(device)
 
     # Both Miller halves act as one capacitor with the resistors in parallel
-    size["cc"] = sum(w * l for w, l in map(geometry, MILLER_CAPACITORS)) * CMIM_DENSITY
+    size["cc"] = sum(w * l for w, l in map(geometry, MILLER_CAPACITORS)) * optimize.CMIM_DENSITY
     halves = [RPPD_SHEET * l / w for w, l in map(geometry, NULLING_RESISTORS)]
     size["rz"] = 1 / sum(1 / r for r in halves)
     return size

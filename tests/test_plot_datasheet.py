@@ -218,24 +218,19 @@ def test_all_plots_are_written_and_small(run):
         assert 0 < size < 80_000
 
 
-def test_missing_table_fails(run, capsys):
-    os.remove(os.path.join(run, "spec", "match", "slow", "match_down.txt"))
-    fails(run, capsys, "match_down.txt")
-
-
-def test_missing_corner_fails(run, capsys):
-    shutil.rmtree(os.path.join(run, "spec", "charge", "fast_vout_frac_1"))
-    fails(run, capsys, "fast_vout_frac_1")
-
-
-def test_missing_model_curve_fails(run, capsys):
-    os.remove(os.path.join(run, "spec", "model", "fast", "charge.csv"))
-    fails(run, capsys, "charge.csv")
-
-
-def test_missing_sample_fails(run, capsys):
-    shutil.rmtree(os.path.join(run, "spec", "mc", "typical_sample_50"))
-    fails(run, capsys, "typical_sample_50")
+@pytest.mark.parametrize("path", [
+    ("match", "slow", "match_down.txt"),
+    ("charge", "fast_vout_frac_1"),
+    ("model", "fast", "charge.csv"),
+    ("mc", "typical_sample_50"),
+])
+def test_missing_input_fails(run, capsys, path):
+    target = os.path.join(run, "spec", *path)
+    if os.path.isdir(target):
+        shutil.rmtree(target)
+    else:
+        os.remove(target)
+    fails(run, capsys, path[-1])
 
 
 def test_garbled_table_fails(run, capsys):

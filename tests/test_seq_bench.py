@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tb" / "run_seq_bench.py"
 
@@ -23,17 +25,13 @@ def test_seq_bench_has_no_failures(tmp_path):
     assert int(match.group(1)) == 0
 
 
-def test_runner_fails_without_summary(tmp_path):
-    print("checking that a broken source stops the runner", flush=True)
-    broken = tmp_path / "tb"
-    broken.mkdir()
-    (tmp_path / "rtl").mkdir()
-    runner = broken / "run_seq_bench.py"
-    runner.write_text(RUNNER.read_text())
-    for name in ("timescale.sv", "seq_model.sv", "seq_bench.sv"):
-        (broken / name).write_text((ROOT / "tb" / name).read_text())
-    (tmp_path / "rtl" / "cp_seq.sv").write_text("module cp_seq(input logic clk);\n")
-    result = subprocess.run([sys.executable, str(runner), "--build", str(tmp_path / "build")],
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode != 0
-    assert "failures =" not in result.stdout
+def test_parse_needs_the_summary_and_enough_checks():
+    sys.path.insert(0, str(ROOT / "tb"))
+    import run_seq_bench
+
+    print("parsing summaries of the sequencer testbench", flush=True)
+    assert run_seq_bench.parse(["seq_bench: checks = 2000 mismatches = 3", "seq_bench: done"]) == 3
+    for lines in ([], ["seq_bench: done"], ["seq_bench: checks = 2000 mismatches = 0"],
+                  ["seq_bench: checks = 999 mismatches = 0", "seq_bench: done"]):
+        with pytest.raises(ValueError):
+            run_seq_bench.parse(lines)

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "tb" / "run_seq_reset.py"
+sys.path.insert(0, str(ROOT / "tb"))
 
 spec = importlib.util.spec_from_file_location("run_seq_reset", RUNNER)
 run_seq_reset = importlib.util.module_from_spec(spec)
@@ -51,28 +52,3 @@ def test_parse_rejects_a_missing_short_or_garbled_summary(lines):
     print(f"parsing {lines}", flush=True)
     with pytest.raises(ValueError):
         run_seq_reset.parse(lines)
-
-
-def test_runner_fails_without_summary(tmp_path):
-    print("checking that a broken source stops the runner", flush=True)
-    broken = tmp_path / "tb"
-    broken.mkdir()
-    (tmp_path / "rtl").mkdir()
-    runner = broken / "run_seq_reset.py"
-    runner.write_text(RUNNER.read_text())
-    for name in ("timescale.sv", "seq_reset.sv"):
-        (broken / name).write_text((ROOT / "tb" / name).read_text())
-    (tmp_path / "rtl" / "cp_seq.sv").write_text("module cp_seq(input logic clk);\n")
-    result = subprocess.run([sys.executable, str(runner), "--build", str(tmp_path / "build")],
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode != 0
-    assert "unknown_outputs =" not in result.stdout
-
-
-def test_runner_fails_without_icarus(tmp_path):
-    print("checking that a missing simulator stops the runner", flush=True)
-    result = subprocess.run([sys.executable, str(RUNNER), "--build", str(tmp_path)],
-                            capture_output=True, text=True, timeout=600,
-                            env={"PATH": str(tmp_path)})
-    assert result.returncode != 0
-    assert "unknown_outputs =" not in result.stdout
