@@ -1,7 +1,12 @@
 # Charge-pump macro build
 
-PYTHON ?= python3
 BUILD := build
+
+# Python from the virtual environment of tools/setup.sh, also for signoff's
+# bench scripts, which call python3
+VENV := $(CURDIR)/$(BUILD)/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON ?= python3
 
 .PHONY: all clean
 all:
@@ -9,7 +14,7 @@ all:
 include mk/*.mk
 
 clean:
-	rm -rf $(BUILD)
+	find $(BUILD) -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
 
 .PHONY: test signoff
 test: all

@@ -80,6 +80,33 @@ def charge_per_cycle(t, current, start, period, cycles):
     return integrate(t, current, start, start + cycles * period) / cycles
 
 
+def window_charges(t, current, period, cycles):
+    """Charge per cycle over the last two windows of whole cycles, earlier first.
+
+    Both windows end on the record's last whole cycle, counted back from its
+    end, so the record must stop on a cycle boundary of the stimulus.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise MeasureError("a charge window needs two points or more")
+    stop = t[-1]
+    middle = stop - cycles * period
+    start = middle - cycles * period
+    return (charge_per_cycle(t, current, start, period, cycles),
+            charge_per_cycle(t, current, middle, period, cycles))
+
+
+def require_settled(earlier, later, tolerance, what):
+    """Refuse a figure that still moves by more than tolerance between two windows."""
+    if tolerance <= 0:
+        raise MeasureError("a settling tolerance must be positive")
+    drift = later - earlier
+    if abs(drift) > tolerance:
+        raise MeasureError(f"{what} has not settled: it moves by {drift:.3g} between the last two windows, "
+                           f"more than {tolerance:.3g}")
+    return later
+
+
 def pulse_width(t, y, level, after=0.0):
     """Width of the first pulse after a given time, between its crossings of a level."""
     t = np.asarray(t, dtype=float)

@@ -74,6 +74,42 @@ def test_charge_per_cycle_of_known_pulses():
     assert charge == pytest.approx(20e-15, rel=1e-3)
 
 
+def settling_record(tau, stop=96e-9):
+    """A 625 MHz pulse train whose charge per cycle settles from 3 fC towards 2 fC."""
+    t = np.arange(0, stop + 1e-13, 2e-12)
+    charge = 2e-15 + 1e-15 * np.exp(-t / tau)
+    phase = t % post.PERIOD
+    shape = np.where(phase < 200e-12, 2 * np.sin(math.pi * phase / 200e-12) ** 2, 0.0)
+    return t, charge / 200e-12 * shape
+
+
+def test_window_charges_count_back_from_the_end():
+    t, i = settling_record(tau=30e-9)
+    earlier, later = measure.window_charges(t, i, post.PERIOD, post.CYCLES)
+    assert earlier > later > 2e-15
+    window_start = 96e-9 - post.CYCLES * post.PERIOD
+    assert 2e-15 + 1e-15 * math.exp(-96e-9 / 30e-9) < later < 2e-15 + 1e-15 * math.exp(-window_start / 30e-9)
+
+
+def test_settled_record_passes_and_drifting_one_fails():
+    t, i = settling_record(tau=5e-9)
+    earlier, later = measure.window_charges(t, i, post.PERIOD, post.CYCLES)
+    assert measure.require_settled(earlier, later, 5e-18, "charge") == later
+
+    t, i = settling_record(tau=40e-9)
+    earlier, later = measure.window_charges(t, i, post.PERIOD, post.CYCLES)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.require_settled(earlier, later, 5e-18, "charge")
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.require_settled(later, earlier, 5e-18, "charge")
+
+
+def test_window_charges_need_a_long_record():
+    t, i = settling_record(tau=5e-9, stop=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charges(t, i, post.PERIOD, post.CYCLES)
+
+
 def test_pulse_width_between_crossings():
     t = np.linspace(0, 2e-9, 2001)
     y = np.interp(t, [0, 0.2e-9, 0.23e-9, 0.6e-9, 0.63e-9, 2e-9], [0, 0, 1.2, 1.2, 0, 0])
