@@ -284,3 +284,18 @@ def value_at(frequency, spectrum, at):
     if np.any(spectrum <= 0):
         raise MeasureError("a noise density that is not positive")
     return float(10 ** np.interp(math.log10(at), np.log10(frequency), np.log10(spectrum)))
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def thermal_noise_ratio(density, resistance, temp_c):
+    """A resistor's voltage noise density against sqrt(4kTR)."""
+    if not resistance > 0:
+        raise MeasureError(f"a resistance of {resistance:g} ohm")
+    kelvin = temp_c + 273.15
+    if not kelvin > 0:
+        raise MeasureError(f"a temperature of {temp_c:g} C")
+    if not density >= 0:
+        raise MeasureError(f"a noise density of {density:g}")
+    return density / math.sqrt(4 * BOLTZMANN * kelvin * resistance)

@@ -38,14 +38,42 @@ hprobe sense 0 vhold 1
 vnoise noise_in 0 dc 0 ac 1
 rnoise noise_in 0 1k
 
+* kit resistors alone, as in the bias filters
+* Each noise copy has no current, so only thermal noise is left. Each DC copy
+* carries 1 uA and gives the resistance at the corner.
+xrppd rppd_n 0 0 rppd w=0.5u l=96u
+xrhigh rhigh_n 0 0 rhigh w=0.5u l=676u
+xrppd_dc rppd_dc 0 0 rppd w=0.5u l=96u
+xrhigh_dc rhigh_dc 0 0 rhigh w=0.5u l=676u
+irppd 0 rppd_dc 1u
+irhigh 0 rhigh_dc 1u
+
+* plain resistor that reports the simulation temperature
+rtemp temp_n 0 1k
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* kit resistor values and temperature
+op
+let r_rppd = v(rppd_dc)/1u
+let r_rhigh = v(rhigh_dc)/1u
+let temp_c = @rtemp[temp]
+wrdata resistors.txt r_rppd r_rhigh temp_c
+
 * output noise density
 noise v(sense) vnoise dec 10 100k 10meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
+
+* noise of each kit resistor alone
+noise v(rppd_n) vnoise dec 10 100k 10meg
+setplot noise3
+wrdata noise_rppd.txt onoise_spectrum
+noise v(rhigh_n) vnoise dec 10 100k 10meg
+setplot noise5
+wrdata noise_rhigh.txt onoise_spectrum
 .endc
 .end

@@ -28,6 +28,11 @@ TEST_PIN_WINDOWS = (((3.2e-6, 3.45e-6), (9.3e-6, 9.55e-6)),
 # start-up and precharge benches: reset held for the first 2 us
 PRECHARGE_END = 1.99e-6
 
+# kit resistor check: thermal noise read below the resistors' own
+# capacitance corner, within 5% of sqrt(4kTR)
+RESISTOR_NOISE_AT = 1e5
+RESISTOR_NOISE_TOLERANCE = 0.05
+
 # Gate bands that hold every cell within 1% at gm/Id up to 20. The trim
 # devices carry a fifth of a unit, so vbn gets five times the band.
 SETTLE_BANDS = {"vbp": 0.5e-3, "vbn0": 0.5e-3, "vbn": 2.5e-3}
@@ -157,7 +162,8 @@ def startup(folder):
     for name, band in SETTLE_BANDS.items():
         worst = max(worst, measure.settle_time(t, measure.column(data, name), band))
     cpout_in = measure.time_inside(t, measure.column(data, "v(cpout)"), RANGE_MARGIN, vdd - RANGE_MARGIN)
-    return {"settle_us": max(worst, cpout_in) * 1e6, "cpout_in_us": cpout_in * 1e6}
+    dn_trim = measure.settle_time(t, measure.column(data, "vbnf"), SETTLE_BANDS["vbn"])
+    return {"settle_us": max(worst, cpout_in) * 1e6, "cpout_in_us": cpout_in * 1e6, "dn_trim_us": dn_trim * 1e6}
 
 
 def recover_time(t, cpout, vbn, vdd):
@@ -171,22 +177,47 @@ def recover_time(t, cpout, vbn, vdd):
     return max(back, settled) - STUCK_UNTIL
 
 
+def dn_trim_time(t, vbnf):
+    """Time from the command until the main DN trim gates are settled again."""
+    after = t >= STUCK_UNTIL
+    return measure.settle_time(t[after], vbnf[after], SETTLE_BANDS["vbn"]) - STUCK_UNTIL
+
+
 def recover(folder):
     """Worst recovery of the runs with cpout held at the supply and at 0 V."""
     vdd = supply()
     times = []
+    trims = []
     for name in ("recover_high.txt", "recover_low.txt"):
         data = table(folder, name)
-        times.append(recover_time(measure.column(data, "time"), measure.column(data, "v(cpout)"),
-                                  measure.column(data, "vbn"), vdd))
+        t = measure.column(data, "time")
+        times.append(recover_time(t, measure.column(data, "v(cpout)"), measure.column(data, "vbn"), vdd))
+        trims.append(dn_trim_time(t, measure.column(data, "vbnf")))
     return {"return_us": max(times) * 1e6, "return_high_us": times[0] * 1e6,
-            "return_low_us": times[1] * 1e6}
+            "return_low_us": times[1] * 1e6, "dn_trim_us": max(trims) * 1e6}
+
+
+def resistor_noise(folder):
+    """Noise of each kit resistor against 4kT/R, refused when a model is silent or off."""
+    values = table(folder, "resistors.txt")
+    temp_c = float(measure.column(values, "temp_c")[0])
+    ratios = {}
+    for name in ("rppd", "rhigh"):
+        data = table(folder, f"noise_{name}.txt")
+        density = measure.value_at(measure.column(data, "frequency"), measure.column(data, "onoise_spectrum"),
+                                   RESISTOR_NOISE_AT)
+        ratio = measure.thermal_noise_ratio(density, float(measure.column(values, f"r_{name}")[0]), temp_c)
+        if abs(ratio - 1) > RESISTOR_NOISE_TOLERANCE:
+            raise measure.MeasureError(f"{name} gives {ratio:.3f} times the thermal noise of its resistance")
+        ratios[f"{name}_noise_ratio"] = ratio
+    return ratios
 
 
 def noise(folder):
+    checks = resistor_noise(folder)
     data = table(folder, "noise.txt")
     density = measure.value_at(measure.column(data, "frequency"), measure.column(data, "onoise_spectrum"), 1e6)
-    return {"in_pa_rthz": density * 1e12}
+    return {"in_pa_rthz": density * 1e12, **checks}
 
 
 BENCHES = {

@@ -59,13 +59,17 @@ set wr_vecnames
 option numdgt=9
 
 * held at the supply, then at 0 V
-tran 1n 6u
+* The runs end 6 us after the command, so that vbnf, which follows vbn through
+* its filter, has settled as well.
+tran 1n 9u
 let vbn = v(xdut.vbn)
-wrdata recover_high.txt v(cpout) vbn
+let vbnf = v(xdut.xloops.vbnf)
+wrdata recover_high.txt v(cpout) vbn vbnf
 alterparam stuck_high=0
 reset
-tran 1n 6u
+tran 1n 9u
 let vbn = v(xdut.vbn)
-wrdata recover_low.txt v(cpout) vbn
+let vbnf = v(xdut.xloops.vbnf)
+wrdata recover_low.txt v(cpout) vbn vbnf
 .endc
 .end

@@ -66,7 +66,8 @@ tran 2n 12u 0 10n
 let vbp = v(xdut.xloops.vbp)
 let vbn0 = v(xdut.xloops.vbn0)
 let vbn = v(xdut.vbn)
-wrdata startup.txt vbp vbn0 vbn v(cpout)
+let vbnf = v(xdut.xloops.vbnf)
+wrdata startup.txt vbp vbn0 vbn vbnf v(cpout)
 
 .endc
 .end

@@ -358,12 +358,14 @@ def test_time_inside_a_range():
         measure.time_inside(t, y, 2.0, 2.0)
 
 
-def write_recovery(folder, name, t, rail, land, vbn_final, vbn_settled_at):
-    """cpout held at a rail until 3 us, then a 0.5 us ramp to land; vbn steps late."""
+def write_recovery(folder, name, t, rail, land, vbn_final, vbn_settled_at, vbnf_settled_at=None):
+    """cpout held at a rail until 3 us, then a 0.5 us ramp to land; vbn and vbnf step late."""
     ramp = np.clip((t - 3e-6) / 0.5e-6, 0, 1)
     cpout = rail + (land - rail) * ramp
     vbn = np.where(t < vbn_settled_at, 0.0, vbn_final)
-    write_table(folder, name, ["time", "v(cpout)", "vbn"], np.column_stack([t, cpout, vbn]))
+    vbnf_at = vbn_settled_at if vbnf_settled_at is None else vbnf_settled_at
+    vbnf = np.where(t < vbnf_at, 0.0, vbn_final)
+    write_table(folder, name, ["time", "v(cpout)", "vbn", "vbnf"], np.column_stack([t, cpout, vbn, vbnf]))
 
 
 def test_recover_figure_takes_worst_direction(tmp_path, monkeypatch):
@@ -411,6 +413,27 @@ def test_recover_figure_fails_on_a_bad_run(tmp_path, monkeypatch):
     (tmp_path / "recover_high.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.recover(str(tmp_path))
+
+    # main DN trim gates not written
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4e-6)
+    write_table(tmp_path, "recover_low.txt", ["time", "v(cpout)", "vbn"],
+                np.column_stack([t, np.where(t < 3e-6, 0.0, 0.6), np.full_like(t, 0.4)]))
+    with pytest.raises(measure.MeasureError):
+        post.recover(str(tmp_path))
+
+
+def test_recover_dn_trim_takes_worst_direction(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 9e-6, 9001)
+    for high_trim, low_trim, expected in ((5.5e-6, 4.2e-6, 2.5), (4.2e-6, 5.5e-6, 2.5)):
+        write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4.0e-6, high_trim)
+        write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 4.0e-6, low_trim)
+        figures = post.recover(str(tmp_path))
+        print("recover figures", figures)
+        assert figures["dn_trim_us"] == pytest.approx(expected, abs=2e-3)
+
+        # the row figure counts vbn and cpout only
+        assert figures["return_us"] == pytest.approx(1.0, abs=2e-3)
 
 
 # figures of the remaining testbenches
@@ -482,13 +505,18 @@ def test_startup_figure_takes_slowest_gate(tmp_path, monkeypatch):
     vbp = 0.7 + 0.1 * np.exp(-t / 0.3e-6)
     vbn0 = 0.35 + 0.1 * np.exp(-t / 0.5e-6)
     vbn = 0.35 * (1 - np.exp(-t / 0.4e-6))
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "v(cpout)"],
-                np.column_stack([t, vbp, vbn0, vbn, np.full_like(t, 0.6)]))
+    vbnf = 0.35 * (1 - np.exp(-t / 1.2e-6))
+    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
+                np.column_stack([t, vbp, vbn0, vbn, vbnf, np.full_like(t, 0.6)]))
     figures = post.startup(str(tmp_path))
     expected = 0.5e-6 * math.log(0.1 / 0.5e-3)
     print(f"settled at {figures['settle_us']:.3f} us, expected {expected * 1e6:.3f} us")
     assert figures["settle_us"] == pytest.approx(expected * 1e6, rel=2e-3)
     assert figures["cpout_in_us"] == 0.0
+
+    # the main DN trim gates are printed apart from the row figure
+    expected_trim = 1.2e-6 * math.log(0.35 / 2.5e-3)
+    assert figures["dn_trim_us"] == pytest.approx(expected_trim * 1e6, rel=2e-3)
 
 
 def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
@@ -496,8 +524,8 @@ def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
     t = np.linspace(0, 12e-6, 12001)
     settled = np.full_like(t, 0.5)
     cpout = 0.6 * (1 - np.exp(-t / 2e-6))
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "v(cpout)"],
-                np.column_stack([t, settled, settled, settled, cpout]))
+    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
+                np.column_stack([t, settled, settled, settled, settled, cpout]))
     figures = post.startup(str(tmp_path))
     expected = -2e-6 * math.log(1 - 0.42 / 0.6)
     print(f"cpout in range at {figures['cpout_in_us']:.3f} us, expected {expected * 1e6:.3f} us")
@@ -505,14 +533,61 @@ def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
     assert figures["settle_us"] == figures["cpout_in_us"]
 
     # an output left below the range never counts as settled
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "v(cpout)"],
-                np.column_stack([t, settled, settled, settled, np.full_like(t, 0.15)]))
+    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
+                np.column_stack([t, settled, settled, settled, settled, np.full_like(t, 0.15)]))
     with pytest.raises(measure.MeasureError):
         post.startup(str(tmp_path))
+
+
+def write_resistor_noise(folder, temp_c=27.0, rppd_scale=1.0, rhigh_scale=1.0):
+    """Resistor tables at one temperature, each density sqrt(4kTR) times its scale."""
+    values = {"rppd": 50e3, "rhigh": 2e6}
+    write_table(folder, "resistors.txt", ["vdd", "r_rppd", "r_rhigh", "temp_c"],
+                [[1.2, values["rppd"], values["rhigh"], temp_c]])
+    f = np.logspace(5, 7, 21)
+    for name, scale in (("rppd", rppd_scale), ("rhigh", rhigh_scale)):
+        density = scale * math.sqrt(4 * 1.380649e-23 * (temp_c + 273.15) * values[name])
+        write_table(folder, f"noise_{name}.txt", ["frequency", "onoise_spectrum"],
+                    np.column_stack([f, np.full_like(f, density)]))
+
+
+def test_thermal_noise_ratio_known_answer():
+    # 1 kohm at 27 C gives 4.07 nV/rtHz
+    assert measure.thermal_noise_ratio(4.0704e-9, 1e3, 26.85) == pytest.approx(1.0, abs=1e-4)
+    assert measure.thermal_noise_ratio(4.0704e-9, 4e3, 26.85) == pytest.approx(0.5, abs=1e-4)
+    for bad in ((1e-9, 0.0, 27.0), (1e-9, 1e3, -300.0), (-1e-9, 1e3, 27.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.thermal_noise_ratio(*bad)
 
 
 def test_noise_figure(tmp_path):
     f = np.logspace(5, 7, 21)
     write_table(tmp_path, "noise.txt", ["frequency", "onoise_spectrum"],
                 np.column_stack([f, 8e-12 * np.sqrt(1e6 / f)]))
-    assert post.noise(str(tmp_path))["in_pa_rthz"] == pytest.approx(8.0, rel=1e-6)
+    write_resistor_noise(tmp_path, temp_c=105.0, rppd_scale=1.02, rhigh_scale=0.97)
+    figures = post.noise(str(tmp_path))
+    print("noise figures", figures)
+    assert figures["in_pa_rthz"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["rppd_noise_ratio"] == pytest.approx(1.02, rel=1e-6)
+    assert figures["rhigh_noise_ratio"] == pytest.approx(0.97, rel=1e-6)
+
+
+def test_noise_refuses_a_silent_or_wrong_resistor(tmp_path):
+    f = np.logspace(5, 7, 21)
+    write_table(tmp_path, "noise.txt", ["frequency", "onoise_spectrum"], np.column_stack([f, np.full_like(f, 8e-12)]))
+
+    # a silent model, twice the noise power, and a wrong temperature, on either resistor
+    for scales in ((1e-6, 1.0), (1.0, 1e-6), (math.sqrt(2), 1.0), (1.0, math.sqrt(0.5))):
+        write_resistor_noise(tmp_path, rppd_scale=scales[0], rhigh_scale=scales[1])
+        with pytest.raises(measure.MeasureError):
+            post.noise(str(tmp_path))
+    write_resistor_noise(tmp_path, temp_c=27.0)
+    write_table(tmp_path, "resistors.txt", ["vdd", "r_rppd", "r_rhigh", "temp_c"], [[1.2, 50e3, 2e6, 105.0]])
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
+
+    # a missing resistor table
+    write_resistor_noise(tmp_path)
+    (tmp_path / "noise_rhigh.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
