@@ -206,3 +206,74 @@ last point. With the fault the model gives a dump buffer offset of 60 mV and
 a net charge of 8.1 fC at typical, and still agrees with the extracted core's
 mismatch within 0.009 percentage points (``signoff sim`` of the ``model``
 testbench at typical on a patched copy).
+
+Bias filter bypass that could not settle the filters
+----------------------------------------------------
+
+The first quieter bias filters had 1 Mohm of rhigh against 12 pF of cmim at
+``vbp`` and ``vbn0``, and a third such filter at ``vcn``, bypassed by the
+existing 2 and 4 um transmission gates while ``pre`` is high. The noise fell
+to 11.2 pA/rtHz at typical, 10.3 at slow and 13.1 at fast, but start-up at
+slow took 11.5 us against 5 us. Near mid-rail at 1.08 V both halves of the
+gate at ``vbp`` are held off by their body effect, so the 50 kohm resistor
+had been doing the settling, and the 10 uA diode needs about 0.7 us to slew
+12 pF down from the supply. ``vbp`` was left 33 mV above ``pref`` when
+``pre`` fell and then followed with a time constant near 20 us. With the
+capacitors back at 6.5 pF (2 pF at ``vcn``), 2 Mohm resistors and 8 um
+bypass halves at ``vbp`` and ``vcn``, start-up at slow took 3.1 us. A 20 pF
+capacitor at ``vbp`` with 16.6 kohm, which keeps the 400 kHz corner, still
+left ``vbp`` 300 mV above its final value when ``pre`` fell at slow.
+
+Gate leakage that moved vbp after the reset
+-------------------------------------------
+
+With 2 Mohm at ``vbp``, start-up at fast read 4.5 us. The PMOS cells draw
+about 0.45 nA of gate current at 105 C, which leaves ``vbp`` 0.67 mV away
+from ``pref`` (``op`` of the noise testbench at fast) once the bypass opens.
+That step settles with the filter's 10 us, and the replica loop follows it
+on ``vbn`` with about seven times the amplitude, so ``vbn`` was still moving
+through its band when the run ended. A 750 kohm resistor brought start-up at
+fast to 2.6 us.
+
+Slow bias filters against the recovery row
+------------------------------------------
+
+With 750 kohm at ``vbp`` (about 6 us), recovery at typical took 3.4 us
+against 2 us. While ``cpout`` is held at the supply, the UP sources fall into
+triode, and their gate charge moves ``vbp`` by about 7 mV. The same step
+comes back when the hold ends, and the replica loop follows it on ``vbn``,
+so ``vbn`` drifted through its band for several microseconds. With ``vbp``
+back at 50 kohm and 6.5 pF but 2 Mohm filters kept at ``vbn0`` and ``vcn``,
+recovery at fast took 3.5 us, because the DN hold at 0 V moves ``vbn0`` by
+9 mV and ``vcn`` by 35 mV in the same way. Every cell gate filter must let
+such a step die within the recovery, which means a time constant near 0.4 us
+whatever the hold time, so the filters went back to their 400 kHz corners.
+Only the ``vbn0`` capacitor grew, to 13 pF with 25 kohm, which halves its step.
+
+Output noise above 10 pA/rtHz
+-----------------------------
+
+The stretch row on output noise at 1 MHz is still missed after three
+attempts (``signoff sim`` of the ``noise`` testbench, extracted core).
+
+#. Bias filters of 1 Mohm and 12 pF with a new filter on ``vcn`` gave 11.2,
+   10.3 and 13.1 pA/rtHz at typical, slow and fast. Start-up failed, as
+   described above.
+#. Filters of 2 Mohm and 6.5 pF at ``vbn0``, 2 Mohm and 2 pF at ``vcn``, and
+   750 kohm or 50 kohm at ``vbp`` gave 11.6, 10.6 and 13.7 pA/rtHz, or 17.7,
+   16.2 and 19.9. Recovery failed in both, as described above.
+#. With 2 Mohm filters at ``vbp``, ``vbn0`` and ``vcn``, moving the ``vbn``
+   filter from 400 to 100 kHz (160 kohm) gave 8.4, 8.0 and 9.1 pA/rtHz. After
+   ``cpout`` was held at 0 V, however, the main DN trim gates at slow were
+   still 10 mV from their final value 6 us after the command, while they
+   settle in 3.6 us with the 400 kHz filter, so the DN current stays up to 20%
+   wrong for most of 10 us. The filter went back to 400 kHz.
+
+The macro keeps every filter near 400 kHz and gives 19.5, 18.2 and
+21.3 pA/rtHz, against 20.9, 19.5 and 22.5 before. Holding one gate at a time
+with an ideal 1 nF in a diagnostic copy at typical puts 13.7 pA/rtHz on
+``vbp``, 7.6 on ``vbn0``, 6.0 on ``vbnf`` (the replica loop through the ``vbn``
+filter), 4.4 on ``vcn`` and 1.7 on ``vcp``, and leaves 7.4 with every gate
+held. Each filter must let the step from a rail hold die within the recovery,
+and the ``vbp`` diode must slew its capacitor within the reset, so the row
+cannot be met without changes to the cells or to the replica loop.
