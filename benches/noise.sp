@@ -38,9 +38,10 @@ hprobe sense 0 vhold 1
 vnoise noise_in 0 dc 0 ac 1
 rnoise noise_in 0 1k
 
-* kit resistors alone, as in the bias filters
-* Each noise copy has no current, so only thermal noise is left. Each DC copy
-* carries 1 uA and gives the resistance at the corner.
+* kit poly resistors alone
+* A silent resistor model would hide the filters' noise, so each kind is
+* checked against 4kT/R. The noise copies carry no current, which leaves only
+* thermal noise, and the DC copies carry 1 uA to give the resistance.
 xrppd rppd_n 0 0 rppd w=0.5u l=96u
 xrhigh rhigh_n 0 0 rhigh w=0.5u l=676u
 xrppd_dc rppd_dc 0 0 rppd w=0.5u l=96u

@@ -220,9 +220,10 @@ had been doing the settling, and the 10 uA diode needs about 0.7 us to slew
 12 pF down from the supply. ``vbp`` was left 33 mV above ``pref`` when
 ``pre`` fell and then followed with a time constant near 20 us. With the
 capacitors back at 6.5 pF (2 pF at ``vcn``), 2 Mohm resistors and 8 um
-bypass halves at ``vbp`` and ``vcn``, start-up at slow took 3.1 us. A 20 pF
-capacitor at ``vbp`` with 16.6 kohm, which keeps the 400 kHz corner, still
-left ``vbp`` 300 mV above its final value when ``pre`` fell at slow.
+bypass halves at ``vbp`` and ``vcn``, start-up at slow took 3.1 us. Later,
+20 pF capacitors at ``vbp`` and ``vbn0`` with 16.6 kohm, which keep the
+400 kHz corner, still left ``vbp`` 300 mV above its final value when ``pre``
+fell at slow.
 
 Gate leakage that moved vbp after the reset
 -------------------------------------------
