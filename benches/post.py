@@ -8,12 +8,15 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# 625 MHz lock transients: edges from 0.2 ns, eight whole cycles from 6 ns,
-# or 21 cycles later where a phase error must settle first
+# 625 MHz lock transients: edges from 0.2 ns, eight whole cycles from 6 ns
 PERIOD = 1.6e-9
 WINDOW_START = 6.0e-9
-SETTLED_WINDOW_START = WINDOW_START + 21 * PERIOD
 CYCLES = 8
+
+# pump bench: largest change of a phase-error charge between its last two
+# windows, and of a held cell current between two halves of its run
+SETTLED_SHARE = 0.002
+HELD_SHARE = 1e-3
 
 # output range, 0.42 V from either rail
 RANGE_MARGIN = 0.42
@@ -43,19 +46,63 @@ def lock_charge(folder, name, current="i(vlf)", start=WINDOW_START):
                                     start, PERIOD, CYCLES)
 
 
+def pump_run(folder, name, level):
+    """Charge per cycle in the last two windows of one lock run, and its phase error."""
+    data = table(folder, name)
+    t = measure.column(data, "time")
+    cycles = t[-1] / PERIOD
+    if abs(cycles - round(cycles)) > 1e-3:
+        raise measure.MeasureError(f"{name} stops at {t[-1]:g} s, between two cycles")
+    charges = measure.window_charges(t, measure.column(data, "i(vhold)"), PERIOD, CYCLES)
+    error = (measure.pulse_width(t, measure.column(data, "v(up_s)"), level)
+             - measure.pulse_width(t, measure.column(data, "v(dn_s)"), level))
+    return charges, error
+
+
+def phase_charge(first, second, what):
+    """Settled charge per cycle of the phase error between two runs."""
+    earlier = first[0][0] - second[0][0]
+    later = first[0][1] - second[0][1]
+    return measure.require_settled(earlier, later, SETTLED_SHARE * abs(later), what)
+
+
+def held_current(folder, name):
+    """Output current with one cell held on and the output held."""
+    data = table(folder, name)
+    t = measure.column(data, "time")
+    current = measure.column(data, "i(vhold)")
+    middle = (t[0] + t[-1]) / 2
+    earlier = measure.average(t, current, t[0] + (middle - t[0]) / 2, middle)
+    later = measure.average(t, current, middle, t[-1])
+    return measure.require_settled(earlier, later, HELD_SHARE * abs(later), f"current of {name}")
+
+
 def pump(folder):
-    """Pump gain near lock from the runs with UP first, both together and DN first."""
+    """Pump gain near lock from the runs with UP first and DN first, and from both together where it was run."""
     level = supply() / 2
-    charges, errors = [], []
-    for name in ("pump_up.txt", "pump_zero.txt", "pump_down.txt"):
-        data = table(folder, name)
-        t = measure.column(data, "time")
-        charges.append(measure.charge_per_cycle(t, measure.column(data, "i(vhold)"),
-                                                SETTLED_WINDOW_START, PERIOD, CYCLES))
-        errors.append(measure.pulse_width(t, measure.column(data, "v(up_s)"), level)
-                     - measure.pulse_width(t, measure.column(data, "v(dn_s)"), level))
-    gain, gain_up, gain_down = measure.pump_gains(charges, errors)
-    return {"icp_ua": gain * 1e6, "asym_pct": measure.asymmetry_percent(gain_up, gain_down)}
+    up = pump_run(folder, "pump_up.txt", level)
+    down = pump_run(folder, "pump_down.txt", level)
+    if not up[1] > down[1]:
+        raise measure.MeasureError(f"phase errors {up[1]:g} and {down[1]:g} s are not in falling order")
+    gain = phase_charge(up, down, "phase-error charge") / (up[1] - down[1])
+
+    # DC cell currents, UP into the held output and DN out of it
+    i_up = held_current(folder, "pump_held_up.txt")
+    i_down = held_current(folder, "pump_held_down.txt")
+    if not (i_up > 0 and i_down < 0):
+        raise measure.MeasureError(f"held currents {i_up:g} and {i_down:g} A do not flow UP in and DN out")
+    dc = (i_up - i_down) / 2
+    figures = {"icp_ua": gain * 1e6, "idc_ua": dc * 1e6, "gain_error_pct": 100 * (gain - dc) / dc}
+
+    # UP and DN gains about zero phase error
+    if os.path.exists(os.path.join(folder, "pump_zero.txt")):
+        zero = pump_run(folder, "pump_zero.txt", level)
+        charges = (up[0][1], zero[0][1], down[0][1])
+        phase_charge(up, zero, "phase-error charge with UP first")
+        phase_charge(zero, down, "phase-error charge with DN first")
+        _, gain_up, gain_down = measure.pump_gains(charges, (up[1], zero[1], down[1]))
+        figures["asym_pct"] = measure.asymmetry_percent(gain_up, gain_down)
+    return figures
 
 
 def charge(folder):

@@ -12,13 +12,14 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * static controls through 100 ohm
-vupen upen_s 0 {vdd}
+.param pump_en=1 hold_up=0 hold_down=0
+vupen upen_s 0 {pump_en*vdd}
 rupen upen_s up_en 100
-vdnen dnen_s 0 {vdd}
+vdnen dnen_s 0 {pump_en*vdd}
 rdnen dnen_s dn_en 100
-vupf upf_s 0 0
+vupf upf_s 0 {hold_up*vdd}
 rupf upf_s up_frc 100
-vdnf dnf_s 0 0
+vdnf dnf_s 0 {hold_down*vdd}
 rdnf dnf_s dn_frc 100
 vsel sel_s 0 0
 rsel sel_s test_sel 100
@@ -47,24 +48,49 @@ vhold cpout 0 {vout}
 xcpad atest 0 cap_cmim w=36u l=36u
 rpad atest 0 10meg
 
+* The run with both pulses equal only serves the UP/DN asymmetry, which is
+* judged at the default point alone.
+.param both_run={phase_ps == 25 && width_ps == 200 ? 1 : 0}
+.csparam both_run={both_run}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* hold each cell on, PFD disabled, for its DC current
+alterparam pump_en=0
+alterparam hold_up=1
+reset
+tran 10p 2n 0 10p
+wrdata pump_held_up.txt i(vhold)
+alterparam hold_up=0
+alterparam hold_down=1
+reset
+tran 10p 2n 0 10p
+wrdata pump_held_down.txt i(vhold)
+alterparam hold_down=0
+alterparam pump_en=1
+
 * run with UP first, with both together and with DN first
-* The dump buffer takes about 30 ns to settle to the mean current that a
-* phase error leaves on the dump node, so the charge is read from 40 ns. The
-* step is held to 2 ps, because a 25 ps phase error adds only about 2.5 fC a cycle.
-tran 2p 54n 0 2p
+* Each run stops on a cycle boundary, and the charge is read from its last
+* two windows of eight cycles. The dump buffer settles the mean current that
+* a phase error leaves on the dump node with a time constant of about 15 ns,
+* so 56 cycles leave the phase-error charge within 0.2% between the windows.
+* The step is held to 2 ps, because a 25 ps phase error adds only about 2.5 fC
+* a cycle. A 5 ps step read 10.3% asymmetry at fast and 1 ps read 2.5%.
+reset
+tran 2p 89.6n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
 alterparam up_first=0
-reset
-tran 2p 54n 0 2p
-wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
+if both_run > 0.5
+  reset
+  tran 2p 89.6n 0 2p
+  wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
+end
 alterparam dn_first=1
 reset
-tran 2p 54n 0 2p
+tran 2p 89.6n 0 2p
 wrdata pump_down.txt i(vhold) v(up_s) v(dn_s)
 .endc
 .end

@@ -5,7 +5,7 @@
 * output devices (l_cas 0.47 um, l_out 0.34 um), and the circuit keeps the
 * earlier sizes, which meet every stability row.
 
-.subckt cp_amp inp inn out vdd vss bias
+.subckt cp_amp inp inn out vdd vss bias bias_width_n=0.8u bias_width_p=1.6u
 
 * bias input and NMOS mirror legs
 xmb bias bias vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 10 uA reference diode
@@ -27,9 +27,12 @@ xdcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2.5u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xdcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long for wide swing
 
 * class-AB gate stacks
-xdan1 an an vss vss sg13_lv_nmos w=0.8u l=0.6u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ output NMOS over 14
+* The dump buffer narrows both bottom devices to half, which doubles its idle current.
+xdan1 an an vss vss sg13_lv_nmos w={bias_width_n} l=0.6u ad={0.34u*bias_width_n} as={0.34u*bias_width_n}
++ pd={2*bias_width_n + 0.68u} ps={2*bias_width_n + 0.68u} $ output NMOS over 14
 xdan2 vabn vabn an vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches floating NMOS
-xdap1 ap ap vdd vdd sg13_lv_pmos w=1.6u l=0.6u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ output PMOS over 15
+xdap1 ap ap vdd vdd sg13_lv_pmos w={bias_width_p} l=0.6u ad={0.34u*bias_width_p} as={0.34u*bias_width_p}
++ pd={2*bias_width_p + 0.68u} ps={2*bias_width_p + 0.68u} $ output PMOS over 15
 xdap2 vabp vabp ap vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches floating PMOS
 
 * input pairs
@@ -57,11 +60,13 @@ xpo out p vdd vdd sg13_lv_pmos w=24u l=0.6u ad=8.16p as=8.16p pd=48.68u ps=48.68
 xno out n vss vss sg13_lv_nmos w=11u l=0.6u ad=3.74p as=3.74p pd=22.68u ps=22.68u $ sinks 130 uA
 
 * Miller compensation, split between both output gates
-* Each half is 0.34 pF with 10 kohm, so the pair acts as 0.68 pF with 5 kohm.
+* Each half is 0.34 pF with 20 kohm, so the pair acts as 0.68 pF with 10 kohm.
+* The nulling resistor places its zero near the output pole of the dump buffer
+* with 10 pF on dump, and it adds margin to the replica loop as well.
 xccp out mzp cap_cmim w=15u l=15u $ 0.34 pF
-xrzp mzp p vss rppd w=0.5u l=19u $ 10 kohm
+xrzp mzp p vss rppd w=0.5u l=38u $ 20 kohm
 xccn out mzn cap_cmim w=15u l=15u $ 0.34 pF
-xrzn mzn n vss rppd w=0.5u l=19u $ 10 kohm
+xrzn mzn n vss rppd w=0.5u l=38u $ 20 kohm
 
 * estimated wiring
 cw_fl fl vss 5f

@@ -22,11 +22,18 @@ xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd vss cp_driv
 xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd vss cp_core
 
 * dump-node buffer
-xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp
-* decoupling on dump, 2 pF
-* It limits the step on dump while one cell is away from it for a pulse,
-* which the buffer cannot follow at 625 MHz.
-xcdump dump vss cap_cmim w=36u l=36u
+* Its class-AB output idles near 80 uA, twice the replica amplifier's, so
+* that its second pole stays well above crossover with the 10 pF on dump.
+xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u
+
+* decoupling on dump, 10 pF
+* While one cell has reached cpout and the other has not, dump carries a whole
+* cell current, which the buffer cannot follow at 625 MHz. The step it leaves
+* reaches cpout through the other cell's common node, so the pump gain and the
+* UP/DN asymmetry err by about C_common/C_dump and (C_common,UP - C_common,DN)/C_dump.
+* 10 pF holds that to about 1% and 0.4%. The capacitor lies between Metal5 and
+* TopMetal1, so it is placed over the cells.
+xcdump dump vss cap_cmim w=81u l=81u
 
 * replica amplifier
 xreplica rep cpout vbn_drive vdd vss ibias_rep cp_amp

@@ -145,19 +145,34 @@ def trapezoid_train(rise_start, width, vdd, t, edge=30e-12, period=post.PERIOD):
     return vdd * (up - down)
 
 
-def write_pump_tables(folder, i_up, i_down, error, width=200e-12, vdd=1.2):
-    """Tables of the three lock runs of cells with known currents."""
-    t = np.arange(0, 34 * post.PERIOD, 1e-12)
+def write_pump_tables(folder, i_up, i_down, error, width=200e-12, vdd=1.2, cycles=34, both=True,
+                      drift=0.0, drifting="pump_up.txt", held=None):
+    """Tables of the lock runs and held runs of cells with known currents.
+
+    drift adds a charge per cycle that decays with a 15 ns time constant to one
+    run, as an unsettled dump buffer would.
+    """
+    t = np.arange(round(cycles * post.PERIOD / 1e-12) + 1) * 1e-12
     end = 0.6e-9
-    for name, shift in (("pump_up.txt", error), ("pump_zero.txt", 0.0), ("pump_down.txt", -error)):
+
+    runs = [("pump_up.txt", error), ("pump_zero.txt", 0.0), ("pump_down.txt", -error)]
+    for name, shift in runs if both else runs[::2]:
         up_width = width + max(shift, 0)
         down_width = width + max(-shift, 0)
-        _, up = pulse_train(end - up_width, up_width, i_up, cycles=34)
-        _, down = pulse_train(end - down_width, down_width, i_down, cycles=34)
+        current = (trapezoid_train(end - up_width, up_width, i_up, t, edge=10e-12)
+                   - trapezoid_train(end - down_width, down_width, i_down, t, edge=10e-12))
+        if name == drifting:
+            current += drift / post.PERIOD * np.exp(-t / 15e-9)
         v_up = trapezoid_train(end - up_width - 15e-12, up_width, vdd, t)
         v_down = trapezoid_train(end - down_width - 15e-12, down_width, vdd, t)
         write_table(folder, name, ["time", "i(vhold)", "v(up_s)", "v(dn_s)"],
-                    np.column_stack([t, up - down, v_up, v_down])[::5])
+                    np.column_stack([t, current, v_up, v_down])[::5])
+
+    # DC currents, UP into the held output and DN out of it
+    held = (i_up, i_down) if held is None else held
+    t_held = np.linspace(0, 2e-9, 201)
+    for name, current in (("pump_held_up.txt", held[0]), ("pump_held_down.txt", -held[1])):
+        write_table(folder, name, ["time", "i(vhold)"], np.column_stack([t_held, np.full_like(t_held, current)]))
 
 
 @pytest.mark.parametrize("i_up, i_down, error, width, icp_ua, asym_pct", [
@@ -171,12 +186,80 @@ def test_pump_figures_from_tables(tmp_path, monkeypatch, i_up, i_down, error, wi
     print("pump figures", figures)
     assert figures["icp_ua"] == pytest.approx(icp_ua, rel=3e-3)
     assert figures["asym_pct"] == pytest.approx(asym_pct, abs=0.1)
+    assert figures["idc_ua"] == pytest.approx(icp_ua, rel=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=0.3)
 
 
-def test_pump_figure_without_a_table_fails(tmp_path, monkeypatch):
+def test_pump_gain_error_against_held_currents(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    for held, error_pct in (((95e-6, 105e-6), 0.0), ((90e-6, 90e-6), 100 / 0.9 - 100), ((110e-6, 110e-6), 100 / 1.1 - 100)):
+        write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, held=held)
+        figures = post.pump(str(tmp_path))
+        print(f"held {held}: gain error {figures['gain_error_pct']:.3f}%, expected {error_pct:.3f}%")
+        assert figures["gain_error_pct"] == pytest.approx(error_pct, abs=0.3)
+
+
+def test_pump_held_currents_of_the_wrong_sign_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, held=(-100e-6, -100e-6))
+    with pytest.raises(measure.MeasureError, match="held currents"):
+        post.pump(str(tmp_path))
+
+
+def test_pump_without_the_run_of_equal_pulses_has_no_asymmetry(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 10e-12, both=False)
+    figures = post.pump(str(tmp_path))
+    print("pump figures", figures)
+    assert "asym_pct" not in figures
+    assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
+
+
+def test_pump_refuses_an_unsettled_phase_error_charge(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    # 0.5 fC decaying from the start is gone by the windows of a long run
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, cycles=60, drift=0.5e-15)
+    figures = post.pump(str(tmp_path))
+    print("settled pump figures", figures)
+    assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
+
+    # In a short run it still moves the UP charge by more than 0.2% between windows
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, cycles=24, drift=0.5e-15)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        post.pump(str(tmp_path))
+
+    # The same drift on the run with DN first or on that with both together fails as well
+    for drifting in ("pump_down.txt", "pump_zero.txt"):
+        write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, cycles=24, drift=0.5e-15, drifting=drifting)
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            post.pump(str(tmp_path))
+
+
+def test_pump_run_that_stops_between_cycles_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12)
-    os.remove(os.path.join(tmp_path, "pump_zero.txt"))
+    path = os.path.join(tmp_path, "pump_down.txt")
+    lines = open(path).read().splitlines()
+    open(path, "w").write("\n".join(lines[:-100]) + "\n")
+    with pytest.raises(measure.MeasureError, match="between two cycles"):
+        post.pump(str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["pump_up.txt", "pump_down.txt", "pump_held_up.txt", "pump_held_down.txt"])
+def test_pump_figure_without_a_table_fails(tmp_path, monkeypatch, missing):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12)
+    os.remove(os.path.join(tmp_path, missing))
+    with pytest.raises(measure.MeasureError):
+        post.pump(str(tmp_path))
+
+
+def test_pump_figure_of_a_garbled_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12)
+    with open(os.path.join(tmp_path, "pump_zero.txt"), "a") as handle:
+        handle.write("1e-9 garbled\n")
     with pytest.raises(measure.MeasureError):
         post.pump(str(tmp_path))
 

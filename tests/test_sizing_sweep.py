@@ -111,7 +111,7 @@ def test_circuit_sizes_of_cp_amp():
     assert (size["w_in_n"], size["l_in_n"]) == (2.0, 2.0)
     assert (size["w_out_p"], size["l_out"]) == (24.0, 0.6)
     assert size["cc"] == pytest.approx(0.675e-12, rel=0.01)
-    assert size["rz"] == pytest.approx(4.94e3, rel=0.01)
+    assert size["rz"] == pytest.approx(9.88e3, rel=0.01)
 
 
 def test_circuit_sizes_missing_device(tmp_path):
