@@ -73,12 +73,14 @@ alterparam hold_down=0
 alterparam pump_en=1
 
 * run with UP first, with both together and with DN first
-* Each run stops on a cycle boundary, and the charge is read from its last
-* two windows of eight cycles. The dump buffer settles the mean current that
-* a phase error leaves on the dump node with a time constant of about 15 ns,
-* so 56 cycles leave the phase-error charge within 0.2% between the windows.
-* The step is held to 2 ps, because a 25 ps phase error adds only about 2.5 fC
-* a cycle. A 5 ps step read 10.3% asymmetry at fast and 1 ps read 2.5%.
+* Each run stops on a cycle boundary, and the charge is read from its last two
+* windows of eight cycles. The dump buffer takes up the mean current that a
+* phase error leaves on dump with a time constant near 10 ns, and the common
+* nodes carry its error into cpout. After 56 cycles the phase-error charge
+* moved by 0.11% between the windows at slow, against the 0.2% allowed.
+* The largest step is 2 ps, because a 25 ps phase error adds only about 2.5 fC
+* a cycle. On the schematic core at fast, a 5 ps step read 10.3% asymmetry,
+* 2 ps read 2.8% and 1 ps read 2.5%.
 reset
 tran 2p 89.6n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)

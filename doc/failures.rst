@@ -206,3 +206,52 @@ last point. With the fault the model gives a dump buffer offset of 60 mV and
 a net charge of 8.1 fC at typical, and still agrees with the extracted core's
 mismatch within 0.009 percentage points (``signoff sim`` of the ``model``
 testbench at typical on a patched copy).
+
+Pump gain read before the dump buffer settled
+---------------------------------------------
+
+The pump testbench read the charge over cycles 25 to 32 and gave 104.9 uA at
+typical. Run to 134 ns, the charge per cycle kept rising with a time constant
+of about 15 ns and settled at 105.8 uA. After four cycles the mean of ``dump``
+differed by 3.1 mV between the runs with UP first and with DN first, because
+the dump buffer takes up the mean current that a phase error leaves on the
+dump node only as fast as its loop crosses over (near 9 MHz), and both common
+nodes carry that difference into ``cpout`` on every pulse. The testbench now
+reads the last two windows of eight cycles of each run and refuses a
+phase-error charge that still moves by more than 0.2% between them.
+
+Dump node that steps while one cell leads
+-----------------------------------------
+
+With 2 pF on the dump node the settled UP/DN gain asymmetry was 3.4% at
+typical (scratch runs of the pump testbench to 134 ns, extracted core), against
+2%. While one cell has reached ``cpout`` and the other has not, the dump node
+carries a whole cell current and steps by about 1 mV a cycle, which the buffer
+cannot follow at 625 MHz. The later cell's common node carries that step into
+``cpout``. Three attempts led to the present dump node.
+
+#. 20 pF alone on the dump node brought the asymmetry to 1.45% and the gain
+   down by about 2 uA at typical, but the buffer's output pole fell below its
+   crossover. The charge per cycle rang with a period near 100 ns and had not
+   settled by 134 ns.
+#. 10 pF alone left a phase margin of 50.4 degrees at slow and 50.7 degrees at
+   fast (steer 0), against 55 (scratch runs of the stability testbench).
+#. 10 pF with the dump buffer's class-AB idle current doubled to about 80 uA
+   raised the worst margin to 57.2 degrees. Doubling the nulling resistors to
+   20 kohm a half in both amplifiers then gave 64.9 degrees or more for the
+   dump buffer and 73.8 degrees or more for the replica loop over every corner,
+   steering state and output voltage. This is the present design. Settled, it
+   gives 103.3 uA and 1.73% asymmetry at typical, 108.3 uA and 0.60% at slow,
+   and 105.3 uA and 1.60% at fast.
+
+Pump gain above the held cell current at slow
+---------------------------------------------
+
+With the dump node fixed, the settled pump gain near lock is 108.3 uA at slow
+against a held cell current of 100.3 uA, 8.0% apart against 3%
+(``signoff sim`` of the pump testbench at slow, extracted core). The charge
+of a single UP pulse at slow rises with its width at 150, 119, 108 and 104 uA
+in the steps from 150 to 250 ps, and that of a DN pulse at 132, 111, 108 and
+104 uA, so a longer pulse is still stretched by more at the switches. At slow
+the predrivers take 80 to 100 ps an edge, and no driver node reaches its rail
+within a 200 ps pulse. The drivers have not been reworked yet.
