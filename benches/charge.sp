@@ -38,8 +38,12 @@ xclf1 lf1 lfb cap_cmim w=115u l=115u
 xclf2 cpout lfb cap_cmim w=36u l=36u
 vlf lfb 0 {vout}
 
-* The filter has no DC path, so the operating point starts it at vout.
-.ic v(cpout)={vout} v(lf1)={vout}
+* DC path for the net charge, 1 kohm
+* A locked loop keeps the mean of cpout still. Without this path the net charge
+* ramps cpout by about 10 mV in 300 ns, the dump buffer and the vbn filter lag
+* behind the ramp, and the charge per cycle drifts for hundreds of ns. With it,
+* cpout settles 1 mV or less from vout and the bias nodes do not move.
+xrdc cpout lfb 0 rppd w=2u l=7.5u
 
 * test pad and its leakage
 xcpad atest 0 cap_cmim w=36u l=36u
@@ -51,7 +55,12 @@ set wr_vecnames
 option numdgt=9
 
 * run in lock
-tran 2p 20n 0 5p
+* The dump buffer settles with a time constant near 20 ns, so the run is 44
+* cycles long and post.py refuses a reading whose last two 8-cycle windows
+* differ by more than 0.02 fC plus 1% of the reading. At fast and mid-rail the last window read
+* -2.310 fC with a 5 ps largest step, -2.024 with 2 ps and -1.988 with 1 ps,
+* so the 2 ps step used here reads about 0.04 fC high.
+tran 2p 70.6n 0 2p
 wrdata lock.txt i(vlf) i(vdd)
 .endc
 .end

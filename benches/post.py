@@ -15,6 +15,14 @@ WINDOW_START = 6.0e-9
 SETTLED_WINDOW_START = WINDOW_START + 21 * PERIOD
 CYCLES = 8
 
+# Charge bench: the last two windows of CHARGE_CYCLES cycles must agree within
+# 0.02 fC (1% of the 2 fC limit) plus 1% of the reading before the later one
+# is read. The share lets a reading far beyond the limit, which settles more
+# slowly, still give its value.
+CHARGE_CYCLES = 8
+CHARGE_TOLERANCE = 0.02e-15
+CHARGE_TOLERANCE_SHARE = 0.01
+
 # output range, 0.42 V from either rail
 RANGE_MARGIN = 0.42
 
@@ -58,8 +66,18 @@ def pump(folder):
     return {"icp_ua": gain * 1e6, "asym_pct": measure.asymmetry_percent(gain_up, gain_down)}
 
 
+def settled_charge(folder):
+    """Net charge per cycle in the last window, refused while it still drifts."""
+    data = table(folder, "lock.txt")
+    earlier, later = measure.window_charges(measure.column(data, "time"), measure.column(data, "i(vlf)"),
+                                            PERIOD, CHARGE_CYCLES)
+    tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
+    return measure.require_settled(earlier, later, tolerance, "the net charge per cycle")
+
+
 def charge(folder):
-    return {"net_fc": abs(lock_charge(folder, "lock.txt")) * 1e15}
+    net = settled_charge(folder)
+    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15}
 
 
 def supply():
@@ -70,10 +88,13 @@ def supply():
 
 
 def power(folder):
+    """Supply power over the charge bench's last window, once its charge has settled."""
     vdd = supply()
+    settled_charge(folder)
     data = table(folder, "lock.txt")
+    t = measure.column(data, "time")
     drawn = -measure.column(data, "i(vdd)")
-    current = measure.average(measure.column(data, "time"), drawn, WINDOW_START, WINDOW_START + CYCLES * PERIOD)
+    current = measure.average(t, drawn, t[-1] - CHARGE_CYCLES * PERIOD, t[-1])
     return {"power_mw": vdd * current * 1e3}
 
 

@@ -187,14 +187,22 @@ def test_window_outside_data_fails():
         measure.charge_per_cycle(t, np.ones_like(t), post.WINDOW_START, post.PERIOD, post.CYCLES)
 
 
-def test_power_figure(tmp_path, monkeypatch):
-    t = np.linspace(0, 20e-9, 2001)
-    write_table(tmp_path, "lock.txt", ["time", "i(vlf)", "i(vdd)"],
-                np.column_stack([t, np.zeros_like(t), np.full_like(t, -500e-6)]))
+def test_power_figure_reads_the_last_window(tmp_path, monkeypatch):
+    t = np.linspace(0, 32e-9, 3201)
+    drawn = np.where(t < 32e-9 - post.CHARGE_CYCLES * post.PERIOD - 1e-9, -900e-6, -500e-6)
+    lock_table(tmp_path, t, np.zeros_like(t), drawn)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     figures = post.power(str(tmp_path))
     print("power figures", figures)
     assert figures["power_mw"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_power_figure_refuses_an_unsettled_charge(tmp_path, monkeypatch):
+    t, i = charge_record(2e-15, 2e-15, 40e-9)
+    lock_table(tmp_path, t, i, -500e-6)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        post.power(str(tmp_path))
 
 
 def test_power_without_supply_fails(tmp_path, monkeypatch):
@@ -441,13 +449,62 @@ def test_stability_figures_from_injection_tables(tmp_path):
     assert figures["pm_dump_deg"] < figures["pm_replica_deg"]
 
 
-def test_charge_figure_is_magnitude(tmp_path):
-    t, i = pulse_train(0.2e-9, 100e-12, -10e-6)
-    write_table(tmp_path, "lock.txt", ["time", "i(vlf)", "i(vdd)"],
-                np.column_stack([t, i, np.zeros_like(t)]))
+def lock_table(folder, t, current, supply_current=0.0):
+    write_table(folder, "lock.txt", ["time", "i(vlf)", "i(vdd)"],
+                np.column_stack([t, current, np.full_like(t, supply_current)]))
+
+
+@pytest.mark.parametrize("current, signed_fc", [(-10e-6, -1.0), (20e-6, 2.0)])
+def test_charge_figures_of_settled_pulses(tmp_path, current, signed_fc):
+    t, i = pulse_train(0.2e-9, 100e-12, current, cycles=20)
+    lock_table(tmp_path, t, i)
     figures = post.charge(str(tmp_path))
     print("charge figures", figures)
-    assert figures["net_fc"] == pytest.approx(1.0, rel=2e-2)
+    assert figures["signed_fc"] == pytest.approx(signed_fc, rel=2e-2)
+    assert figures["net_fc"] == pytest.approx(abs(signed_fc), rel=2e-2)
+
+
+def charge_record(base, amplitude, tau, stop=96e-9):
+    """A 625 MHz pulse train whose charge per cycle settles from base + amplitude to base."""
+    t = np.arange(0, stop + 1e-13, 2e-12)
+    charge = base + amplitude * np.exp(-t / tau)
+    phase = t % post.PERIOD
+    shape = np.where(phase < 200e-12, 2 * np.sin(math.pi * phase / 200e-12) ** 2, 0.0)
+    return t, charge / 200e-12 * shape
+
+
+def test_charge_figure_refuses_a_drifting_record(tmp_path):
+    # 0.08 fC between the windows on a 2.2 fC reading, 0.042 fC allowed
+    t, i = charge_record(2e-15, 2e-15, 40e-9)
+    lock_table(tmp_path, t, i)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        post.charge(str(tmp_path))
+    lock_table(tmp_path, t, -i)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        post.charge(str(tmp_path))
+
+
+def test_charge_figure_takes_the_settled_end(tmp_path):
+    t, i = settling_record(tau=3e-9)
+    lock_table(tmp_path, t, i)
+    figures = post.charge(str(tmp_path))
+    print("charge figures", figures)
+    assert figures["signed_fc"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_charge_tolerance_grows_with_the_reading(tmp_path):
+    # 0.04 fC between the windows on a 20 fC reading, 0.22 fC allowed
+    t, i = charge_record(20e-15, 1e-15, 40e-9)
+    lock_table(tmp_path, t, -i)
+    figures = post.charge(str(tmp_path))
+    print("charge figures", figures)
+    assert figures["signed_fc"] == pytest.approx(-20.1, abs=0.05)
+    assert figures["net_fc"] == pytest.approx(20.1, abs=0.05)
+
+
+def test_charge_figure_without_a_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.charge(str(tmp_path))
 
 
 def test_leak_figure(tmp_path):
