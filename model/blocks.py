@@ -27,10 +27,13 @@ DIFF_COARSE = 1e-3
 DIFF_FINE_POINTS = 240
 DIFF_FINE_MARGIN = 1e-3
 
-# driver bench: pulses from 0.2 ns at 625 MHz, three whole cycles from 2.8 ns
+# Driver bench: pulses from 0.2 ns at 625 MHz. Its figures come from the last
+# eight cycles, once they agree with the eight before within 0.02 fC plus 1%,
+# as in the charge testbench.
 PERIOD = 1.6e-9
-WINDOW_START = 2.8e-9
-CYCLES = 3
+CYCLES = 8
+CHARGE_TOLERANCE = 0.02e-15
+CHARGE_TOLERANCE_SHARE = 0.01
 
 AC_FREQUENCY = 10e6
 NOISE_FREQUENCY = 1e6
@@ -254,15 +257,17 @@ def drive(corner, points, vbn):
         t = measure.column(data, "time")
         up = measure.column(data, "v(sw_up)") - measure.column(data, "v(sw_upb)")
         down = measure.column(data, "v(sw_dn)") - measure.column(data, "v(sw_dnb)")
-        result["t_up"][k] = charge.on_time(t, up, WINDOW_START, CYCLES)
-        result["t_down"][k] = charge.on_time(t, down, WINDOW_START, CYCLES)
+        window = t[-1] - CYCLES * PERIOD
+        result["t_up"][k] = charge.on_time(t, up, window - PERIOD, CYCLES)
+        result["t_down"][k] = charge.on_time(t, down, window - PERIOD, CYCLES)
         try:
-            result["block_charge"][k] = measure.charge_per_cycle(t, measure.column(data, "i(vout)"),
-                                                                 WINDOW_START, PERIOD, CYCLES)
+            earlier, later = measure.window_charges(t, measure.column(data, "i(vout)"), PERIOD, CYCLES)
+            tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
+            result["block_charge"][k] = measure.require_settled(earlier, later, tolerance,
+                                                                f"the held output's charge at {vout:.3f} V")
             # The buffer cannot follow the steps on dump, so its offset in lock is a cycle's mean.
             result["dump_offset"][k] = measure.average(
-                t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"),
-                WINDOW_START, WINDOW_START + CYCLES * PERIOD)
+                t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"), window, t[-1])
         except measure.MeasureError as error:
             raise ModelError(f"driver bench at {vout:.3f} V: {error}") from error
     return result

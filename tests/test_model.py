@@ -169,6 +169,37 @@ def test_on_time_of_the_inverted_pair_is_the_rest_of_the_period():
     assert charge.on_time(t, -drive, 2.8e-9, 3) == pytest.approx(1.6e-9 - 210e-12, abs=1.5e-12)
 
 
+def write_drive_table(folder, charge_of_time, up_width=210e-12, down_width=200e-12, cycles=44):
+    """Driver-bench table: switch gates, a held output's current and a dump node 1 mV above it."""
+    t = np.arange(0, 0.2e-9 + cycles * 1.6e-9 + 0.5e-12, 1e-12)
+    phase = np.mod(t - 0.2e-9, 1.6e-9)
+    up = np.where(phase < up_width, 0.5, -0.5)
+    down = np.where(phase < down_width, 0.5, -0.5)
+    current = np.where(phase < 100e-12, charge_of_time(t) / 100e-12, 0.0)
+    path = os.path.join(folder, "drive.txt")
+    with open(path, "w") as handle:
+        handle.write("time i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)\n")
+        for row in zip(t, current, np.full_like(t, 0.601), np.full_like(t, 0.6), up, -up * 0, down, -down * 0):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return [path]
+
+
+def test_drive_reads_the_settled_end(tmp_path):
+    paths = write_drive_table(str(tmp_path), lambda t: -1.5e-15 + 0.5e-15 * np.exp(-t / 5e-9))
+    result = blocks.drive(TableCorner(paths), [0.6], [0.35])
+    print("driver figures:", result)
+    assert result["block_charge"][0] == pytest.approx(-1.5e-15, abs=0.01e-15)
+    assert result["t_up"][0] == pytest.approx(210e-12, abs=1.5e-12)
+    assert result["t_down"][0] == pytest.approx(200e-12, abs=1.5e-12)
+    assert result["dump_offset"][0] == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_drive_refuses_a_drifting_charge(tmp_path):
+    paths = write_drive_table(str(tmp_path), lambda t: -1.5e-15 - 2e-15 * np.exp(-t / 40e-9))
+    with pytest.raises(ModelError, match="not settled"):
+        blocks.drive(TableCorner(paths), [0.6], [0.35])
+
+
 def test_on_time_fails_without_pulses():
     t = np.arange(0, 8e-9, 1e-12)
     with pytest.raises(ModelError):

@@ -49,8 +49,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* four cycles after the first
-tran 2p 8.4n 0 5p
+* run until the dump buffer has settled
+* The step and length are those of the charge testbench, whose comment holds
+* the study of the step.
+tran 2p 70.6n 0 2p
 wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 .endc
 .end
