@@ -4,6 +4,16 @@
 * by hand. The mended fits and equations now ask for shorter cascodes and
 * output devices (l_cas 0.47 um, l_out 0.34 um), and the circuit keeps the
 * earlier sizes, which meet every stability row.
+* The NMOS input pair, the fold sources and the folded-stage sinks are set by
+* hand for offset, above the run's 4 um2 floor on the input devices and its
+* fixed mirror sizes. The dump buffer's offset sits across both steering
+* nodes, about 0.17 fC a cycle for each mV. In 40 followers at typical and
+* mid-rail, the run's sizes gave an offset sigma of 3.7 mV, mostly from the
+* sinks (3.0 mV), the fold sources (2.3 mV) and the NMOS pair (1.9 mV). The
+* present sizes, at the same currents, give 2.0 mV. The sinks keep the run's
+* width-to-length ratio, because a longer sink alone left the buffer 3.9 mV
+* off at fast and 105 C. The PMOS mirror legs share the fold sources' 2 um
+* length so that the mirror ratios hold.
 
 .subckt cp_amp inp inn out vdd vss bias
 
@@ -15,12 +25,12 @@ xmlab vabp bias vss vss sg13_lv_nmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps
 xmlcp vcp bias vss vss sg13_lv_nmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ cascode bias 3 uA
 
 * PMOS mirror legs
-xpb pb pb vdd vdd sg13_lv_pmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ PMOS reference diode
-xptp tp pb vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ PMOS tail 6 uA
-xps1 fl pb vdd vdd sg13_lv_pmos w=9u l=1u ad=3.06p as=3.06p pd=18.68u ps=18.68u $ fold source 9 uA
-xps2 fr pb vdd vdd sg13_lv_pmos w=9u l=1u ad=3.06p as=3.06p pd=18.68u ps=18.68u $ fold source 9 uA
-xplab vabn pb vdd vdd sg13_lv_pmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ class-AB NMOS bias 3 uA
-xplcn vcn pb vdd vdd sg13_lv_pmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ cascode bias 3 uA
+xpb pb pb vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ PMOS reference diode
+xptp tp pb vdd vdd sg13_lv_pmos w=12u l=2u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ PMOS tail 6 uA
+xps1 fl pb vdd vdd sg13_lv_pmos w=18u l=2u ad=6.12p as=6.12p pd=36.68u ps=36.68u $ fold source 9 uA
+xps2 fr pb vdd vdd sg13_lv_pmos w=18u l=2u ad=6.12p as=6.12p pd=36.68u ps=36.68u $ fold source 9 uA
+xplab vabn pb vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ class-AB NMOS bias 3 uA
+xplcn vcn pb vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ cascode bias 3 uA
 
 * cascode gate diodes
 xdcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long for wide swing
@@ -33,8 +43,8 @@ xdap1 ap ap vdd vdd sg13_lv_pmos w=1.6u l=0.6u ad=0.544p as=0.544p pd=3.88u ps=3
 xdap2 vabp vabp ap vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches floating PMOS
 
 * input pairs
-xn1 fr inp tn vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long for offset
-xn2 fl inn tn vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long for offset
+xn1 fr inp tn vss sg13_lv_nmos w=3u l=3u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ long for offset
+xn2 fl inn tn vss sg13_lv_nmos w=3u l=3u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ long for offset
 xp1 gr inp tp vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long for offset
 xp2 gl inn tp vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long for offset
 
@@ -43,8 +53,8 @@ xpc1 l1 vcp fl vdd sg13_lv_pmos w=10u l=0.6u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xpc2 p vcp fr vdd sg13_lv_pmos w=10u l=0.6u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ gm/Id above 16
 xnc1 l2 vcn gl vss sg13_lv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gm/Id above 16
 xnc2 n vcn gr vss sg13_lv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gm/Id above 16
-xns1 gl l2 vss vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ low gm/Id sink
-xns2 gr l2 vss vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ low gm/Id sink
+xns1 gl l2 vss vss sg13_lv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ low gm/Id for offset
+xns2 gr l2 vss vss sg13_lv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ low gm/Id for offset
 
 * floating class-AB control and its left-side copy
 xnf1 l1 vabn l2 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balances left branch
