@@ -206,3 +206,70 @@ last point. With the fault the model gives a dump buffer offset of 60 mV and
 a net charge of 8.1 fC at typical, and still agrees with the extracted core's
 mismatch within 0.009 percentage points (``signoff sim`` of the ``model``
 testbench at typical on a patched copy).
+
+Net charge read while the output ramped
+---------------------------------------
+
+The charge testbench read eight cycles from 6 ns of a 20 ns run. Run on to
+300 ns at typical and mid-rail (extracted core, 5 ps step), the same deck read
+-0.94, -1.03, -1.12, -1.16 and -1.19 fC from 6, 20, 100, 200 and 280 ns. The
+bias filters were not the cause: ``vbp``, ``vbn0``, ``vcp`` and ``vcn`` moved
+by less than 10 uV over the run. The loop filter had no DC path, so the net
+charge ramped ``cpout`` down by 11 mV in 300 ns. The dump buffer lagged that
+ramp by 0.6 mV, which the steering nodes turn into charge, and the replica
+loop moved ``vbn`` by 5 mV while the main trim gates followed through their
+400 kHz filter. A locked loop holds the mean of ``cpout`` still, so the
+testbench now returns the net charge to the held node through 1 kohm. ``cpout``
+then settles within 1 mV of ``vout``, ``vbn`` moves by 0.5 mV, and the charge
+per cycle settles with the dump buffer's own time constant of about 20 ns
+(-1.124 fC at 100 ns, with 0.002 fC between the last two 8-cycle windows).
+The testbench runs 44 cycles with a 2 ps largest step and refuses a reading
+whose last two 8-cycle windows differ by more than 0.02 fC. The model's driver
+testbench, which holds its output, now runs as long and reads its charge the
+same way.
+
+Net charge spread under mismatch
+--------------------------------
+
+Thirty mismatch samples of the charge testbench at typical and mid-rail gave
+a mean of -0.74 fC and a sigma of 0.99 fC (20 ns run, 5 ps step, extracted
+core), so the band of 3 sigma left plus and minus 2 fC. The terms were
+separated by runs with mismatch in one group of devices only (eight samples
+each, the others with ``mm_ok=0``, same testbench):
+
+============================== ===========
+Devices with mismatch          Sigma (fC)
+============================== ===========
+Switch drivers (``cp_drive``)  0.79
+Both amplifiers (``cp_amp``)   0.47
+Cells of ``cp_core``           0.24
+Steering switches              0.10
+============================== ===========
+
+The root sum of squares, 0.96 fC, accounts for the whole spread. The drivers
+are the largest term, through the on-times of the two switch pairs. The
+amplifier term comes from the dump buffer's offset, which the steering nodes
+turn into about 0.17 fC a cycle for each mV (a 5 mV source in series with the
+buffer's input moved the charge by 0.70 fC, and the same source at the
+replica amplifier by 0.002 fC). In a follower at typical and mid-rail, the
+amplifier's offset sigma was 4.4 mV, of which the folded-stage sinks gave
+3.0 mV, the fold sources 2.3 mV and the NMOS input pair 1.9 mV.
+
+Three amplifier sizings were tried at the same currents:
+
+#. The sizes of the sizing run, described above.
+#. The sinks lengthened from 2 to 4 um, the fold sources and the PMOS mirror
+   legs doubled in width and length, and the NMOS input pair made 3 by 3 um.
+   The offset sigma fell to 2.1 mV, but the longer sinks left the buffer
+   3.9 mV below ``cpout`` at fast and 105 C, and the settled net charge at
+   fast and mid-rail grew from -2.02 to -2.85 fC.
+#. The same with the sinks at 12 by 4 um, the ratio of the sizing run. The
+   offset sigma is 2.0 mV, the systematic offset at fast and mid-rail is
+   +1.8 mV, and every phase margin stays above 61 degrees. Thirty samples of
+   the settled reading (2 ps step) give a sigma of 1.06 fC and a band of 3
+   sigma from -4.13 to +2.20 fC. The settled reading was not run over
+   mismatch with the first sizing, so the two sigmas are not from the same
+   testbench.
+
+The row on the net charge under mismatch stays pending. The drivers' term
+must come down before the band fits inside plus and minus 2 fC.
