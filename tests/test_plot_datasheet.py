@@ -63,7 +63,7 @@ def write_match(folder, vdd, up, down):
 
 def write_lock(folder, current):
     """A constant filter current, so the charge per cycle is current times 1.6 ns."""
-    t = np.linspace(0, 20e-9, 201)
+    t = np.linspace(0, 70.6e-9, 707)
     write_table(os.path.join(folder, "lock.txt"), ["time", "i(vlf)", "i(vdd)"], [[x, current, -3e-4] for x in t])
 
 

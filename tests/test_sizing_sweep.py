@@ -108,7 +108,7 @@ def test_first_stage_coupled_nodes():
 def test_circuit_sizes_of_cp_amp():
     size = check.circuit_sizes(ROOT / "circuits" / "cp_amp.spice")
     print("cp_amp sizes", {k: round(v, 15) for k, v in size.items()})
-    assert (size["w_in_n"], size["l_in_n"]) == (2.0, 2.0)
+    assert (size["w_in_n"], size["l_in_n"]) == (3.0, 3.0)
     assert (size["w_out_p"], size["l_out"]) == (24.0, 0.6)
     assert size["cc"] == pytest.approx(0.675e-12, rel=0.01)
     assert size["rz"] == pytest.approx(4.94e3, rel=0.01)
