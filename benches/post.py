@@ -8,15 +8,22 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# 625 MHz lock transients: edges from 0.2 ns, eight whole cycles from 6 ns
+# 625 MHz lock transients, read in windows of eight whole cycles
 PERIOD = 1.6e-9
-WINDOW_START = 6.0e-9
 CYCLES = 8
 
 # pump bench: largest change of a phase-error charge between its last two
 # windows, and of a held cell current between two halves of its run
 SETTLED_SHARE = 0.002
 HELD_SHARE = 1e-3
+
+# Charge bench: the last two windows of CHARGE_CYCLES cycles must agree within
+# 0.02 fC (1% of the 2 fC limit) plus 1% of the reading before the later one
+# is read. The share lets a reading far beyond the limit, which settles more
+# slowly, still give its value.
+CHARGE_CYCLES = CYCLES
+CHARGE_TOLERANCE = 0.02e-15
+CHARGE_TOLERANCE_SHARE = 0.01
 
 # output range, 0.42 V from either rail
 RANGE_MARGIN = 0.42
@@ -43,12 +50,6 @@ SETTLE_BANDS = {"vbp": 0.5e-3, "vbn0": 0.5e-3, "vbn": 2.5e-3}
 
 def table(folder, name):
     return measure.read_table(os.path.join(folder, name))
-
-
-def lock_charge(folder, name, current="i(vlf)", start=WINDOW_START):
-    data = table(folder, name)
-    return measure.charge_per_cycle(measure.column(data, "time"), measure.column(data, current),
-                                    start, PERIOD, CYCLES)
 
 
 def pump_run(folder, name, level):
@@ -110,8 +111,18 @@ def pump(folder):
     return figures
 
 
+def settled_charge(folder):
+    """Net charge per cycle in the last window, refused while it still drifts."""
+    data = table(folder, "lock.txt")
+    earlier, later = measure.window_charges(measure.column(data, "time"), measure.column(data, "i(vlf)"),
+                                            PERIOD, CHARGE_CYCLES)
+    tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
+    return measure.require_settled(earlier, later, tolerance, "the net charge per cycle")
+
+
 def charge(folder):
-    return {"net_fc": abs(lock_charge(folder, "lock.txt")) * 1e15}
+    net = settled_charge(folder)
+    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15}
 
 
 def supply():
@@ -122,10 +133,13 @@ def supply():
 
 
 def power(folder):
+    """Supply power over the charge bench's last window, once its charge has settled."""
     vdd = supply()
+    settled_charge(folder)
     data = table(folder, "lock.txt")
+    t = measure.column(data, "time")
     drawn = -measure.column(data, "i(vdd)")
-    current = measure.average(measure.column(data, "time"), drawn, WINDOW_START, WINDOW_START + CYCLES * PERIOD)
+    current = measure.average(t, drawn, t[-1] - CHARGE_CYCLES * PERIOD, t[-1])
     return {"power_mw": vdd * current * 1e3}
 
 
