@@ -171,3 +171,89 @@ commit.
      - low
      - Name corrected.
      - Own row ``precharge_margin``
+
+Findings of the review of the second and third landings
+-------------------------------------------------------
+
+The macro with the drawn and extracted core, the model, the sequencer's flow
+and four planted faults was run on cases that its testbenches did not run,
+with the extracted core and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The pump testbench read its charge over cycles 25 to 32, while the
+       charge per cycle still drifted with the dump buffer's loop (time
+       constant near 15 ns). Read from 120 ns, the gain at typical was
+       105.8 uA against 95 to 105, and fits put slow and fast near 109 uA.
+     - high
+     - Every pump and charge figure is read from the last two windows of
+       eight cycles of its run, and a figure that still moves between them
+       by more than its tolerance (0.2% of the phase-error charge for the
+       pump gain) is refused. The dump buffer's loop is faster.
+     - Rows ``pump_typical``, ``pump_corners``, own row ``pump_centred``
+   * - 16
+     - While one cell has reached ``cpout`` and the other has not, the dump
+       node carries a whole cell current and steps by 1.25 mV on 2 pF at a
+       25 ps phase error. The lagging cell's common node carries that step
+       into ``cpout``, so the gain erred by about C_common/C_dump and the UP
+       and DN gains differed by 3.4% at typical.
+     - high
+     - 10 pF of cmim on the dump node, placed over the cells, and a dump
+       buffer with twice the class-AB idle current and a larger nulling
+       resistor, so that its loop stays stable with that load.
+     - Own rows ``pump_asymmetry`` and ``pump_gain_error``
+   * - 17
+     - The gain near lock left its band at other phase errors and overlaps:
+       111.7 uA at slow with a 10 ps phase error, and 141.7 uA at slow with a
+       150 ps overlap, because the drivers do not settle within a short pulse
+       at slow.
+     - medium
+     - Drivers that settle within a 150 ps pulse at slow.
+     - Own rows ``pump_fine_phase`` and ``pump_short_overlap``
+   * - 18
+     - Over 30 mismatch samples at typical and mid-rail the net charge had a
+       sigma of 0.99 fC, and its 3-sigma band of -3.72 to +2.23 fC left the
+       2 fC limit.
+     - high
+     - The spread was split by device group. The drivers give 0.79 fC, both
+       amplifiers 0.47 fC and the cells 0.24 fC. The amplifier's sinks, fold
+       sources and NMOS pair were enlarged for offset, which halves the dump
+       buffer's offset sigma.
+     - Own row ``net_charge_random``, 30 samples
+   * - 19
+     - The charge testbench read 1.79 fC at fast with a 5 ps largest step,
+       1.56 with 2 ps and 1.53 with 1 ps, and its charge per cycle still
+       drifted through the window. The model put 1.99 fC at fast between the
+       row's three points.
+     - medium
+     - Step chosen from a study recorded in the testbench, settled window,
+       and more points along the output range.
+     - Row ``net_charge``, own row ``net_charge_between``
+   * - 20
+     - On a Python that refuses system-wide installs, ``tools/setup.sh``
+       stopped at pip, so the README's first command failed on a fresh
+       machine.
+     - medium
+     - The Python packages are installed into a virtual environment under
+       ``build/``, which the Makefile and CI put first on the path.
+     - The README's two commands, run by CI on a clean clone with an empty
+       home folder
+   * - 21
+     - The net charge drifted for hundreds of ns after pumping started, from
+       -0.90 fC at 6 ns to -1.14 fC at 280 ns at typical, and rose past
+       2 fC at fast. The loop filter of the testbench had no DC path, so the
+       net charge ramped ``cpout`` by about 11 mV, and the dump buffer and
+       the ``vbn`` filter lagged behind that ramp. The bias filters moved by
+       less than 10 uV.
+     - high
+     - The charge testbench holds the mean of ``cpout`` through 1 kohm to the
+       filter's held node, as a locked loop does, and reads a settled window.
+     - Row ``net_charge`` at every corner on the settled reading
