@@ -75,24 +75,26 @@ alterparam pump_en=1
 * run with UP first, with both together and with DN first
 * Each run stops on a cycle boundary, and the charge is read from its last two
 * windows of eight cycles. The dump buffer takes up the mean current that a
-* phase error leaves on dump with a time constant near 10 ns, and the common
-* nodes carry its error into cpout. After 56 cycles the phase-error charge
-* moved by 0.11% between the windows at slow, against the 0.2% allowed.
+* phase error leaves on dump, and the common nodes carry its error into cpout.
+* At fast the phase-error charge overshoots near cycle 36 and then settles
+* slowly. With a 150 ps overlap at fast it moved between the last two windows
+* by 0.32% after 56 cycles, 0.15% after 64 and 0.02% after 72, against the
+* 0.2% allowed, so every run is 72 cycles long.
 * The largest step is 2 ps, because a 25 ps phase error adds only about 2.5 fC
 * a cycle. On the schematic core at fast, a 5 ps step read 10.3% asymmetry,
 * 2 ps read 2.8% and 1 ps read 2.5%.
 reset
-tran 2p 89.6n 0 2p
+tran 2p 115.2n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
 alterparam up_first=0
 if both_run > 0.5
   reset
-  tran 2p 89.6n 0 2p
+  tran 2p 115.2n 0 2p
   wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
 end
 alterparam dn_first=1
 reset
-tran 2p 89.6n 0 2p
+tran 2p 115.2n 0 2p
 wrdata pump_down.txt i(vhold) v(up_s) v(dn_s)
 .endc
 .end

@@ -394,3 +394,13 @@ Three amplifier sizings were tried at the same currents:
 
 The row on the net charge under mismatch stays pending. The drivers' term
 must come down before the band fits inside plus and minus 2 fC.
+
+Pump reading refused at fast after the offset sizing
+----------------------------------------------------
+
+With the amplifier sized for offset, the pump testbench refused its reading at
+fast at every point. The phase-error charge overshoots near cycle 36 and then
+settles slowly, and after 56 cycles it still moved by 0.32% between the last
+two windows (150 ps overlap), against 0.2%. A scratch run of the same deck to
+80 cycles gave 0.15% after 64 cycles and 0.02% after 72. Every pump run is now
+72 cycles long.
