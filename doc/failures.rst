@@ -326,4 +326,83 @@ of a single UP pulse at slow rises with its width at 150, 119, 108 and 104 uA
 in the steps from 150 to 250 ps, and that of a DN pulse at 132, 111, 108 and
 104 uA, so a longer pulse is still stretched by more at the switches. At slow
 the predrivers take 80 to 100 ps an edge, and no driver node reaches its rail
-within a 200 ps pulse. The drivers have not been reworked yet.
+within a 200 ps pulse. The first rework of the drivers is described in the
+next section.
+
+Drivers with the skew in the last stage only
+--------------------------------------------
+
+The drivers were first studied alone at slow, with single pulses of 150, 175,
+200 and 225 ps through 100 ohm with 30 ps edges, loaded by the four switches
+of ``cp_core`` and an ideal 100 uA into each common node. With the previous
+drivers, the charge of a pulse grew by 175 uA (UP) and 131 uA (DN) times the
+added width between 150 and 175 ps, and by 111 and 108 uA between 200 and
+225 ps. The AOI gate's PMOS stack, the pass gates and the predrivers took 80
+to 170 ps an edge, and the skew of the last two stages made each switch of a
+pair overlap its partner by about 50 ps at each edge. The dump-switch gate
+pulse was therefore 50 to 100 ps shorter than the input and never reached the
+rail at 150 ps.
+
+The reworked drivers have larger AOI signal devices, pass gates, split
+inverters and predrivers, and smaller second predrivers and switch drivers
+(widths in um, NMOS over PMOS, the previous drivers in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - UP
+     - DN
+   * - AOI signal devices
+     - 4 / 10 (3 / 6)
+     - 4 / 10 (3 / 6)
+   * - Pass gate
+     - 1.5 / 3.5 (1 / 2.5)
+     - 1.5 / 3.5 (1 / 2.5)
+   * - Split inverter
+     - 1.5 / 3.6 (1.2 / 3)
+     - 1.5 / 3.6 (1.2 / 3)
+   * - Predrivers
+     - 1.5 / 3 (1 / 1.9)
+     - 2 / 5.5 (1.2 / 3.6)
+   * - Second predrivers
+     - 3 / 4 (2.5 / 6)
+     - 2.5 / 4.5 (3.5 / 5)
+   * - Switch drivers
+     - 5 / 3.5 true, 5 / 4 complement (7 / 4.2)
+     - 3.5 / 9.5 (6 / 15)
+
+Only the switch drivers are skewed, so each
+switch of a pair turns on 8 to 37 ps before its partner turns off, measured
+at half the supply on the drivers alone over the three corners. Alone at
+slow, they give 113 and 112 uA between 150 and 175 ps, and 102 and 104 uA
+between 200 and 225 ps, at 12 uW less driver power at typical.
+
+Other trials on the drivers alone were dropped. Larger predrivers alone gave
+147 and 131 uA between 150 and 175 ps. Drivers without skew in any stage
+turned the UP dump switch off 6 ps before the output switch turned on at slow,
+and cost 39 uW. Drivers without the predrivers, with the true and complement
+branches crossed to keep the polarity, gave 139 and 216 uA. Faster first
+stages ahead of the previous skewed last stages gave 134 and 125 uA and cost
+46 uW. The difference between the UP and DN charges of a driver-alone run
+follows the switch overlaps through the ideal common nodes. For one trial it
+moved by 2.2 fC at fast while the charge testbench moved by 0.2 fC, so only
+the charge testbench judges the net charge.
+
+In the pump testbench (``signoff sim``, extracted core) the reworked drivers bring
+the gain near lock at slow from 108.3 to 104.7 uA, which is still 4.4% above
+the held cell current of 100.3 uA against 3%. With a 150 ps overlap the gain
+at slow falls from 141.5 to 114.6 uA against 110, and with 10 ps phase errors
+from 111.6 to 106.8 uA. The UP/DN asymmetry at slow rises from 0.6% to 1.94%
+against 2%, and with a 100 ps overlap the gain at slow rises from 312.8 to
+462.0 uA. At typical the gain is 103.2 uA (2.3% above the cell current,
+1.98% asymmetry) and at fast 105.4 uA (1.7%, 1.12%). These drivers are not
+adopted yet, because the charge and power testbenches have not been run with
+them, and the asymmetry at typical leaves almost no margin.
+
+The excess that is left is spread over the whole chain. At slow, the pulse
+at every node from the AOI gate on still grows 1 to 3% faster than the input
+between 200 and 225 ps, and enlarging one stage mostly slows the stage ahead
+of it. The core adds its own share as well (at typical, 2.4% in the pump
+testbench against 0.9% for the previous drivers alone).
+
