@@ -396,9 +396,11 @@ at slow falls from 141.5 to 114.6 uA against 110, and with 10 ps phase errors
 from 111.6 to 106.8 uA. The UP/DN asymmetry at slow rises from 0.6% to 1.94%
 against 2%, and with a 100 ps overlap the gain at slow rises from 312.8 to
 462.0 uA. At typical the gain is 103.2 uA (2.3% above the cell current,
-1.98% asymmetry) and at fast 105.4 uA (1.7%, 1.12%). These drivers are not
-adopted yet, because the charge and power testbenches have not been run with
-them, and the asymmetry at typical leaves almost no margin.
+1.98% asymmetry) and at fast 105.4 uA (1.7%, 1.12%), and with 10 ps phase
+errors 104.1 and 106.1 uA. The supply power at typical falls from 0.866 to
+0.853 mW. The drivers were not adopted, because the net charge at fast is
+2.66 fC against 2 fC, where the previous drivers give 1.38 fC (charge testbench
+with ``vout_frac`` 0.5). At slow and typical it is 1.17 and 1.82 fC.
 
 The excess that is left is spread over the whole chain. At slow, the pulse
 at every node from the AOI gate on still grows 1 to 3% faster than the input
