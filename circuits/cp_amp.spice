@@ -15,7 +15,7 @@
 * off at fast and 105 C. The PMOS mirror legs share the fold sources' 2 um
 * length so that the mirror ratios hold.
 
-.subckt cp_amp inp inn out vdd vss bias bias_width_n=0.8u bias_width_p=1.6u
+.subckt cp_amp inp inn out vdd vss bias bias_width_n=0.8u bias_width_p=1.6u nulling_length=38u
 
 * bias input and NMOS mirror legs
 xmb bias bias vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 10 uA reference diode
@@ -71,12 +71,14 @@ xno out n vss vss sg13_lv_nmos w=11u l=0.6u ad=3.74p as=3.74p pd=22.68u ps=22.68
 
 * Miller compensation, split between both output gates
 * Each half is 0.34 pF with 20 kohm, so the pair acts as 0.68 pF with 10 kohm.
-* The nulling resistor places its zero near the output pole of the dump buffer
-* with 10 pF on dump, and it adds margin to the replica loop as well.
+* The dump buffer doubles both nulling resistors, which puts their zero near its
+* output pole with 10 pF on dump. With the larger folded-stage devices of the
+* offset sizing, 20 kohm per half left it 53.8 degrees at fast and mid-rail,
+* and 40 kohm leaves 61 degrees or more.
 xccp out mzp cap_cmim w=15u l=15u $ 0.34 pF
-xrzp mzp p vss rppd w=0.5u l=38u $ 20 kohm
+xrzp mzp p vss rppd w=0.5u l={nulling_length} $ 20 kohm, 40 in the dump buffer
 xccn out mzn cap_cmim w=15u l=15u $ 0.34 pF
-xrzn mzn n vss rppd w=0.5u l=38u $ 20 kohm
+xrzn mzn n vss rppd w=0.5u l={nulling_length} $ 20 kohm, 40 in the dump buffer
 
 * estimated wiring
 cw_fl fl vss 5f

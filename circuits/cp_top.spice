@@ -24,7 +24,7 @@ xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd vss
 * dump-node buffer
 * Its class-AB output idles near 80 uA, twice the replica amplifier's, so
 * that its second pole stays well above crossover with the 10 pF on dump.
-xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u
+xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 
 * decoupling on dump, 10 pF
 * While one cell has reached cpout and the other has not, dump carries a whole

@@ -21,12 +21,19 @@ NUMBER = r"([0-9.]+)u"
 
 
 def circuit_sizes(path):
-    """Return the sized W and L in um, Cc in F and Rz in ohm of a cp_amp netlist."""
+    """Return the sized W and L in um, Cc in F and Rz in ohm of a cp_amp netlist.
+
+    A size given as a subcircuit parameter takes that parameter's default,
+    which is the replica amplifier's.
+    """
     lines = {}
+    defaults = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("x"):
-            lines[fields[0]] = line
+        if fields and fields[0].lower() == ".subckt":
+            defaults.update(field.split("=", 1) for field in fields if "=" in field)
+        elif fields and fields[0].startswith("x"):
+            lines[fields[0]] = re.sub(r"\{(\w+)\}", lambda match: defaults.get(match.group(1), match.group(0)), line)
 
     def geometry(name):
         if name not in lines:

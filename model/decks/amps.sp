@@ -33,7 +33,7 @@ xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd 0 cp_drive
 xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 cp_core
 
 * dump buffer with its decoupling
-xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u
+xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 xcdump dump 0 cap_cmim w=81u l=81u
 
 * replica amplifier with its zero and the vbn filter

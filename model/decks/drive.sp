@@ -31,7 +31,7 @@ xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 c
 xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * dump buffer with its decoupling
-xbuffer hold dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u
+xbuffer hold dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 xcdump dump 0 cap_cmim w=81u l=81u
 
 * trim gate voltage held, main trim gates through the macro's filter

@@ -19,7 +19,7 @@ xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
 xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * dump buffer holding the guard node
-xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u
+xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 xcdump dump 0 cap_cmim w=81u l=81u
 
 * mux with the test pad
