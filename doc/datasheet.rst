@@ -142,33 +142,38 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit aa1bfc3 with an empty HOME, which took 13 minutes 10 seconds on 8
-cores. It ran ``signoff run`` on ``signoff/chargepump.toml`` and on
-``signoff/cp_core.toml``. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 0 C, worst-case resistors and capacitors) and fast (ff, 1.32 V,
-105 C, best-case resistors and capacitors). ``cp_core`` is simulated from its
-extracted layout (capacitance only) and the other blocks from their
-schematics, with estimated wire loads. A cell holds the worst value of the row
-at that corner over its sweep (output voltage, steering state, phase error),
-and is empty where the specification states the row at fewer corners. The
-model agreement compares the model with the extracted core, the sequencer rows
-come from Icarus and from the stock OpenROAD flow, and the rule counts come
-from the drawn core. ``signoff run`` ended with ``SIGNOFF OPEN`` on the macro,
-because the only row that it missed apart from the stretch rows
-(``pump_asymmetry``, a row of the project's own) is listed in
-``signoff/pending``, and with ``SIGNOFF PASS`` on ``cp_core`` (the kit's DRC
-deck, LVS, extraction and the core's own row).
+commit d1ec081 with an empty HOME on 8 cores, whose row check on the macro
+took 46 minutes. It ran
+``signoff run`` on ``signoff/chargepump.toml`` and on ``signoff/cp_core.toml``.
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
+resistors and capacitors) and fast (ff, 1.32 V, 105 C, best-case resistors and
+capacitors). ``cp_core`` is simulated from its extracted layout (capacitance
+only) and the other blocks from their schematics, with estimated wire loads. A
+cell holds the worst value of the row at that corner over its sweep (output
+voltage, steering state, phase error), and is empty where the row is stated at
+fewer corners. The model agreement compares the model with the extracted core,
+the sequencer rows come from Icarus and from the stock OpenROAD flow, and the
+rule counts come from the drawn core. The row check ended
+``OPEN`` on the macro, because every row that it missed apart from the stretch
+rows is listed in ``signoff/pending``. The planted faults and the run of
+``cp_core`` had not finished when this table was written, so the table holds
+the macro's rows only.
 
 .. include:: results_table.rst
 
 The pump gain is the charge a cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. The asymmetry row compares the gains on the
-two sides of zero phase error. It is missed (3.4% at typical and 4.2% at fast
-against 2%), and with ideal switch drivers the schematic core still shows 3.6
-to 4.2%, so the error lies in the cells. The stretch rows (noise and the
-100 ps overlap) are missed and gate nothing. The noise figure is a ``.noise``
-estimate with both cells held on, so it holds no switching noise.
+25 ps, as a locked loop sees it. Each run lasts 72 cycles, and the charge is
+read from its last eight cycles only once it has moved by less than 0.2% of
+the phase-error charge since the eight cycles before. The gain error compares
+the gain with the mean DC current of the UP and DN cells held on at the same
+corner. At slow the drivers still stretch a longer pulse by more than a
+shorter one, so the gain error, the gain with a 10 ps phase error and the gain
+with a 150 ps overlap are missed there. The net charge is read the same way,
+with the loop filter's mean held through 1 kohm as a locked loop holds it. Its
+spread over 30 mismatch samples is missed, and most of it comes from the
+drivers' mismatch. The noise figure is a ``.noise`` estimate with both cells
+held on, so it holds no switching noise.
 
 Curves
 ------
@@ -186,7 +191,7 @@ testbench of that run, at the sweep points of the mismatch testbench.
 .. figure:: plots/net_charge.png
 
    Net charge a cycle in lock at 625 MHz against output voltage, extracted core
-   at three output voltages and the model in between.
+   at the three output voltages of the row net_charge and the model in between.
 
 .. figure:: plots/mismatch_mc.png
 
@@ -220,7 +225,9 @@ difference from the extracted core's mismatch is 0.0028 percentage points at
 fast, against 0.5.
 
 ``make model-records`` runs the model over the whole output range in 5 mV
-steps at every corner. On commit aa1bfc3 it gave:
+steps at every corner. It was last run on commit aa1bfc3, before the dump node
+got its 10 pF and the amplifier was sized for offset, and it has not been run
+since. On that commit it gave:
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +267,13 @@ steps at every corner. On commit aa1bfc3 it gave:
 
 The phase offset and spur assume a loop filter of 2 pF at ``cpout`` and
 2 kohm in series with 20 pF, a VCO gain of 1 GHz/V and updates at 625 MHz.
-Note that the model's net charge at fast peaks at 1.99 fC near 0.62 V, close
-to the 2 fC limit, between the three output voltages that the transistor
-testbench simulates. At 0.66 V the model reads 1.97 fC where the extracted
-core gives 1.79 fC, so the model is about 0.2 fC high there. The noise is
-dominated by the bias mirror through its filters (18.9 of 20.9 pA/rtHz at
-typical), while the cells alone give 7.4 pA/rtHz.
+On that commit the model's net charge at fast peaked at 1.99 fC near 0.62 V,
+between the three output voltages that the transistor testbench then
+simulated, so the charge testbench now also runs at a quarter and three
+quarters of the output range. The noise is dominated by the bias mirror
+through its filters, while the cells alone give about 7.4 pA/rtHz. The filters
+keep their corners near 400 kHz, because a slower filter holds the step that a
+rail hold puts on the cell gates well past the 2 us recovery.
 
 Self-test sequencer
 -------------------
@@ -290,8 +298,8 @@ Planted faults
 --------------
 
 Each sign-off run applies four deliberate faults to a copy of the project and
-checks that a row catches each of them. All four were caught in the run named
-above.
+checks that a row catches each of them. All four were caught in the
+clean-clone run of commit aa1bfc3.
 
 .. list-table::
    :header-rows: 1
@@ -309,15 +317,24 @@ above.
    * - State register without its asynchronous reset (``cp_seq``)
      - ``sequencer_reset``
 
-The fault on ``cp_amp`` is one that the model sees. On a patched copy at
-typical, the ``model`` testbench gives a dump buffer offset of 60 mV instead
-of 0.3 mV and a net charge of 8.1 fC instead of 0.96 fC, and still agrees with
-the extracted core's mismatch within 0.009 percentage points.
+The fault on ``cp_amp`` is one that the model sees, because the model's net
+charge includes the dump buffer's offset. On commit aa1bfc3, before the
+amplifier was sized for offset, a patched copy at typical gave a dump buffer
+offset of 60 mV instead of 0.3 mV in the ``model`` testbench. The regenerated
+fault puts 46 mV into a follower at typical and mid-rail, and the charge
+testbench read 7.0 fC on a patched copy of commit 9df59ac at typical
+(``signoff sim``, extracted core).
 
 Open items
 ----------
 
-The UP/DN gain asymmetry near lock (``pump_asymmetry``, 2%) is missed after
-four recorded driver attempts, and the stretch rows for noise and for a 100 ps
-overlap are missed. ``signoff/pending`` lists each of them with its figure and
-reason.
+``signoff/pending`` lists every row that is missed, with its figure and
+reason. The gain error, the gains with a 10 ps phase error and with a 150 ps
+overlap, and the centred gain at typical wait for drivers that settle within a
+short pulse at slow. One driver rework met the 10 ps row but raised the net
+charge at fast to 2.66 fC, so it was not adopted. The net charge's spread over
+mismatch waits for drivers with less mismatch. The stretch rows for noise and
+for a 100 ps overlap are missed. The main DN trim gates follow ``vbn`` through
+their filter and settle 4.5 to 5.5 us after the supply ramp, later than the
+rest of the bias, and the start-up and recovery testbenches print that time
+without holding it to a row.

@@ -23,7 +23,10 @@ because that mismatch sets the static phase offset and the reference spurs.
 Four 25 uA UP units and four 25 uA DN units are cascoded and steered by
 differential switches either to `cpout` or to the dump node. The dump buffer
 holds the dump node at `cpout`, so the cascode drains do not move when the
-pump steers. A quarter-scale replica of one UP and one DN unit meets at the
+pump steers. The dump node also carries 10 pF of MIM capacitance over the
+cells, because while one cell has reached `cpout` and the other has not, the
+dump node carries a whole cell current, and its step would reach `cpout`
+through the other cell's common node. A quarter-scale replica of one UP and one DN unit meets at the
 node `rep`, and the replica amplifier sets the DN gate voltage until `rep`
 equals `cpout`. The main cells, on the same gates and drain voltages, then
 match to within device mismatch. Every DN unit is split into a fixed part on
@@ -31,7 +34,10 @@ the mirror gate (20 uA) and a trim part on `vbn` (5 uA), so the DN cells still
 sink 80 uA when an output stuck at the supply has driven `vbn` to 0 V.
 
 Both amplifiers are one two-stage Miller design with complementary input pairs
-and a class-AB output. It is sized by the Python package `sizing`, which fits
+and a class-AB output. The dump buffer's instance runs its class-AB output at
+twice the idle current and doubles the nulling resistors, through two
+parameters of the subcircuit, so that it stays stable with the 10 pF on the
+dump node. The design is sized by the Python package `sizing`, which fits
 log-domain quadratic monomials of width, length, current and drain-source
 voltage to ngspice sweeps of the sg13_lv devices and evaluates gain, poles and
 phase margin from the fits, after the method of
@@ -91,57 +97,75 @@ every corner, the main curves and the model's records.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-aa1bfc3 with an empty HOME, which took 13 minutes 10 seconds on 8 cores. Its
-`signoff run signoff/chargepump.toml` simulated every row at typical (tt,
+d1ec081 with an empty HOME on 8 cores. Its `signoff run
+signoff/chargepump.toml` took 46 minutes for the rows alone and simulated every row at typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
-from their schematics. The run ended with `SIGNOFF OPEN`, because every item
-that failed is in `signoff/pending`. `signoff run signoff/cp_core.toml` ended
-with `SIGNOFF PASS` (DRC with the kit's deck, LVS, extraction, and the core's
-own row).
+from their schematics. Its row check ended `OPEN`, because every row that
+failed is in `signoff/pending`. The planted faults and `signoff run
+signoff/cp_core.toml` of that run had not finished when this table was
+written, so the core's own row below still gives the figure of the earlier
+clean-clone run of commit aa1bfc3, whose core is unchanged.
 
 | Row | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Pump gain near lock, typical (`pump.icp_ua`) | 95 to 105 uA | 104.9 uA | | extracted core | met |
-| Pump gain near lock, every corner | 90 to 110 uA | 104.9 uA | 108.5 uA (slow) | extracted core | met |
-| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.9 uA | 104.1 uA (fast) | extracted core | met |
-| UP/DN pump-gain asymmetry near lock (own row) | 2% | 3.4% | 4.2% (fast) | extracted core | missed, pending |
-| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 154.9 uA | 313.0 uA (slow) | extracted core | missed |
-| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0004% | 0.008% (fast) | extracted core | met |
+| Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 103.3 uA | | extracted core | met |
+| Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 103.3 uA | 108.2 uA (slow) | extracted core | met |
+| Pump gain near lock centred at typical (own row) | 97 to 103 uA | 103.3 uA | | extracted core | missed, pending |
+| Pump gain against the DC cell current (own row) | 3% | 2.3% | 7.8% (slow) | extracted core | missed, pending |
+| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.73% | 1.73% (typical) | extracted core | met |
+| Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 103.9 uA | 111.5 uA (slow) | extracted core | missed, pending |
+| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 107.4 uA | 141.3 uA (slow) | extracted core | missed, pending |
+| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.7 uA | 104.1 uA (fast) | extracted core | met |
+| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 152.6 uA | 312.6 uA (slow) | extracted core | missed |
+| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0008% | 0.009% (fast) | extracted core | met |
 | Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.4 to 3.0% | | extracted core | met |
-| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 75.3 deg | 71.6 deg (fast) | extracted core | met |
-| Phase margin, replica loop, same points | 55 deg | 75.2 deg | 68.0 deg (fast) | extracted core | met |
-| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.94 fC | 1.79 fC (fast) | extracted core | met |
+| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 64.8 deg | 61.3 deg (fast) | extracted core | met |
+| Phase margin, replica loop, same points | 55 deg | 76.9 deg | 70.7 deg (fast) | extracted core | met |
+| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 1.10 fC | 1.19 fC (fast) | extracted core | met |
+| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 1.15 fC | 1.12 fC (fast) | extracted core | met |
+| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -4.12 to 2.13 fC | | extracted core | missed, pending |
 | Tri-state leakage, fast only | 20 nA | | 0.96 nA (fast) | extracted core | met |
-| Test-pin error, UP only and DN only | 1% | 0.003% | 0.013% (fast) | extracted core | met |
-| Power in lock, typical only | 0.9 mW | 0.83 mW | | extracted core | met |
-| Start-up, biases settled and `cpout` in range, after a 1 us supply ramp | 5 us | 2.8 us | 3.3 us (slow) | extracted core | met |
-| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 20.9 pA/rtHz | 22.5 pA/rtHz (fast) | extracted core | missed |
-| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0006 pp | 0.0028 pp (fast) | model and extracted core | met |
+| Test-pin error, UP only and DN only | 1% | 0.003% | 0.013% (slow) | extracted core | met |
+| Power in lock, typical only | 0.9 mW | 0.87 mW | | extracted core | met |
+| Start-up, biases settled and `cpout` in range, after a 1 us supply ramp | 5 us | 3.1 us | 3.6 us (slow) | extracted core | met |
+| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 19.4 pA/rtHz | 21.2 pA/rtHz (fast) | extracted core | missed |
+| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0006 pp | 0.0031 pp (fast) | model and extracted core | met |
 | Sequencer testbench failures | 0 | 0 | | logic | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | logic | met |
 | Sequencer routing violations (stock OpenROAD flow) | 0 | 0 | | sg13g2_stdcell | met |
 | Sequencer setup slack, slow and fast with a 5% derate | 0 ns | | 58.6 ns (slow) | sg13g2_stdcell | met |
 | Sequencer hold slack, slow and fast with a 5% derate | 0 ns | | 0.14 ns (fast) | sg13g2_stdcell | met |
-| Recovery after `cpout` was held at either rail (own row) | 2 us | 1.84 us | 1.84 us (typical) | extracted core | met |
+| Recovery after `cpout` was held at either rail (own row) | 2 us | 1.80 us | 1.80 us (typical) | extracted core | met |
 | Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | extracted core | met |
 | LU.b violations, project's own script (own row) | 0 | 0 | | drawn core | met |
 | Wide-metal spacing violations, project's own script (own row) | 0 | 0 | | drawn core | met |
-| Cell current drift across the output range, `cp_core` alone (own row) | 1% | 0.46% | 0.58% (fast) | extracted core | met |
+| Cell current drift across the output range, `cp_core` alone (own row, run of aa1bfc3) | 1% | 0.46% | 0.58% (fast) | extracted core | met |
 
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. The asymmetry compares the gains on the two
-sides of zero phase error. Ideal switch drivers leave 3.6 to 4.2% of it on the schematic core,
-so it comes from the cells, and it stays listed in `signoff/pending`. With a
-100 ps overlap, a pulse does not pass the drivers at slow with full swing.
+25 ps, as a locked loop sees it. Each run lasts 72 cycles, and a gain whose
+charge still moves by more than 0.2% between the last two windows of eight
+cycles is refused. The asymmetry compares the gains on the two sides of zero
+phase error. At slow the drivers still stretch a longer pulse by more than a
+shorter one, so the gain error and the gains with a 10 ps phase error and a
+150 ps overlap are missed there. The net charge is read from the last eight
+of 44 cycles, with the mean of the loop filter held through 1 kohm as a locked
+loop holds it. Its spread over mismatch comes mostly from the drivers
+(0.79 fC of sigma, found by giving mismatch to one group of devices at a
+time). The noise estimate is the transistors' and resistors' noise from
+`.noise` at the operating point with both cells on, so it holds no switching
+noise. The bias filters keep their corners near 400 kHz, because a slower
+filter holds the step that a rail hold puts on the cell gates well past the
+2 us recovery, and they leave the noise at about 19 pA/rtHz.
 
-All four planted faults are caught: `tests/faults/replica_inputs_swapped.patch`
-by the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
+The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
+the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
 `net_charge`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
-and `tests/faults/local_via_misplaced.patch` by LVS. The noise estimate is the transistors' and resistors' noise
-from `.noise` at the operating point with both cells on, so it holds no
-switching noise.
+and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in
+the clean-clone run of aa1bfc3. The input-width fault was regenerated for the
+amplifier's offset sizing, and a charge run on a patched copy of 9df59ac read
+7.0 fC at typical.
 
 ## Getting started
 
@@ -157,11 +181,13 @@ Set up the machine and run the tests:
 tools/setup.sh && make test
 ```
 
-`tools/setup.sh` installs the Debian and Python packages that the build uses
-and checks that ngspice, Icarus Verilog, KLayout, Magic, Netgen and `signoff`
+`tools/setup.sh` installs the Debian packages that the build uses, installs
+the Python packages into a virtual environment under `build/venv` (a system
+Python may refuse installs of its own), and checks that ngspice, Icarus Verilog, KLayout, Magic, Netgen and `signoff`
 are on the path. `make` builds the sequencer for ngspice's `d_cosim`, runs the
 amplifier sizing (`make sizing`, about 6 s) and draws the core into
-`build/gds/cp_core.gds` (`make layout`), all under `build/`.
+`build/gds/cp_core.gds` (`make layout`), all under `build/`. The Makefile
+puts `build/venv/bin` first on the path, also for the sign-off's bench scripts.
 
 ## Sign-off
 
@@ -174,7 +200,8 @@ yet is listed with its reason in `signoff/pending`, and the run then ends with
 `signoff/cp_core.toml` holds the drawn core to the kit's DRC deck, LVS and
 extraction, with one row of its own. While you design, `signoff sim
 signoff/chargepump.toml BENCH --corner typical` runs one testbench at one
-corner.
+corner. Put `build/venv/bin` first on your path before you call `signoff`
+directly, because its bench scripts run `python3`.
 
 `make crossings` runs the shortest testbench of each block at the crossings of
 the process, supply, temperature and passive ranges
