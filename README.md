@@ -162,10 +162,12 @@ filter holds the step that a rail hold puts on the cell gates well past the
 The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
 the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
 `net_charge`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
-and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in
-the clean-clone run of aa1bfc3. The input-width fault was regenerated for the
-amplifier's offset sizing, and a charge run on a patched copy of 9df59ac read
-7.0 fC at typical.
+and `tests/faults/local_via_misplaced.patch` by LVS. In the run of d1ec081 the
+replica fault was caught, and the input-width fault, regenerated for the
+amplifier's offset sizing, read 2.7 to 9.1 fC at typical and slow but was not
+counted as caught, because at fast and the top of the range the charge
+testbench refused the patched copy's reading as unsettled. It is listed in
+`signoff/pending`.
 
 ## Getting started
 
