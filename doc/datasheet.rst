@@ -337,4 +337,7 @@ mismatch waits for drivers with less mismatch. The stretch rows for noise and
 for a 100 ps overlap are missed. The main DN trim gates follow ``vbn`` through
 their filter and settle 4.5 to 5.5 us after the supply ramp, later than the
 rest of the bias, and the start-up and recovery testbenches print that time
-without holding it to a row.
+without holding it to a row. In the run of d1ec081 the input-width fault was
+not counted as caught, because at fast and the top of the range the charge
+testbench refused the patched copy's reading as unsettled, so it is listed in
+``signoff/pending`` as well.
