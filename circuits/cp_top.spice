@@ -22,8 +22,8 @@ xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd vss cp_driv
 xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd vss cp_core
 
 * dump-node buffer
-* Its class-AB output idles near 80 uA, twice the replica amplifier's, so
-* that its second pole stays well above crossover with the 10 pF on dump.
+* Its class-AB output idles near 80 uA, twice the replica amplifier's, and its
+* nulling resistors are doubled, so that it keeps its margin with 10 pF on dump.
 xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 
 * decoupling on dump, 10 pF
@@ -31,7 +31,8 @@ xbuffer cpout dump dump_drive vdd vss ibias_dump cp_amp bias_width_n=0.4u bias_w
 * cell current, which the buffer cannot follow at 625 MHz. The step it leaves
 * reaches cpout through the other cell's common node, so the pump gain and the
 * UP/DN asymmetry err by about C_common/C_dump and (C_common,UP - C_common,DN)/C_dump.
-* 10 pF holds that to about 1% and 0.4%. The capacitor lies between Metal5 and
+* At 2 pF the UP and DN gains differed by 3.4% at typical; with 10 pF they
+* differ by 1.7% at most, and the rest comes from the drivers. The capacitor lies between Metal5 and
 * TopMetal1, so it is placed over the cells.
 xcdump dump vss cap_cmim w=81u l=81u
 
