@@ -57,7 +57,8 @@ option numdgt=9
 * run in lock
 * The dump buffer settles with a time constant near 20 ns, so the run is 44
 * cycles long and post.py refuses a reading whose last two 8-cycle windows
-* differ by more than 0.02 fC plus 1% of the reading. At fast and mid-rail the last window read
+* differ by more than 0.02 fC plus 1% of the reading. At fast and mid-rail,
+* before the amplifier's offset sizing, the last window read
 * -2.310 fC with a 5 ps largest step, -2.024 with 2 ps and -1.988 with 1 ps,
 * so the 2 ps step used here reads about 0.04 fC high.
 tran 2p 70.6n 0 2p
