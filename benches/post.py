@@ -44,8 +44,11 @@ RESISTOR_NOISE_AT = 1e5
 RESISTOR_NOISE_TOLERANCE = 0.05
 
 # Gate bands that hold every cell within 1% at gm/Id up to 20. The trim
-# devices carry a fifth of a unit, so vbn gets five times the band.
-SETTLE_BANDS = {"vbp": 0.5e-3, "vbn0": 0.5e-3, "vbn": 2.5e-3}
+# devices carry a fifth of a unit, so vbn and vbnf get five times the band.
+# A cascode gate moves its cell only through the source's output conductance,
+# which is far below the source's gm, so the mirror band holds vcp and vcn
+# with room to spare.
+SETTLE_BANDS = {"vbp": 0.5e-3, "vbn0": 0.5e-3, "vbn": 2.5e-3, "vbnf": 2.5e-3, "vcp": 0.5e-3, "vcn": 0.5e-3}
 
 
 def table(folder, name):
@@ -214,48 +217,49 @@ def precharge(folder):
     return {"pre_margin_mv": min(cpout - RANGE_MARGIN, vdd - RANGE_MARGIN - cpout) * 1e3}
 
 
+def gate_times(t, data):
+    """Time after which each cell gate stays within its band."""
+    return {name: measure.settle_time(t, measure.column(data, name), band) for name, band in SETTLE_BANDS.items()}
+
+
 def startup(folder):
-    """Time until the biases are settled and cpout is inside the output range."""
+    """Time until every cell gate is settled and cpout is inside the output range."""
     vdd = supply()
     data = table(folder, "startup.txt")
     t = measure.column(data, "time")
-    worst = 0.0
-    for name, band in SETTLE_BANDS.items():
-        worst = max(worst, measure.settle_time(t, measure.column(data, name), band))
+    gates = gate_times(t, data)
     cpout_in = measure.time_inside(t, measure.column(data, "v(cpout)"), RANGE_MARGIN, vdd - RANGE_MARGIN)
-    dn_trim = measure.settle_time(t, measure.column(data, "vbnf"), SETTLE_BANDS["vbn"])
-    return {"settle_us": max(worst, cpout_in) * 1e6, "cpout_in_us": cpout_in * 1e6, "dn_trim_us": dn_trim * 1e6}
+    figures = {"settle_us": max(cpout_in, *gates.values()) * 1e6, "cpout_in_us": cpout_in * 1e6}
+    figures.update({f"{name}_us": value * 1e6 for name, value in gates.items()})
+    return figures
 
 
-def recover_time(t, cpout, vbn, vdd):
-    """Time from the command until cpout is in range and vbn is settled again."""
+def recover_times(t, data, vdd):
+    """Times from the command until cpout is in range and each cell gate is settled again."""
+    cpout = measure.column(data, "v(cpout)")
     stuck = t < STUCK_UNTIL
+    if not np.any(stuck) or np.all(stuck):
+        raise measure.MeasureError(f"the run must span the command at {STUCK_UNTIL:g} s")
     if np.min(cpout[stuck]) > RANGE_MARGIN and np.max(cpout[stuck]) < vdd - RANGE_MARGIN:
         raise measure.MeasureError("the output never left the range while it was held")
     after = ~stuck
-    back = measure.time_inside(t[after], cpout[after], RANGE_MARGIN, vdd - RANGE_MARGIN)
-    settled = measure.settle_time(t[after], vbn[after], SETTLE_BANDS["vbn"])
-    return max(back, settled) - STUCK_UNTIL
-
-
-def dn_trim_time(t, vbnf):
-    """Time from the command until the main DN trim gates are settled again."""
-    after = t >= STUCK_UNTIL
-    return measure.settle_time(t[after], vbnf[after], SETTLE_BANDS["vbn"]) - STUCK_UNTIL
+    times = {"cpout": measure.time_inside(t[after], cpout[after], RANGE_MARGIN, vdd - RANGE_MARGIN)}
+    for name, band in SETTLE_BANDS.items():
+        times[name] = measure.settle_time(t[after], measure.column(data, name)[after], band)
+    return {name: value - STUCK_UNTIL for name, value in times.items()}
 
 
 def recover(folder):
     """Worst recovery of the runs with cpout held at the supply and at 0 V."""
     vdd = supply()
-    times = []
-    trims = []
+    runs = []
     for name in ("recover_high.txt", "recover_low.txt"):
         data = table(folder, name)
-        t = measure.column(data, "time")
-        times.append(recover_time(t, measure.column(data, "v(cpout)"), measure.column(data, "vbn"), vdd))
-        trims.append(dn_trim_time(t, measure.column(data, "vbnf")))
-    return {"return_us": max(times) * 1e6, "return_high_us": times[0] * 1e6,
-            "return_low_us": times[1] * 1e6, "dn_trim_us": max(trims) * 1e6}
+        runs.append(recover_times(measure.column(data, "time"), data, vdd))
+    high, low = (max(times.values()) for times in runs)
+    figures = {"return_us": max(high, low) * 1e6, "return_high_us": high * 1e6, "return_low_us": low * 1e6}
+    figures.update({f"{name}_us": max(times[name] for times in runs) * 1e6 for name in runs[0]})
+    return figures
 
 
 def resistor_noise(folder):

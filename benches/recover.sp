@@ -58,18 +58,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* held at the supply, then at 0 V
+* held at the supply, then at 0 V, every cell gate saved
 * The runs end 6 us after the command, so that vbnf, which follows vbn through
 * its filter, has settled as well.
 tran 1n 9u
+let vbp = v(xdut.xloops.vbp)
+let vbn0 = v(xdut.xloops.vbn0)
 let vbn = v(xdut.vbn)
 let vbnf = v(xdut.xloops.vbnf)
-wrdata recover_high.txt v(cpout) vbn vbnf
+let vcp = v(xdut.xloops.vcp)
+let vcn = v(xdut.xloops.vcn)
+wrdata recover_high.txt v(cpout) vbp vbn0 vbn vbnf vcp vcn
 alterparam stuck_high=0
 reset
 tran 1n 9u
+let vbp = v(xdut.xloops.vbp)
+let vbn0 = v(xdut.xloops.vbn0)
 let vbn = v(xdut.vbn)
 let vbnf = v(xdut.xloops.vbnf)
-wrdata recover_low.txt v(cpout) vbn vbnf
+let vcp = v(xdut.xloops.vcp)
+let vcn = v(xdut.xloops.vcn)
+wrdata recover_low.txt v(cpout) vbp vbn0 vbn vbnf vcp vcn
 .endc
 .end

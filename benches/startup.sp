@@ -61,13 +61,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* settle with the PFD quiet
+* settle with the PFD quiet, every cell gate saved
 tran 2n 12u 0 10n
 let vbp = v(xdut.xloops.vbp)
 let vbn0 = v(xdut.xloops.vbn0)
 let vbn = v(xdut.vbn)
 let vbnf = v(xdut.xloops.vbnf)
-wrdata startup.txt vbp vbn0 vbn vbnf v(cpout)
+let vcp = v(xdut.xloops.vcp)
+let vcn = v(xdut.xloops.vcn)
+wrdata startup.txt vbp vbn0 vbn vbnf vcp vcn v(cpout)
 
 .endc
 .end

@@ -452,14 +452,20 @@ def test_time_inside_a_range():
         measure.time_inside(t, y, 2.0, 2.0)
 
 
-def write_recovery(folder, name, t, rail, land, vbn_final, vbn_settled_at, vbnf_settled_at=None):
+GATES = ("vbp", "vbn0", "vbn", "vbnf", "vcp", "vcn")
+
+
+def write_recovery(folder, name, t, rail, land, vbn_final, vbn_settled_at, vbnf_settled_at=None, gates=None):
     """cpout held at a rail until 3 us, then a 0.5 us ramp to land; vbn and vbnf step late."""
     ramp = np.clip((t - 3e-6) / 0.5e-6, 0, 1)
     cpout = rail + (land - rail) * ramp
-    vbn = np.where(t < vbn_settled_at, 0.0, vbn_final)
     vbnf_at = vbn_settled_at if vbnf_settled_at is None else vbnf_settled_at
-    vbnf = np.where(t < vbnf_at, 0.0, vbn_final)
-    write_table(folder, name, ["time", "v(cpout)", "vbn", "vbnf"], np.column_stack([t, cpout, vbn, vbnf]))
+    columns = {name: np.full_like(t, 0.5) for name in GATES}
+    columns["vbn"] = np.where(t < vbn_settled_at, 0.0, vbn_final)
+    columns["vbnf"] = np.where(t < vbnf_at, 0.0, vbn_final)
+    columns.update(gates or {})
+    header = ["time", "v(cpout)", *GATES]
+    write_table(folder, name, header, np.column_stack([t, cpout, *(columns[gate] for gate in GATES)]))
 
 
 def test_recover_figure_takes_worst_direction(tmp_path, monkeypatch):
@@ -510,24 +516,62 @@ def test_recover_figure_fails_on_a_bad_run(tmp_path, monkeypatch):
 
     # main DN trim gates not written
     write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4e-6)
-    write_table(tmp_path, "recover_low.txt", ["time", "v(cpout)", "vbn"],
-                np.column_stack([t, np.where(t < 3e-6, 0.0, 0.6), np.full_like(t, 0.4)]))
+    write_table(tmp_path, "recover_low.txt", ["time", "v(cpout)", "vbp", "vbn0", "vbn", "vcp", "vcn"],
+                np.column_stack([t, np.where(t < 3e-6, 0.0, 0.6), *(np.full_like(t, 0.4) for _ in range(5))]))
     with pytest.raises(measure.MeasureError):
         post.recover(str(tmp_path))
 
 
-def test_recover_dn_trim_takes_worst_direction(tmp_path, monkeypatch):
+def test_recover_figure_counts_the_trim_gates_in_both_orders(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     t = np.linspace(0, 9e-6, 9001)
-    for high_trim, low_trim, expected in ((5.5e-6, 4.2e-6, 2.5), (4.2e-6, 5.5e-6, 2.5)):
+    for high_trim, low_trim, high_us, low_us in ((5.5e-6, 4.2e-6, 2.5, 1.2), (4.2e-6, 5.5e-6, 1.2, 2.5)):
         write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4.0e-6, high_trim)
         write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 4.0e-6, low_trim)
         figures = post.recover(str(tmp_path))
         print("recover figures", figures)
-        assert figures["dn_trim_us"] == pytest.approx(expected, abs=2e-3)
+        assert figures["return_high_us"] == pytest.approx(high_us, abs=2e-3)
+        assert figures["return_low_us"] == pytest.approx(low_us, abs=2e-3)
+        assert figures["return_us"] == pytest.approx(2.5, abs=2e-3)
+        assert figures["vbnf_us"] == pytest.approx(2.5, abs=2e-3)
+        assert figures["vbn_us"] == pytest.approx(1.0, abs=2e-3)
 
-        # the row figure counts vbn and cpout only
-        assert figures["return_us"] == pytest.approx(1.0, abs=2e-3)
+
+def test_recover_figure_counts_every_cell_gate(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 9e-6, 9001)
+
+    # a cascode gate 0.6 mV off until 4.6 us, a mirror gate 0.4 mV off throughout
+    vcn = 0.5 + np.where(t < 4.6e-6, 0.6e-3, 0.0)
+    vbp = 0.5 + np.where(t < 8e-6, 0.4e-3, 0.0)
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 3.2e-6, gates={"vcn": vcn, "vbp": vbp})
+    write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 3.2e-6)
+    figures = post.recover(str(tmp_path))
+    print("recover figures", figures)
+    assert figures["vcn_us"] == pytest.approx(1.6, abs=2e-3)
+    assert figures["vbp_us"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["return_us"] == pytest.approx(1.6, abs=2e-3)
+
+
+def test_recover_figure_without_a_gate_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 9e-6, 9001)
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4e-6)
+    for gate in GATES:
+        header = ["time", "v(cpout)", *(name for name in GATES if name != gate)]
+        rows = np.column_stack([t, np.where(t < 3e-6, 0.0, 0.6), *(np.full_like(t, 0.5) for _ in header[2:])])
+        write_table(tmp_path, "recover_low.txt", header, rows)
+        with pytest.raises(measure.MeasureError):
+            post.recover(str(tmp_path))
+
+
+def test_recover_figure_needs_the_command_inside_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 2.5e-6, 2501)
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 1e-6)
+    write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        post.recover(str(tmp_path))
 
 
 # figures of the remaining testbenches
@@ -642,33 +686,73 @@ def test_precharge_margin_both_edges(tmp_path, monkeypatch):
         assert post.precharge(str(tmp_path))["pre_margin_mv"] == pytest.approx(expected, abs=1e-6)
 
 
-def test_startup_figure_takes_slowest_gate(tmp_path, monkeypatch):
+def write_startup(folder, t, cpout, **gates):
+    """Start-up table with every cell gate settled at 0.5 V unless given."""
+    columns = {name: np.full_like(t, 0.5) for name in GATES}
+    columns.update(gates)
+    header = ["time", *(name for name in GATES if name in columns), "v(cpout)"]
+    write_table(folder, "startup.txt", header, np.column_stack([t, *(columns[name] for name in header[1:-1]), cpout]))
+
+
+def test_startup_figure_takes_slowest_gate_in_both_orders(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     t = np.linspace(0, 12e-6, 12001)
-    vbp = 0.7 + 0.1 * np.exp(-t / 0.3e-6)
-    vbn0 = 0.35 + 0.1 * np.exp(-t / 0.5e-6)
-    vbn = 0.35 * (1 - np.exp(-t / 0.4e-6))
-    vbnf = 0.35 * (1 - np.exp(-t / 1.2e-6))
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
-                np.column_stack([t, vbp, vbn0, vbn, vbnf, np.full_like(t, 0.6)]))
-    figures = post.startup(str(tmp_path))
-    expected = 0.5e-6 * math.log(0.1 / 0.5e-3)
-    print(f"settled at {figures['settle_us']:.3f} us, expected {expected * 1e6:.3f} us")
-    assert figures["settle_us"] == pytest.approx(expected * 1e6, rel=2e-3)
-    assert figures["cpout_in_us"] == 0.0
+    fast = 0.35 * (1 - np.exp(-t / 0.4e-6))
+    slow = 0.35 * (1 - np.exp(-t / 1.2e-6))
+    expected_fast = 0.4e-6 * math.log(0.35 / 2.5e-3) * 1e6
+    expected_slow = 1.2e-6 * math.log(0.35 / 2.5e-3) * 1e6
+    for vbn, vbnf in ((fast, slow), (slow, fast)):
+        write_startup(tmp_path, t, np.full_like(t, 0.6), vbn=vbn, vbnf=vbnf)
+        figures = post.startup(str(tmp_path))
+        print("start-up figures", figures)
+        assert figures["settle_us"] == pytest.approx(expected_slow, rel=2e-3)
+        assert max(figures["vbn_us"], figures["vbnf_us"]) == pytest.approx(expected_slow, rel=2e-3)
+        assert min(figures["vbn_us"], figures["vbnf_us"]) == pytest.approx(expected_fast, rel=2e-3)
+        assert figures["cpout_in_us"] == 0.0
 
-    # the main DN trim gates are printed apart from the row figure
-    expected_trim = 1.2e-6 * math.log(0.35 / 2.5e-3)
-    assert figures["dn_trim_us"] == pytest.approx(expected_trim * 1e6, rel=2e-3)
+
+def test_startup_figure_counts_the_cascode_gates(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 12e-6, 12001)
+
+    # vcp within 0.5 mV from 2.2 us, vbp from 0.7 us
+    vcp = 0.3 + 0.1 * np.exp(-t / 0.4e-6)
+    vbp = 0.7 + 0.1 * np.exp(-t / 0.13e-6)
+    write_startup(tmp_path, t, np.full_like(t, 0.6), vcp=vcp, vbp=vbp)
+    figures = post.startup(str(tmp_path))
+    expected = 0.4e-6 * math.log(0.1 / 0.5e-3) * 1e6
+    print(f"settled at {figures['settle_us']:.3f} us, expected {expected:.3f} us")
+    assert figures["settle_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["vcp_us"] == figures["settle_us"]
+    assert figures["vbp_us"] == pytest.approx(0.13e-6 * math.log(0.1 / 0.5e-3) * 1e6, rel=5e-3)
+
+
+def test_startup_figure_without_a_gate_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 12e-6, 1201)
+    for gate in GATES:
+        columns = {name: np.full_like(t, 0.5) for name in GATES if name != gate}
+        header = ["time", *columns, "v(cpout)"]
+        write_table(tmp_path, "startup.txt", header, np.column_stack([t, *columns.values(), np.full_like(t, 0.6)]))
+        with pytest.raises(measure.MeasureError):
+            post.startup(str(tmp_path))
+
+
+def test_startup_figure_of_a_garbled_gate_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 12e-6, 1201)
+    vcn = np.full_like(t, 0.6)
+    vcn[600] = np.nan
+    write_startup(tmp_path, t, np.full_like(t, 0.6), vcn=vcn)
+    with pytest.raises(measure.MeasureError):
+        post.startup(str(tmp_path))
 
 
 def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     t = np.linspace(0, 12e-6, 12001)
-    settled = np.full_like(t, 0.5)
     cpout = 0.6 * (1 - np.exp(-t / 2e-6))
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
-                np.column_stack([t, settled, settled, settled, settled, cpout]))
+    write_startup(tmp_path, t, cpout)
     figures = post.startup(str(tmp_path))
     expected = -2e-6 * math.log(1 - 0.42 / 0.6)
     print(f"cpout in range at {figures['cpout_in_us']:.3f} us, expected {expected * 1e6:.3f} us")
@@ -676,8 +760,7 @@ def test_startup_figure_waits_for_the_output(tmp_path, monkeypatch):
     assert figures["settle_us"] == figures["cpout_in_us"]
 
     # an output left below the range never counts as settled
-    write_table(tmp_path, "startup.txt", ["time", "vbp", "vbn0", "vbn", "vbnf", "v(cpout)"],
-                np.column_stack([t, settled, settled, settled, settled, np.full_like(t, 0.15)]))
+    write_startup(tmp_path, t, np.full_like(t, 0.15))
     with pytest.raises(measure.MeasureError):
         post.startup(str(tmp_path))
 
