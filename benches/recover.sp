@@ -22,13 +22,12 @@ vpre pre_s 0 0
 rpre pre_s pre 100
 
 * output held at one rail for 3 us, then a command back to mid-rail
-* The command lasts as long as the pump takes to move the loop filter by half
-* the supply, and the PFD is quiet after it. After the hold at the supply, vbn
-* starts from 0 V and the DN cells sink only their fixed 80 uA, so that
-* command is timed for 80 uA.
+* The command lasts as long as 100 uA takes to move the loop filter by half the
+* supply, and the PFD is quiet after it. The main DN trim gates keep their
+* level through the hold, so the DN cells sink their whole 100 uA as well.
 .param stuck_high=1
 .param c_filter=21.8p
-.param command_current={100u - stuck_high*20u}
+.param command_current=100u
 .param command={c_filter*vdd/2/command_current}
 .param up_hold={stuck_high*vdd}
 .param dn_hold={vdd - up_hold}

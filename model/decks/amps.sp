@@ -36,11 +36,12 @@ xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 c
 xbuffer amp_in dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 xcdump dump 0 cap_cmim w=81u l=81u
 
-* replica amplifier with its zero and the vbn filter
+* replica amplifier with its zero, the vbn filter and its pass device
 xreplica rep amp_in vbn vdd 0 ibias_rep cp_amp
-xrz rep zmid 0 rppd w=1u l=53u
-xcz zmid 0 cap_cmim w=82u l=82u
-xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xrz rep zmid 0 rppd w=1u l=76u
+xcz zmid 0 cap_cmim w=68u l=68u
+xpass vbn vdd vbn_pass 0 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
 * output held, amplifier inputs and replica node beside it

@@ -41,9 +41,10 @@ vcore_vdd vdd core_vdd 0
 vcore_vss core_vss 0 0
 xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep core_vdd core_vss cp_core
 
-* trim gate voltage held, main trim gates through the macro's filter
+* trim gate voltage held, main trim gates through the macro's filter and hold
 vvbn vbn 0 {vbn}
-xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xpass vbn vdd vbn_pass 0 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
 * output, dump and replica nodes held together

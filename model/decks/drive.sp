@@ -34,9 +34,10 @@ xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.
 xbuffer hold dump dump vdd 0 ibias_dump cp_amp bias_width_n=0.4u bias_width_p=0.8u nulling_length=76u
 xcdump dump 0 cap_cmim w=81u l=81u
 
-* trim gate voltage held, main trim gates through the macro's filter
+* trim gate voltage held, main trim gates through the macro's filter and hold
 vvbn vbn 0 {vbn}
-xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xpass vbn vdd vbn_pass 0 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
 * output and replica nodes held together

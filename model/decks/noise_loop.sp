@@ -28,11 +28,12 @@ xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 c
 * bias input of the dump buffer
 xload_dump ibias_dump ibias_dump 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* replica loop with its zero and the vbn filter
+* replica loop with its zero, the vbn filter and its pass device
 xreplica rep cpout vbn vdd 0 ibias_rep cp_amp
-xrz rep zmid 0 rppd w=1u l=53u
-xcz zmid 0 cap_cmim w=82u l=82u
-xrvbn vbn vbnf 0 rppd w=0.5u l=75u
+xrz rep zmid 0 rppd w=1u l=76u
+xcz zmid 0 cap_cmim w=68u l=68u
+xpass vbn vdd vbn_pass 0 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
 * output and dump held
