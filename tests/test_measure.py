@@ -565,6 +565,17 @@ def test_recover_figure_without_a_gate_fails(tmp_path, monkeypatch):
             post.recover(str(tmp_path))
 
 
+def test_recover_figure_of_a_garbled_gate_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    t = np.linspace(0, 9e-6, 9001)
+    vcp = np.full_like(t, 0.5)
+    vcp[4000] = np.inf
+    write_recovery(tmp_path, "recover_high.txt", t, 1.2, 0.6, 0.4, 4e-6)
+    write_recovery(tmp_path, "recover_low.txt", t, 0.0, 0.6, 0.4, 4e-6, gates={"vcp": vcp})
+    with pytest.raises(measure.MeasureError):
+        post.recover(str(tmp_path))
+
+
 def test_recover_figure_needs_the_command_inside_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     t = np.linspace(0, 2.5e-6, 2501)
