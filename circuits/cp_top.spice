@@ -47,14 +47,6 @@ xreplica rep cpout vbn_drive vdd vss ibias_rep cp_amp
 xrz rep zmid vss rppd w=1u l=76u
 xcz zmid vss cap_cmim w=68u l=68u
 
-* zero precharge while pre is high
-* The replica UP unit carries no current until vbp has come down, so Cz is
-* held at cpout until the reset ends instead of being slewed up from 0 V.
-xpre_inv_n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xpre_inv_p preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xzpre_n zmid pre cpout vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xzpre_p zmid preb cpout vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-
 * vbn filter to the main DN trim gates, 40 kohm and 10 pF near 400 kHz
 xrvbn vbn_pass vbnf vss rppd w=0.5u l=75u
 xcvbn vbnf vss cap_cmim w=82u l=82u
@@ -85,6 +77,8 @@ xdet_inv_p det_hib det_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2
 * window logic, inwin = not (det_lo or (det_hib and not pre))
 * The upper detector is ignored while pre is high, because its load is not
 * biased before vbp has come down.
+xpre_inv_n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xpre_inv_p preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xwin_na inwin det_lo vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xwin_nb inwin det_hib win_n vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xwin_nc win_n preb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -100,6 +94,12 @@ xdel_inv_p inwinb inwin vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6
 xdel_n pass_on inwinb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xdel_p pass_on inwinb vdd vdd sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcdel pass_on vss cap_cmim w=10u l=10u
+
+* fast turn-on while pre is high
+* vbnf then follows vbn through the 10 kohm path as soon as vbn enters its
+* window, and has reached it before the replica amplifier wakes up.
+xdel_pre_a del_pre preb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xdel_pre_b pass_on inwinb del_pre vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * test and precharge paths
 xmux cpout dump atest test_sel pre vdd vss cp_mux
