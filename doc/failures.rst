@@ -487,3 +487,93 @@ between 200 and 225 ps, and enlarging one stage mostly slows the stage ahead
 of it. The core adds its own share as well (at typical, 2.4% in the pump
 testbench against 0.9% for the previous drivers alone).
 
+Main DN trim gates left out of the start-up and recovery figures
+----------------------------------------------------------------
+
+The start-up figure counted ``vbp``, ``vbn0`` and ``vbn``, and the recovery
+figure counted ``vbn`` alone, so both rows were read as met while the main DN
+trim gates ``vbnf`` were still moving. Both figures now count every gate that
+sets a cell current (``vbp``, ``vbn0``, ``vbn``, ``vbnf``, ``vcp`` and
+``vcn``). With the circuit of commit f3645a8, start-up then takes 5.54 us at
+slow against 5 us (4.52 us at typical, 3.78 us at fast), and recovery takes
+3.49, 3.18 and 2.81 us against 2 us (``signoff sim`` of the ``startup`` and
+``recover`` testbenches, extracted core). In every case ``vbnf`` is the last
+gate to settle.
+
+The cause is the replica loop as much as the filter. At start-up the replica
+UP unit carries no current until ``vbp`` has come down, at about 1.5 us at
+slow, so ``rep`` and the zero capacitor sit near 0 V. The replica cells then
+charge them with the 5 uA of the trim part, ``vbn`` stays at 0 V until 3.1 us,
+and ``vbnf`` follows it there through its filter. While ``cpout`` is held at a
+rail, ``vbn`` sits at the other rail and ``vbnf`` follows it, and after a hold
+at 0 V the replica slews the zero capacitor for another 1.2 us. A rail step
+takes the 400 kHz filter more than 2 us to undo.
+
+Six attempts were run on scratch copies of both testbenches at slow
+(commit f3645a8, extracted core), the last three also at typical and fast.
+
+#. A hold of ``vbnf``: two current-starved detectors on ``vbn``, loaded from
+   ``vbp`` and ``vbn0``, turn off an NMOS in series with the 40 kohm resistor
+   while ``vbn`` is outside its working window. A path across the resistor
+   while ``pre`` is high was added, and a transmission gate tied ``rep`` to
+   ``cpout`` while ``vbn`` was outside the window or ``pre`` was high.
+   Start-up took 4.39 us, but after the hold at 0 V the replica DN cells sank
+   their whole trim current from ``cpout`` through the gate and held it at
+   0.05 V after the command.
+#. The hold alone, with the replica zero made of 28 kohm and 5 pF. Start-up
+   took 4.60 us and recovery 2.46 us after the hold at the supply and 2.16 us
+   after the hold at 0 V. After the hold at the supply ``vbn`` overshoots to
+   0.53 V inside the window and pulls ``vbnf`` up by 35 mV.
+#. As the second, with a 10 kohm path across the filter resistor while ``pre``
+   is high and the upper detector loaded from ``vbp``. Start-up took 4.98 us
+   and recovery 2.40 and 1.61 us. Before ``vbp`` has come down the upper
+   detector reads ``vbn`` as high, so the window closed early and ``vbnf``
+   reached only 0.2 V before the hold.
+#. As the third, with the upper detector ignored while ``pre`` is high, the
+   zero capacitor tied to ``cpout`` while ``pre`` is high, and the pass device
+   turned on again about 0.4 us after ``vbn`` has come back into its window.
+   Both rows were met at every corner (start-up 4.26, 2.04 and 2.07 us,
+   recovery 1.78, 1.71 and 1.58 us), but the replica margin at fast fell from
+   71.0 to 61.9 degrees, because 28 kohm halves the pole at ``rep``.
+#. As the fourth with the zero back at 14 kohm and 10 pF. Recovery took 2.12 us
+   at typical and 2.21 us at fast, because ``vbn`` itself needs 1.8 us after
+   the hold at 0 V.
+#. As the fourth with the zero at 20 kohm and 7 pF. Both rows were met at
+   every corner (start-up 4.26, 2.05 and 2.23 us), but the zero capacitor
+   loads ``cpout`` during the reset. With the start-up testbench's large
+   filter capacitor at a 315 um side (149 pF in all), ``cpout`` ended the reset
+   at 0.405 V, below the output range.
+
+The macro keeps the last circuit without the link from the zero capacitor to
+``cpout``. Instead the pass device turns on at once while ``pre`` is high, so
+that ``vbnf`` reaches ``vbn`` before the replica amplifier wakes up. The
+zero of 20 kohm and 7 pF costs about 3 degrees of replica margin and
+shortens the slew after the hold at 0 V by a third. The figures below come
+from ``signoff sim`` of each testbench on commit dacb13c (extracted core).
+
+=========================== ========= ========= ========= ===========
+Row                         Slow      Typical   Fast      Limit
+=========================== ========= ========= ========= ===========
+Start-up, every gate        4.54 us   3.67 us   3.35 us   5 us
+Recovery, every gate        1.69 us   1.68 us   1.76 us   2 us
+Replica margin, worst point 77.3 deg  73.6 deg  68.1 deg  55 deg
+Test-pin error              0.014%    0.003%    0.013%    1%
+Noise at 1 MHz              17.7      19.0      20.5      10 pA/rtHz
+=========================== ========= ========= ========= ===========
+
+Against commit f3645a8 the replica margin falls from 80.3, 76.9 and
+70.7 degrees, and the noise from 18.1, 19.4 and 21.2 pA/rtHz. The precharge
+margin at slow stays at 118 mV, and the largest loop filter that ends the
+reset inside the output range is unchanged (0.420 V after the reset with a
+315 um side at slow). The model testbench at typical, whose block decks copy
+the pass device and the zero, agrees with the transistors within 0.0006
+percentage points.
+
+``vbnf`` is the last gate to settle in every case. At start-up it follows
+``vbn`` through the 10 kohm path to within 10 mV by 1.5 us at slow, loses
+20 mV while the replica amplifier wakes up and drives ``vbn`` to 0 V, is held
+at 0.37 V until ``vbn`` returns at 2.9 us, and then settles through the
+filter. After a rail hold it comes back within 3 to 11 mV of its final level,
+an error taken while ``vbn`` falls through the lower edge of the window as the
+hold begins and while ``vbn`` still approaches its level when the pass device
+turns on again.
