@@ -582,11 +582,12 @@ At the crossings of the design review (a scratch copy of the crossings
 configuration with the recovery testbench added, commit dacb13c), start-up
 takes 4.59 us at ss, 1.32 V, 105 C and at most 4.43 us elsewhere. Recovery
 takes 2.17 us at ss, 1.32 V, 105 C and 2.19 us at ff, 1.32 V, 105 C with slow
-passives, and at most 1.84 us elsewhere. In both cases ``vbn`` still moves by
-10 to 30 mV when the pass device turns on, and ``vbnf`` follows that tail. A
-delay capacitor of 14 um instead of 10 um brings these two to 1.93 and
-2.06 us and slow to 1.47 us, but start-up at slow then takes 4.77 us, so the
-10 um delay was kept. At ff and 105 C the pass device leaks about 10 nA while
-it is off, so ``vbnf`` droops by about 1 mV per microsecond of a rail hold,
-and after a hold of several tens of microseconds it has to settle through the
-filter again.
+passives, and at most 1.84 us at the ff, fs and sf crossings (the crossing of
+slow devices with fast passives was not run). In both cases ``vbn`` still
+moves by 10 to 30 mV when the pass device turns on, and ``vbnf`` follows that
+tail. A delay capacitor of 14 um instead of 10 um brings these two to 1.93
+and 2.06 us and slow to 1.47 us, but start-up at slow then takes 4.77 us, so
+the 10 um delay was kept. At ff and 105 C about 10 nA leaks from ``vbnf`` while
+the pass device is off, so ``vbnf`` droops by about 1 mV per microsecond of a
+rail hold, and after a hold of several tens of microseconds it has to settle
+through the filter again.
