@@ -326,7 +326,8 @@ of a single UP pulse at slow rises with its width at 150, 119, 108 and 104 uA
 in the steps from 150 to 250 ps, and that of a DN pulse at 132, 111, 108 and
 104 uA, so a longer pulse is still stretched by more at the switches. At slow
 the predrivers take 80 to 100 ps an edge, and no driver node reaches its rail
-within a 200 ps pulse. The drivers have not been reworked yet.
+within a 200 ps pulse. The first rework of the drivers is described in
+"Drivers with the skew in the last stage only".
 
 Net charge read while the output ramped
 ---------------------------------------
@@ -358,7 +359,7 @@ core), so the band of 3 sigma left plus and minus 2 fC. The terms were
 separated by runs with mismatch in one group of devices only (eight samples
 each, the others with ``mm_ok=0``, same testbench):
 
-============================== ====
+============================== ===========
 Devices with mismatch          Sigma (fC)
 ============================== ===========
 Switch drivers (``cp_drive``)  0.79
@@ -404,9 +405,6 @@ settles slowly, and after 56 cycles it still moved by 0.32% between the last
 two windows (150 ps overlap), against 0.2%. A scratch run of the same deck to
 80 cycles gave 0.15% after 64 cycles and 0.02% after 72. Every pump run is now
 72 cycles long.
-=======
-within a 200 ps pulse. The first rework of the drivers is described in the
-next section.
 
 Drivers with the skew in the last stage only
 --------------------------------------------
