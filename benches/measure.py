@@ -98,13 +98,19 @@ def window_charges(t, current, period, cycles):
 
 def require_settled(earlier, later, tolerance, what):
     """Refuse a figure that still moves by more than tolerance between two windows."""
-    if tolerance <= 0:
-        raise MeasureError("a settling tolerance must be positive")
-    drift = later - earlier
-    if abs(drift) > tolerance:
-        raise MeasureError(f"{what} has not settled: it moves by {drift:.3g} between the last two windows, "
+    if drift_ratio(earlier, later, tolerance) > 1:
+        raise MeasureError(f"{what} has not settled: it moves by {later - earlier:.3g} between the last two windows, "
                            f"more than {tolerance:.3g}")
     return later
+
+
+def drift_ratio(earlier, later, tolerance):
+    """Change of a reading between its last two windows over the change allowed."""
+    if not (math.isfinite(earlier) and math.isfinite(later)):
+        raise MeasureError(f"readings {earlier:g} and {later:g} are not both finite")
+    if not tolerance > 0:
+        raise MeasureError("a settling tolerance must be positive")
+    return abs(later - earlier) / tolerance
 
 
 def pulse_width(t, y, level, after=0.0):

@@ -12,15 +12,15 @@ import measure  # noqa: E402
 PERIOD = 1.6e-9
 CYCLES = 8
 
-# pump bench: largest change of a phase-error charge between its last two
-# windows, and of a held cell current between two halves of its run
+# pump bench: change allowed to a phase-error charge between its last two
+# windows, and to a held cell current between the two halves of its run
 SETTLED_SHARE = 0.002
 HELD_SHARE = 1e-3
 
-# Charge bench: the last two windows of CHARGE_CYCLES cycles must agree within
-# 0.02 fC (1% of the 2 fC limit) plus 1% of the reading before the later one
-# is read. The share lets a reading far beyond the limit, which settles more
-# slowly, still give its value.
+# Charge bench: the last two windows of CHARGE_CYCLES cycles may differ by
+# 0.02 fC (1% of the 2 fC limit) plus 1% of the reading. The share keeps a
+# reading far beyond the limit, which settles more slowly, from failing on
+# its drift alone.
 CHARGE_CYCLES = CYCLES
 CHARGE_TOLERANCE = 0.02e-15
 CHARGE_TOLERANCE_SHARE = 0.01
@@ -65,22 +65,22 @@ def pump_run(folder, name, level):
     return charges, error
 
 
-def phase_charge(first, second, what):
-    """Settled charge per cycle of the phase error between two runs."""
+def phase_charge(first, second):
+    """Phase-error charge per cycle between two runs in the last window, its drift and the drift's share of its tolerance."""
     earlier = first[0][0] - second[0][0]
     later = first[0][1] - second[0][1]
-    return measure.require_settled(earlier, later, SETTLED_SHARE * abs(later), what)
+    return later, later - earlier, measure.drift_ratio(earlier, later, SETTLED_SHARE * abs(later))
 
 
 def held_current(folder, name):
-    """Output current with one cell held on and the output held."""
+    """Output current with one cell held on and the output held, in the later half of the run, and its drift ratio."""
     data = table(folder, name)
     t = measure.column(data, "time")
     current = measure.column(data, "i(vhold)")
     middle = (t[0] + t[-1]) / 2
     earlier = measure.average(t, current, t[0] + (middle - t[0]) / 2, middle)
     later = measure.average(t, current, middle, t[-1])
-    return measure.require_settled(earlier, later, HELD_SHARE * abs(later), f"current of {name}")
+    return later, measure.drift_ratio(earlier, later, HELD_SHARE * abs(later))
 
 
 def pump(folder):
@@ -90,39 +90,44 @@ def pump(folder):
     down = pump_run(folder, "pump_down.txt", level)
     if not up[1] > down[1]:
         raise measure.MeasureError(f"phase errors {up[1]:g} and {down[1]:g} s are not in falling order")
-    gain = phase_charge(up, down, "phase-error charge") / (up[1] - down[1])
+    charge, drift, ratio = phase_charge(up, down)
+    gain = charge / (up[1] - down[1])
 
     # DC cell currents, UP into the held output and DN out of it
-    i_up = held_current(folder, "pump_held_up.txt")
-    i_down = held_current(folder, "pump_held_down.txt")
+    i_up, held_up_ratio = held_current(folder, "pump_held_up.txt")
+    i_down, held_down_ratio = held_current(folder, "pump_held_down.txt")
     if not (i_up > 0 and i_down < 0):
         raise measure.MeasureError(f"held currents {i_up:g} and {i_down:g} A do not flow UP in and DN out")
     dc = (i_up - i_down) / 2
-    figures = {"icp_ua": gain * 1e6, "idc_ua": dc * 1e6, "gain_error_pct": 100 * (gain - dc) / dc}
+    figures = {"icp_ua": gain * 1e6, "idc_ua": dc * 1e6, "gain_error_pct": 100 * (gain - dc) / dc,
+               "charge_fc": charge * 1e15, "charge_drift_fc": drift * 1e15}
+    ratios = [ratio]
 
     # UP and DN gains about zero phase error
     if os.path.exists(os.path.join(folder, "pump_zero.txt")):
         zero = pump_run(folder, "pump_zero.txt", level)
         charges = (up[0][1], zero[0][1], down[0][1])
-        phase_charge(up, zero, "phase-error charge with UP first")
-        phase_charge(zero, down, "phase-error charge with DN first")
+        ratios.append(phase_charge(up, zero)[2])
+        ratios.append(phase_charge(zero, down)[2])
         _, gain_up, gain_down = measure.pump_gains(charges, (up[1], zero[1], down[1]))
         figures["asym_pct"] = measure.asymmetry_percent(gain_up, gain_down)
+    figures["drift_ratio"] = max(ratios)
+    figures["held_drift_ratio"] = max(held_up_ratio, held_down_ratio)
     return figures
 
 
-def settled_charge(folder):
-    """Net charge per cycle in the last window, refused while it still drifts."""
+def lock_charge(folder):
+    """Net charge per cycle in the last window, its drift from the window before and the drift's share of its tolerance."""
     data = table(folder, "lock.txt")
     earlier, later = measure.window_charges(measure.column(data, "time"), measure.column(data, "i(vlf)"),
                                             PERIOD, CHARGE_CYCLES)
     tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
-    return measure.require_settled(earlier, later, tolerance, "the net charge per cycle")
+    return later, later - earlier, measure.drift_ratio(earlier, later, tolerance)
 
 
 def charge(folder):
-    net = settled_charge(folder)
-    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15}
+    net, drift, ratio = lock_charge(folder)
+    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
 
 
 def supply():
@@ -133,14 +138,14 @@ def supply():
 
 
 def power(folder):
-    """Supply power over the charge bench's last window, once its charge has settled."""
+    """Supply power over the charge bench's last window, with the drift ratio of its net charge."""
     vdd = supply()
-    settled_charge(folder)
+    _, _, ratio = lock_charge(folder)
     data = table(folder, "lock.txt")
     t = measure.column(data, "time")
     drawn = -measure.column(data, "i(vdd)")
     current = measure.average(t, drawn, t[-1] - CHARGE_CYCLES * PERIOD, t[-1])
-    return {"power_mw": vdd * current * 1e3}
+    return {"power_mw": vdd * current * 1e3, "drift_ratio": ratio}
 
 
 def match(folder):

@@ -113,6 +113,20 @@ def test_window_charges_need_a_long_record():
         measure.window_charges(t, i, post.PERIOD, post.CYCLES)
 
 
+def test_drift_ratio_known_answer_and_sign():
+    assert measure.drift_ratio(2.0e-15, 2.03e-15, 0.02e-15) == pytest.approx(1.5)
+    assert measure.drift_ratio(2.03e-15, 2.0e-15, 0.02e-15) == pytest.approx(1.5)
+    assert measure.drift_ratio(-1e-15, -1e-15, 0.02e-15) == 0
+
+
+@pytest.mark.parametrize("earlier, later, tolerance", [
+    (1.0, 1.1, 0.0), (1.0, 1.1, -0.1), (math.nan, 1.0, 0.1), (1.0, math.inf, 0.1), (1.0, 1.0, math.nan),
+])
+def test_drift_ratio_of_garbled_input_fails(earlier, later, tolerance):
+    with pytest.raises(measure.MeasureError):
+        measure.drift_ratio(earlier, later, tolerance)
+
+
 def test_pulse_width_between_crossings():
     t = np.linspace(0, 2e-9, 2001)
     y = np.interp(t, [0, 0.2e-9, 0.23e-9, 0.6e-9, 0.63e-9, 2e-9], [0, 0, 1.2, 1.2, 0, 0])
@@ -149,11 +163,12 @@ def trapezoid_train(rise_start, width, vdd, t, edge=30e-12, period=post.PERIOD):
 
 
 def write_pump_tables(folder, i_up, i_down, error, width=200e-12, vdd=1.2, cycles=34, both=True,
-                      drift=0.0, drifting="pump_up.txt", held=None):
+                      drift=0.0, drifting="pump_up.txt", held=None, held_ramp=(0.0, 0.0)):
     """Tables of the lock runs and held runs of cells with known currents.
 
     drift adds a charge per cycle that decays with a 15 ns time constant to one
-    run, as an unsettled dump buffer would.
+    run, as an unsettled dump buffer would. held_ramp adds a current that rises
+    linearly by that much over each held run.
     """
     t = np.arange(round(cycles * post.PERIOD / 1e-12) + 1) * 1e-12
     end = 0.6e-9
@@ -174,8 +189,9 @@ def write_pump_tables(folder, i_up, i_down, error, width=200e-12, vdd=1.2, cycle
     # DC currents, UP into the held output and DN out of it
     held = (i_up, i_down) if held is None else held
     t_held = np.linspace(0, 2e-9, 201)
-    for name, current in (("pump_held_up.txt", held[0]), ("pump_held_down.txt", -held[1])):
-        write_table(folder, name, ["time", "i(vhold)"], np.column_stack([t_held, np.full_like(t_held, current)]))
+    for name, current, ramp in (("pump_held_up.txt", held[0], held_ramp[0]),
+                                ("pump_held_down.txt", -held[1], held_ramp[1])):
+        write_table(folder, name, ["time", "i(vhold)"], np.column_stack([t_held, current + ramp * t_held / 2e-9]))
 
 
 @pytest.mark.parametrize("i_up, i_down, error, width, icp_ua, asym_pct", [
@@ -218,7 +234,7 @@ def test_pump_without_the_run_of_equal_pulses_has_no_asymmetry(tmp_path, monkeyp
     assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
 
 
-def test_pump_refuses_an_unsettled_phase_error_charge(tmp_path, monkeypatch):
+def test_pump_drift_ratio_of_the_phase_error_charge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
     # 0.5 fC decaying from the start is gone by the windows of a long run
@@ -226,17 +242,43 @@ def test_pump_refuses_an_unsettled_phase_error_charge(tmp_path, monkeypatch):
     figures = post.pump(str(tmp_path))
     print("settled pump figures", figures)
     assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
+    assert figures["drift_ratio"] < 1
+    assert figures["charge_fc"] == pytest.approx(5.0, rel=3e-3)
 
-    # In a short run it still moves the UP charge by more than 0.2% between windows
+    # In a short run it still moves the UP charge by more than 0.2% between
+    # the windows from cycle 8 and from cycle 16
     write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, cycles=24, drift=0.5e-15)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        post.pump(str(tmp_path))
+    figures = post.pump(str(tmp_path))
+    decay = [math.exp(-cycle * 1.6 / 15) for cycle in (8, 16, 24)]
+    expected = 0.5 * 15 / (8 * 1.6) * ((decay[0] - decay[1]) - (decay[1] - decay[2]))
+    print("unsettled pump figures", figures, "expected drift", -expected, "fC")
+    assert figures["charge_drift_fc"] == pytest.approx(-expected, rel=0.05)
+    # the worst pair is UP first against both together, whose charge is 2.5 fC less
+    assert figures["drift_ratio"] == pytest.approx(expected / (0.002 * (figures["charge_fc"] - 2.5)), rel=0.05)
+    assert figures["drift_ratio"] > 1
+    assert figures["icp_ua"] > 100
 
-    # The same drift on the run with DN first or on that with both together fails as well
+    # The same drift on the run with DN first or on that with both together is
+    # the worst ratio as well
     for drifting in ("pump_down.txt", "pump_zero.txt"):
         write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, cycles=24, drift=0.5e-15, drifting=drifting)
-        with pytest.raises(measure.MeasureError, match="not settled"):
-            post.pump(str(tmp_path))
+        figures = post.pump(str(tmp_path))
+        print(f"drift on {drifting}", figures)
+        assert figures["drift_ratio"] > 1
+
+
+def test_pump_held_drift_ratio_takes_the_worse_cell(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    # A ramp of 0.4 uA over the run moves the later half's mean by 0.15 uA
+    # from the quarter before it, against 0.1 uA allowed at 100 uA
+    for ramp in ((0.4e-6, 0.0), (0.0, -0.4e-6)):
+        write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12, held_ramp=ramp)
+        figures = post.pump(str(tmp_path))
+        print(f"held ramp {ramp}", figures)
+        assert figures["held_drift_ratio"] == pytest.approx(1.5, rel=0.01)
+    write_pump_tables(tmp_path, 100e-6, 100e-6, 25e-12)
+    assert post.pump(str(tmp_path))["held_drift_ratio"] < 1e-6
 
 
 def test_pump_run_that_stops_between_cycles_fails(tmp_path, monkeypatch):
@@ -283,12 +325,14 @@ def test_power_figure_reads_the_last_window(tmp_path, monkeypatch):
     assert figures["power_mw"] == pytest.approx(0.6, rel=1e-6)
 
 
-def test_power_figure_refuses_an_unsettled_charge(tmp_path, monkeypatch):
+def test_power_figure_gives_the_drift_of_its_charge(tmp_path, monkeypatch):
     t, i = charge_record(2e-15, 2e-15, 40e-9)
     lock_table(tmp_path, t, i, -500e-6)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        post.power(str(tmp_path))
+    figures = post.power(str(tmp_path))
+    print("power figures", figures)
+    assert figures["power_mw"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["drift_ratio"] > 1
 
 
 def test_power_without_supply_fails(tmp_path, monkeypatch):
@@ -582,15 +626,19 @@ def charge_record(base, amplitude, tau, stop=96e-9):
     return t, charge / 200e-12 * shape
 
 
-def test_charge_figure_refuses_a_drifting_record(tmp_path):
+def test_charge_figure_gives_the_drift_of_a_drifting_record(tmp_path):
     # 0.08 fC between the windows on a 2.2 fC reading, 0.042 fC allowed
     t, i = charge_record(2e-15, 2e-15, 40e-9)
-    lock_table(tmp_path, t, i)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        post.charge(str(tmp_path))
-    lock_table(tmp_path, t, -i)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        post.charge(str(tmp_path))
+    earlier = 2 + 2 * math.exp(-(96 - 25.6) / 40) * (1 - math.exp(-12.8 / 40)) / (12.8 / 40)
+    later = 2 + 2 * math.exp(-(96 - 12.8) / 40) * (1 - math.exp(-12.8 / 40)) / (12.8 / 40)
+    for sign in (1, -1):
+        lock_table(tmp_path, t, sign * i)
+        figures = post.charge(str(tmp_path))
+        print(f"charge figures of sign {sign}", figures, "expected", earlier, later)
+        assert figures["signed_fc"] == pytest.approx(sign * later, rel=2e-3)
+        assert figures["drift_fc"] == pytest.approx(sign * (later - earlier), rel=2e-2)
+        assert figures["drift_ratio"] == pytest.approx((earlier - later) / (0.02 + 0.01 * later), rel=2e-2)
+        assert figures["drift_ratio"] > 1
 
 
 def test_charge_figure_takes_the_settled_end(tmp_path):
@@ -609,6 +657,7 @@ def test_charge_tolerance_grows_with_the_reading(tmp_path):
     print("charge figures", figures)
     assert figures["signed_fc"] == pytest.approx(-20.1, abs=0.05)
     assert figures["net_fc"] == pytest.approx(20.1, abs=0.05)
+    assert 0.1 < figures["drift_ratio"] < 1
 
 
 def test_charge_figure_without_a_table_fails(tmp_path):
