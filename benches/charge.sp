@@ -50,18 +50,45 @@ xcpad atest 0 cap_cmim w=36u l=36u
 rpad atest 0 10meg
 
 .control
+* A fine circuit sourced below runs this block again, so it does nothing there.
+if $?charge_settling_done
+else
+set charge_settling_done
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* run in lock
-* The dump buffer settles with a time constant near 20 ns, so the run is 44
-* cycles long and post.py refuses a reading whose last two 8-cycle windows
-* differ by more than 0.02 fC plus 1% of the reading. At fast and mid-rail,
-* before the amplifier's offset sizing, the last window read
-* -2.310 fC with a 5 ps largest step, -2.024 with 2 ps and -1.988 with 1 ps,
-* so the 2 ps step used here reads about 0.04 fC high.
-tran 2p 70.6n 0 2p
+* settle in lock coarsely
+* The run settles for 28 cycles at a 10 ps largest step, and its last node
+* voltages (wrnodev) start a run of 16 cycles at 2 ps, whose two windows of
+* eight cycles are read. The dump buffer settles with a time constant near
+* 20 ns. The settling run uses trtol=1 because with the default of 7 it
+* settled to another charge than the fine run. At fast and mid-rail
+* (extracted core, eight runs on 8 cores):
+*   44 cycles at 2 ps                       -1.192 fC, drift 0.004, 2.5 min
+*   28 at 10 ps, trtol=1, then 16 at 2 ps   -1.195 fC, drift 0.003, 1.9 min
+*   32 at 10 ps, trtol=7, then 24 at 2 ps   -1.206 fC, drift 0.011, 2.1 min
+*   48 at 10 ps, trtol=1, read there        -1.236 fC
+save v(up_s)
+option trtol=1
+tran 10p 44.8n 0 10p
+wrnodev lock.ic
+
+* read in lock finely from the settled state
+* Read after 32 cycles at 10 ps (trtol=1), 16 cycles at 2 ps gave -1.197 fC
+* and at 1 ps -1.166 fC at fast and mid-rail, so the 2 ps step reads about
+* 0.03 fC high.
+* signoff writes the deck as run.sp in the run folder, and a missing file
+* stops ngspice with an error.
+echo * charge in lock from its settled state > lock.sp
+echo .include lock.ic >> lock.sp
+echo .include run.sp >> lock.sp
+source lock.sp
+save i(vlf) i(vdd)
+option trtol=7
+tran 2p 25.8n 0 2p
 wrdata lock.txt i(vlf) i(vdd)
+remcirc
+end
 .endc
 .end

@@ -54,11 +54,16 @@ rpad atest 0 10meg
 .csparam both_run={both_run}
 
 .control
+* A fine circuit sourced below runs this block again, so it does nothing there.
+if $?pump_settling_done
+else
+set pump_settling_done
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
 * hold each cell on, PFD disabled, for its DC current
+save i(vhold)
 alterparam pump_en=0
 alterparam hold_up=1
 reset
@@ -72,29 +77,80 @@ wrdata pump_held_down.txt i(vhold)
 alterparam hold_down=0
 alterparam pump_en=1
 
-* run with UP first, with both together and with DN first
-* Each run stops on a cycle boundary, and the charge is read from its last two
-* windows of eight cycles. The dump buffer takes up the mean current that a
-* phase error leaves on dump, and the common nodes carry its error into cpout.
-* At fast the phase-error charge overshoots near cycle 36 and then settles
-* slowly. With a 150 ps overlap at fast it moved between the last two windows
-* by 0.32% after 56 cycles, 0.15% after 64 and 0.02% after 72, against the
-* 0.2% allowed, so every run is 72 cycles long.
-* The largest step is 2 ps, because a 25 ps phase error adds only about 2.5 fC
-* a cycle. On the schematic core at fast, a 5 ps step read 10.3% asymmetry,
-* 2 ps read 2.8% and 1 ps read 2.5%.
+* settle each lock run coarsely
+* Each lock run settles for 48 cycles at a 10 ps largest step, and its last
+* node voltages (wrnodev) start a run of 24 cycles at 2 ps, whose last two
+* windows of eight cycles are read. The phase-error charge settles with the
+* dump buffer (about 5 cycles) and then with the cascode gates (about 10
+* cycles). A single fine run needed 72 cycles at fast with a 150 ps overlap
+* (0.32% between its last windows after 56 cycles, 0.15% after 64, 0.02%
+* after 72). The change of step disturbs each run by up to 0.007 fC, which
+* dies away in the first 16 fine cycles, and the asymmetry is the figure that
+* shows it most. Readings of the default point (extracted core, six to eight
+* runs on 8 cores):
+*                                    gain     gain error  asymmetry  time
+*   typical, 72 cycles at 2 ps       103.26   2.29%       1.73%      12.8 min
+*   typical, 48 + 24 cycles          103.24   2.27%       1.78%      7.8 min
+*   typical, 56 + 16 cycles          103.20   2.23%       1.88%      7.1 min
+*   typical, 56 at 20 ps, trtol=1,   103.24   2.27%       1.83%      8.4 min
+*     + 16 cycles
+*   slow, 72 cycles at 2 ps, CI      108.2    7.85%       0.59%
+*     of d1ec081
+*   slow, 48 + 24 cycles             108.14   7.82%       0.60%      7.9 min
+save v(up_s)
 reset
-tran 2p 115.2n 0 2p
-wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
+tran 10p 76.8n 0 10p
+wrnodev pump_up.ic
 alterparam up_first=0
 if both_run > 0.5
   reset
-  tran 2p 115.2n 0 2p
-  wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
+  tran 10p 76.8n 0 10p
+  wrnodev pump_zero.ic
 end
 alterparam dn_first=1
 reset
-tran 2p 115.2n 0 2p
+tran 10p 76.8n 0 10p
+wrnodev pump_down.ic
+
+* read each lock run finely from its settled state
+* A 25 ps phase error adds only about 2.5 fC a cycle, so the read runs at
+* 2 ps. After 48 cycles at 10 ps, a read of 24 cycles at typical gave
+* 103.24 uA, 2.27% and 1.78% at 2 ps, and 103.22 uA, 2.25% and 1.79% at 1 ps.
+* Only the vectors written are saved. An earlier deck that kept every vector
+* held about 0.9 GB six minutes into its run.
+* signoff writes the deck as run.sp in the run folder, and a missing file
+* stops ngspice with an error.
+echo * pump gain, UP first, from its settled state > pump_up.sp
+echo .include pump_up.ic >> pump_up.sp
+echo .include run.sp >> pump_up.sp
+source pump_up.sp
+save i(vhold) v(up_s) v(dn_s)
+tran 2p 38.4n 0 2p
+wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
+remcirc
+if both_run > 0.5
+  echo * pump gain, both pulses equal, from its settled state > pump_zero.sp
+  echo .include pump_zero.ic >> pump_zero.sp
+  echo .include run.sp >> pump_zero.sp
+  source pump_zero.sp
+  alterparam up_first=0
+  reset
+  save i(vhold) v(up_s) v(dn_s)
+  tran 2p 38.4n 0 2p
+  wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
+  remcirc
+end
+echo * pump gain, DN first, from its settled state > pump_down.sp
+echo .include pump_down.ic >> pump_down.sp
+echo .include run.sp >> pump_down.sp
+source pump_down.sp
+alterparam up_first=0
+alterparam dn_first=1
+reset
+save i(vhold) v(up_s) v(dn_s)
+tran 2p 38.4n 0 2p
 wrdata pump_down.txt i(vhold) v(up_s) v(dn_s)
+remcirc
+end
 .endc
 .end
