@@ -76,8 +76,9 @@ def run(folder, name, deck, init, outputs, minutes=10):
         path = os.path.join(work, output)
         if os.path.exists(path):
             os.remove(path)
+    # name the deck, so that it can source itself from a settled state
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write(init)
+        handle.write(init + f"set deck_file={name}.sp\n")
     with open(os.path.join(work, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     log = os.path.join(work, f"{name}.log")

@@ -319,6 +319,17 @@ def test_run_fails_when_a_table_is_missing(tmp_path, monkeypatch):
         spice.run(str(tmp_path), "cells", "title\n.end\n", "", ["core_up.txt"])
 
 
+def test_run_names_the_deck_in_its_spiceinit(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "ngspice_silent")
+    with pytest.raises(ModelError):
+        spice.run(str(tmp_path), "drive_1", "title\n.end\n", "set num_threads=1\n", ["drive.txt"])
+    with open(tmp_path / "drive_1" / ".spiceinit") as handle:
+        lines = handle.read().splitlines()
+    print("spiceinit", lines)
+    assert lines == ["set num_threads=1", "set deck_file=drive_1.sp"]
+    assert (tmp_path / "drive_1" / "drive_1.sp").is_file()
+
+
 def test_sweep_ends_half_a_step_past_the_last_point():
     # A fine search about a 30 mV offset stopped one point short with a smaller margin
     points = np.linspace(-0.0307139225, -0.0284962656, 241)

@@ -1,4 +1,4 @@
-Switch drivers pulsing the cells into a held output
+* Switch drivers pulsing the cells into a held output
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -45,14 +45,34 @@ vout cpout hold 0
 vrep rep hold 0
 
 .control
+* A fine circuit sourced below runs this block again, so it does nothing there.
+if $?drive_settling_done
+else
+set drive_settling_done
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* run until the dump buffer has settled
-* The step and length are those of the charge testbench, whose comment holds
-* the study of the step.
-tran 2p 70.6n 0 2p
+* settle coarsely, then read finely from the settled state
+* The steps, lengths and trtol are those of the charge testbench, whose
+* comment holds their study. deck_file is set in .spiceinit by model/spice.py,
+* and the title line is a comment, so that the deck can include itself.
+* At slow the model read 0.888 fC of net charge and a buffer offset in lock of
+* 0.339 mV this way, against 0.888 fC and 0.344 mV from 44 cycles at 2 ps,
+* and each run took 1.6 minutes instead of 2.3.
+save v(sw_up)
+option trtol=1
+tran 10p 44.8n 0 10p
+wrnodev drive.ic
+echo * drivers pulsing the cells from their settled state > drive_fine.sp
+echo .include drive.ic >> drive_fine.sp
+echo .include $deck_file >> drive_fine.sp
+source drive_fine.sp
+save i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
+option trtol=7
+tran 2p 25.8n 0 2p
 wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
+remcirc
+end
 .endc
 .end
