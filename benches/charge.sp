@@ -64,7 +64,8 @@ option numdgt=9
 * eight cycles are read. The dump buffer settles with a time constant near
 * 20 ns. The settling run uses trtol=1 because with the default of 7 it
 * settled to another charge than the fine run. At fast and mid-rail
-* (extracted core, eight runs on 8 cores):
+* (signoff sim, circuits of commit f3645a8 with the core extracted, six to
+* eight runs on 8 cores):
 *   44 cycles at 2 ps                       -1.192 fC, drift 0.004, 2.5 min
 *   28 at 10 ps, trtol=1, then 16 at 2 ps   -1.195 fC, drift 0.003, 1.9 min
 *   32 at 10 ps, trtol=7, then 24 at 2 ps   -1.206 fC, drift 0.011, 2.1 min

@@ -85,9 +85,9 @@ alterparam pump_en=1
 * cycles). A single fine run needed 72 cycles at fast with a 150 ps overlap
 * (0.32% between its last windows after 56 cycles, 0.15% after 64, 0.02%
 * after 72). The change of step disturbs each run by up to 0.007 fC, which
-* dies away in the first 16 fine cycles, and the asymmetry is the figure that
-* shows it most. Readings of the default point (extracted core, six to eight
-* runs on 8 cores):
+* has mostly died away after 16 fine cycles, and the asymmetry is the figure
+* that shows it most. Readings of the default point (signoff sim, circuits of
+* commit f3645a8 with the core extracted, six to eight runs on 8 cores):
 *                                    gain     gain error  asymmetry  time
 *   typical, 72 cycles at 2 ps       103.26   2.29%       1.73%      12.8 min
 *   typical, 48 + 24 cycles          103.24   2.27%       1.78%      7.8 min
@@ -97,6 +97,8 @@ alterparam pump_en=1
 *   slow, 72 cycles at 2 ps, CI      108.2    7.85%       0.59%
 *     of d1ec081
 *   slow, 48 + 24 cycles             108.14   7.82%       0.60%      7.9 min
+* At fast with a 150 ps overlap, 48 + 24 cycles read 107.50 uA with 0.002%
+* between the windows (107.5 uA in the CI of d1ec081), in 5.3 minutes.
 save v(up_s)
 reset
 tran 10p 76.8n 0 10p
