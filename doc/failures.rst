@@ -485,3 +485,56 @@ between 200 and 225 ps, and enlarging one stage mostly slows the stage ahead
 of it. The core adds its own share as well (at typical, 2.4% in the pump
 testbench against 0.9% for the previous drivers alone).
 
+
+Input-width fault not caught because an unsettled reading stopped the testbench
+-------------------------------------------------------------------------------
+
+With the planted fault ``tests/faults/amp_input_width_halved.patch``, the
+charge testbench read 2.7 to 9.1 fC at typical and slow, far beyond the row
+net_charge. At fast and ``vout_frac`` 1 its last two 8-cycle windows differed
+by 0.28 fC, and ``benches/post.py`` stopped with an error instead of giving a
+value. signoff counts a run without a value as no catch, so the fault stood
+as missed (clean-clone run of commit d1ec081, extracted core).
+
+The pump and charge testbenches now print every reading together with its
+drift between the last two windows, and the drift over its tolerance as
+``drift_ratio`` (the pump testbench also prints ``held_drift_ratio`` for the
+held cell currents). Own rows judge the ratio at most 1 at every point where
+the reading is taken, at the same tolerances as before: 0.2% of the
+phase-error charge, 0.1% of a held current, and 0.02 fC plus 1% of the net
+charge. An unsettled run therefore fails its drift row with a value, and the
+reading itself is still judged by its own row. A patched copy of commit
+f1147ab read 16.25 fC at fast and ``vout_frac`` 1, with 0.28 fC of drift
+(ratio 1.55), so net_charge catches the fault there too (``signoff sim`` of
+the charge testbench, extracted core).
+
+Pump and charge testbenches near their time-out
+-----------------------------------------------
+
+The pump testbench ran its three lock transients of 72 cycles at a 2 ps
+largest step one after the other in one ngspice process, with the two held
+runs. On a clean clone of commit f3645a8 each lock transient took 11 to 12
+minutes with three simulations sharing the 8 cores, the default point passed
+signoff's 30-minute time-out, five rows gave no value, and CI took 57 minutes.
+The charge testbench took about 2.6 minutes a point for 44 cycles at 2 ps.
+
+Each lock run now settles at a 10 ps largest step and writes its last node
+voltages with ``wrnodev``. A fine run at 2 ps starts from them and lasts 24
+cycles in the pump testbench and 16 in the charge testbench, and its last two
+8-cycle windows are read. The testbenches save only the vectors that they
+write. The charge testbench's settling run uses ``trtol=1``. With ngspice's
+default of 7, the fine run started 0.02 fC away from its settled charge at
+fast and mid-rail and still drifted by 0.011 fC between its windows after 24
+cycles, against 0.002 fC with ``trtol=1``. The
+pump testbench keeps the default, because ``trtol=1`` made its settling runs
+40% slower and moved its readings by less than their tolerance.
+
+With six to eight simulations on the 8 cores (``signoff sim``, extracted
+core), the pump testbench's default point now takes 7.8 minutes at typical
+and 7.9 at slow, against 12.8 minutes at typical for the single fine runs,
+and a point with two lock runs about 5 minutes. A charge run takes 1.9
+minutes at fast against 2.5. The readings agree with those of the single fine
+runs within their settling tolerances (the studies are in the testbenches'
+comments). The default point stays above the aim of 6 minutes, because the
+cascode gates need about 70 cycles in all and the asymmetry needs 24 fine
+cycles after the change of step.

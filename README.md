@@ -144,20 +144,35 @@ clean-clone run of commit aa1bfc3, whose core is unchanged.
 
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. Each run lasts 72 cycles, and a gain whose
-charge still moves by more than 0.2% between the last two windows of eight
-cycles is refused. The asymmetry compares the gains on the two sides of zero
-phase error. At slow the drivers still stretch a longer pulse by more than a
-shorter one, so the gain error and the gains with a 10 ps phase error and a
-150 ps overlap are missed there. The net charge is read from the last eight
-of 44 cycles, with the mean of the loop filter held through 1 kohm as a locked
-loop holds it. Its spread over mismatch comes mostly from the drivers
-(0.79 fC of sigma, found by giving mismatch to one group of devices at a
-time). The noise estimate is the transistors' and resistors' noise from
-`.noise` at the operating point with both cells on, so it holds no switching
-noise. The bias filters keep their corners near 400 kHz, because a slower
-filter holds the step that a rail hold puts on the cell gates well past the
-2 us recovery, and they leave the noise at about 19 pA/rtHz.
+25 ps, as a locked loop sees it. Each run first settles for 48 cycles at a
+10 ps largest step, and its last node voltages start a run of 24 cycles at
+2 ps, whose last two windows of eight cycles are read. The gain comes from the
+later window. The change of the phase-error charge between the two windows,
+over 0.2% of the charge, is printed as `pump.drift_ratio` and must stay at 1
+or below (own rows `pump_settled`, `pump_settled_phase`,
+`pump_settled_overlap` and the stretch row `pump_settled_narrow`). The held
+cell currents give `pump.held_drift_ratio` against 0.1% (own row
+`pump_held_settled`). An unsettled run thus fails a row with a value. The
+asymmetry compares the gains on the two sides of zero phase error. At slow the
+drivers still stretch a longer pulse by more than a shorter one, so the gain
+error and the gains with a 10 ps phase error and a 150 ps overlap are missed
+there.
+
+The net charge is read with the mean of the loop filter held through 1 kohm
+as a locked loop holds it. The run settles for 28 cycles at 10 ps (with
+ngspice's `trtol=1`) and is then read over 16 cycles at 2 ps. The later of the
+two 8-cycle windows gives the net charge, and their difference over 0.02 fC
+plus 1% of the reading gives `charge.drift_ratio`, judged at 1 or below by the
+own rows `net_charge_settled`, `net_charge_random_settled` and
+`power_settled`. The comments of `benches/pump.sp` and `benches/charge.sp`
+compare these runs and their steps with the earlier single fine runs of 72
+and 44 cycles. The spread of the net charge over mismatch comes mostly from
+the drivers (0.79 fC of sigma, found by giving mismatch to one group of
+devices at a time). The noise estimate is the transistors' and resistors'
+noise from `.noise` at the operating point with both cells on, so it holds no
+switching noise. The bias filters keep their corners near 400 kHz, because a
+slower filter holds the step that a rail hold puts on the cell gates well past
+the 2 us recovery, and they leave the noise at about 19 pA/rtHz.
 
 The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
 the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
@@ -166,8 +181,11 @@ and `tests/faults/local_via_misplaced.patch` by LVS. In the run of d1ec081 the
 replica fault was caught, and the input-width fault, regenerated for the
 amplifier's offset sizing, read 2.7 to 9.1 fC at typical and slow but was not
 counted as caught, because at fast and the top of the range the charge
-testbench refused the patched copy's reading as unsettled. It is listed in
-`signoff/pending`.
+testbench refused the patched copy's reading as unsettled. The testbench now
+gives that reading with its drift as a figure of its own. A patched copy of
+commit f1147ab read 16.25 fC there, with a drift ratio of 1.55
+(`signoff sim` of the charge testbench at fast with `vout_frac` 1, extracted
+core), so the row net_charge fails at every corner under this fault.
 
 ## Getting started
 
