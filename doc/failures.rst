@@ -506,7 +506,16 @@ charge. An unsettled run therefore fails its drift row with a value, and the
 reading itself is still judged by its own row. A patched copy of commit
 f1147ab read 16.25 fC at fast and ``vout_frac`` 1, with 0.28 fC of drift
 (ratio 1.55), so net_charge catches the fault there too (``signoff sim`` of
-the charge testbench, extracted core).
+the charge testbench, extracted core). Every point of the row fails under the
+fault:
+
+=========== ============ ============== ============
+Corner      vout_frac 0  vout_frac 0.5  vout_frac 1
+=========== ============ ============== ============
+typical     3.80 fC      6.87 fC        9.12 fC
+slow        3.26 fC      2.71 fC        6.17 fC
+fast        7.88 fC      10.03 fC       16.25 fC
+=========== ============ ============== ============
 
 Pump and charge testbenches near their time-out
 -----------------------------------------------

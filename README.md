@@ -183,9 +183,10 @@ amplifier's offset sizing, read 2.7 to 9.1 fC at typical and slow but was not
 counted as caught, because at fast and the top of the range the charge
 testbench refused the patched copy's reading as unsettled. The testbench now
 gives that reading with its drift as a figure of its own. A patched copy of
-commit f1147ab read 16.25 fC there, with a drift ratio of 1.55
-(`signoff sim` of the charge testbench at fast with `vout_frac` 1, extracted
-core), so the row net_charge fails at every corner under this fault.
+commit f1147ab read 16.25 fC there, with a drift ratio of 1.55, and 2.71 to
+10.03 fC at the other points of the row (`signoff sim` of the charge
+testbench at each corner, extracted core), so the row net_charge fails at
+every corner under this fault.
 
 ## Getting started
 
