@@ -78,46 +78,57 @@ alterparam hold_down=0
 alterparam pump_en=1
 
 * settle each lock run coarsely
-* Each lock run settles for 48 cycles at a 10 ps largest step, and its last
-* node voltages (wrnodev) start a run of 24 cycles at 2 ps, whose last two
-* windows of eight cycles are read. The phase-error charge settles with the
-* dump buffer (about 5 cycles) and then with the cascode gates (about 10
-* cycles). A single fine run needed 72 cycles at fast with a 150 ps overlap
-* (0.32% between its last windows after 56 cycles, 0.15% after 64, 0.02%
-* after 72). The change of step disturbs each run by up to 0.007 fC, which
-* has mostly died away after 16 fine cycles, and the asymmetry is the figure
-* that shows it most. Readings of the default point (signoff sim, circuits of
-* commit f3645a8 with the core extracted, six to eight runs on 8 cores):
+* Each lock run settles for 56 cycles at a 20 ps largest step, and its last
+* node voltages (wrnodev) start a run of 16 cycles at 2 ps, whose two windows
+* of eight cycles are read. The phase-error charge settles with the dump
+* buffer (about 5 cycles) and then with the cascode gates (about 10 cycles).
+* A single fine run needed 72 cycles at fast with a 150 ps overlap (0.32%
+* between its last windows after 56 cycles, 0.15% after 64, 0.02% after 72).
+* The settling runs use trtol=1. With the default of 7 they ended away from
+* the fine runs' own state, and the change of step moved each fine run by up
+* to 0.007 fC before it settled again, against 0.0015 fC with trtol=1. With
+* 10 ps phase errors at typical that left 0.0037 fC between the windows after
+* 48 + 24 cycles, against 0.0042 fC allowed, and 0.0002 fC with trtol=1.
+* Readings of the default point (signoff sim, circuits of commit f3645a8 with
+* the core extracted, six to eight runs on 8 cores):
 *                                    gain     gain error  asymmetry  time
 *   typical, 72 cycles at 2 ps       103.26   2.29%       1.73%      12.8 min
-*   typical, 48 + 24 cycles          103.24   2.27%       1.78%      7.8 min
-*   typical, 56 + 16 cycles          103.20   2.23%       1.88%      7.1 min
-*   typical, 56 at 20 ps, trtol=1,   103.24   2.27%       1.83%      8.4 min
+*   typical, 56 + 16 cycles          103.24   2.27%       1.83%      8.4 min
+*   typical, 48 at 10 ps, trtol=7,   103.24   2.27%       1.78%      7.8 min
+*     + 24 cycles
+*   typical, 56 at 10 ps, trtol=7,   103.20   2.23%       1.88%      7.1 min
 *     + 16 cycles
 *   slow, 72 cycles at 2 ps, CI      108.2    7.85%       0.59%
 *     of d1ec081
-*   slow, 48 + 24 cycles             108.14   7.82%       0.60%      7.9 min
-* At fast with a 150 ps overlap, 48 + 24 cycles read 107.50 uA with 0.002%
-* between the windows (107.5 uA in the CI of d1ec081), in 5.3 minutes.
+*   slow, 56 + 16 cycles             108.15   7.83%       0.58%      8.1 min
+* With 10 ps phase errors, 56 + 16 cycles read 103.86, 111.49 and 105.01 uA
+* at typical, slow and fast, against 103.9, 111.5 and 105.1 uA in the CI of
+* d1ec081, in 5.5 to 5.8 minutes. At fast with a 150 ps overlap they read
+* 107.50 uA (107.5 uA in that CI) with 0.0007 fC between the windows, in 5.3
+* minutes, and with 200 ps phase errors at typical 101.66 uA (101.7 uA).
 save v(up_s)
 reset
-tran 10p 76.8n 0 10p
+option trtol=1
+tran 20p 89.6n 0 20p
 wrnodev pump_up.ic
 alterparam up_first=0
 if both_run > 0.5
   reset
-  tran 10p 76.8n 0 10p
+  option trtol=1
+  tran 20p 89.6n 0 20p
   wrnodev pump_zero.ic
 end
 alterparam dn_first=1
 reset
-tran 10p 76.8n 0 10p
+option trtol=1
+tran 20p 89.6n 0 20p
 wrnodev pump_down.ic
 
 * read each lock run finely from its settled state
 * A 25 ps phase error adds only about 2.5 fC a cycle, so the read runs at
-* 2 ps. After 48 cycles at 10 ps, a read of 24 cycles at typical gave
-* 103.24 uA, 2.27% and 1.78% at 2 ps, and 103.22 uA, 2.25% and 1.79% at 1 ps.
+* 2 ps. After 48 cycles at 10 ps (trtol=7), a read of 24 cycles at typical
+* gave 103.24 uA, 2.27% and 1.78% at 2 ps, and 103.22 uA, 2.25% and 1.79% at
+* 1 ps.
 * Only the vectors written are saved. An earlier deck that kept every vector
 * held about 0.9 GB six minutes into its run.
 * signoff writes the deck as run.sp in the run folder, and a missing file
@@ -127,7 +138,7 @@ echo .include pump_up.ic >> pump_up.sp
 echo .include run.sp >> pump_up.sp
 source pump_up.sp
 save i(vhold) v(up_s) v(dn_s)
-tran 2p 38.4n 0 2p
+tran 2p 25.6n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
 remcirc
 if both_run > 0.5
@@ -138,7 +149,7 @@ if both_run > 0.5
   alterparam up_first=0
   reset
   save i(vhold) v(up_s) v(dn_s)
-  tran 2p 38.4n 0 2p
+  tran 2p 25.6n 0 2p
   wrdata pump_zero.txt i(vhold) v(up_s) v(dn_s)
   remcirc
 end
@@ -150,7 +161,7 @@ alterparam up_first=0
 alterparam dn_first=1
 reset
 save i(vhold) v(up_s) v(dn_s)
-tran 2p 38.4n 0 2p
+tran 2p 25.6n 0 2p
 wrdata pump_down.txt i(vhold) v(up_s) v(dn_s)
 remcirc
 end

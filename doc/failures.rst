@@ -527,23 +527,25 @@ minutes with three simulations sharing the 8 cores, the default point passed
 signoff's 30-minute time-out, five rows gave no value, and CI took 57 minutes.
 The charge testbench took about 2.6 minutes a point for 44 cycles at 2 ps.
 
-Each lock run now settles at a 10 ps largest step and writes its last node
-voltages with ``wrnodev``. A fine run at 2 ps starts from them and lasts 24
-cycles in the pump testbench and 16 in the charge testbench, and its last two
-8-cycle windows are read. The testbenches save only the vectors that they
-write. The charge testbench's settling run uses ``trtol=1``. With ngspice's
-default of 7, the fine run started 0.02 fC away from its settled charge at
-fast and mid-rail and still drifted by 0.011 fC between its windows after 24
-cycles, against 0.002 fC with ``trtol=1``. The
-pump testbench keeps the default, because ``trtol=1`` made its settling runs
-40% slower and moved its readings by less than their tolerance.
+Each lock run now settles at a coarse step and writes its last node voltages
+with ``wrnodev``. A fine run of 16 cycles at 2 ps starts from them, and its
+two 8-cycle windows are read. The testbenches save only the vectors that they
+write. The pump testbench settles for 56 cycles at 20 ps and the charge
+testbench for 28 cycles at 10 ps, both with ``trtol=1``. With ngspice's
+default of 7, the settling run ended away from the fine run's own state. In
+the charge testbench at fast and mid-rail, the fine run then started 0.02 fC
+away from its settled charge and still drifted by 0.011 fC between its
+windows after 24 cycles, against 0.002 fC with ``trtol=1``. In the pump
+testbench (48 cycles at 10 ps, then 24 at 2 ps) the phase-error charge with
+10 ps phase errors at typical moved by 0.0037 fC between the windows, against
+0.0042 fC allowed. The present settling run leaves 0.0002 fC there.
 
 With six to eight simulations on the 8 cores (``signoff sim``, extracted
-core), the pump testbench's default point now takes 7.8 minutes at typical
-and 7.9 at slow, against 12.8 minutes at typical for the single fine runs,
-and a point with two lock runs about 5 minutes. A charge run takes 1.9
+core), the pump testbench's default point now takes 8.4 minutes at typical
+and 8.1 at slow, against 12.8 minutes at typical for the single fine runs,
+and a point with two lock runs 5.3 to 6.7 minutes. A charge run takes 1.9
 minutes at fast against 2.5. The readings agree with those of the single fine
 runs within their settling tolerances (the studies are in the testbenches'
-comments). The default point stays above the aim of 6 minutes, because the
-cascode gates need about 70 cycles in all and the asymmetry needs 24 fine
-cycles after the change of step.
+comments). The pump's default point stays above the aim of 6 minutes,
+because the cascode gates need about 70 cycles in all and its three lock
+runs share one ngspice process.

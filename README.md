@@ -144,10 +144,10 @@ clean-clone run of commit aa1bfc3, whose core is unchanged.
 
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. Each run first settles for 48 cycles at a
-10 ps largest step, and its last node voltages start a run of 24 cycles at
-2 ps, whose last two windows of eight cycles are read. The gain comes from the
-later window. The change of the phase-error charge between the two windows,
+25 ps, as a locked loop sees it. Each run first settles for 56 cycles at a
+20 ps largest step (with ngspice's `trtol=1`), and its last node voltages
+start a run of 16 cycles at 2 ps, whose two windows of eight cycles are read.
+The gain comes from the later window. The change of the phase-error charge between the two windows,
 over 0.2% of the charge, is printed as `pump.drift_ratio` and must stay at 1
 or below (own rows `pump_settled`, `pump_settled_phase`,
 `pump_settled_overlap` and the stretch row `pump_settled_narrow`). The held
