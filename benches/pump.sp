@@ -101,6 +101,12 @@ alterparam pump_en=1
 *   slow, 72 cycles at 2 ps, CI      108.2    7.85%       0.59%
 *     of d1ec081
 *   slow, 56 + 16 cycles             108.15   7.83%       0.58%      8.1 min
+*   fast, 72 cycles at 2 ps, CI      105.2    1.45%       1.69%
+*     of d1ec081
+*   fast, 56 + 16 cycles             105.21   1.44%       1.78%      8.2 min
+* The asymmetry reads up to 0.1 pp higher, which is 0.0026 fC between the two
+* pair charges that it compares, against 0.005 fC that each may move between
+* its windows.
 * With 10 ps phase errors, 56 + 16 cycles read 103.86, 111.49 and 105.01 uA
 * at typical, slow and fast, against 103.9, 111.5 and 105.1 uA in the CI of
 * d1ec081, in 5.5 to 5.8 minutes. At fast with a 150 ps overlap they read
