@@ -359,7 +359,7 @@ core), so the band of 3 sigma left plus and minus 2 fC. The terms were
 separated by runs with mismatch in one group of devices only (eight samples
 each, the others with ``mm_ok=0``, same testbench):
 
-============================== ====
+============================== ===========
 Devices with mismatch          Sigma (fC)
 ============================== ===========
 Switch drivers (``cp_drive``)  0.79
@@ -589,3 +589,67 @@ the 10 um delay was kept. At ff and 105 C about 10 nA leaks from ``vbnf`` while
 the pass device is off, so ``vbnf`` droops by about 1 mV per microsecond of a
 rail hold, and after a hold of several tens of microseconds it has to settle
 through the filter again.
+
+Input-width fault not caught because an unsettled reading stopped the testbench
+-------------------------------------------------------------------------------
+
+With the planted fault ``tests/faults/amp_input_width_halved.patch``, the
+charge testbench read 2.7 to 9.1 fC at typical and slow, far beyond the row
+net_charge. At fast and ``vout_frac`` 1 its last two 8-cycle windows differed
+by 0.28 fC, and ``benches/post.py`` stopped with an error instead of giving a
+value. signoff counts a run without a value as no catch, so the fault stood
+as missed (clean-clone run of commit d1ec081, extracted core).
+
+The pump and charge testbenches now print every reading together with its
+drift between the last two windows, and the drift over its tolerance as
+``drift_ratio`` (the pump testbench also prints ``held_drift_ratio`` for the
+held cell currents). Own rows judge the ratio at most 1 at every point where
+the reading is taken, at the same tolerances as before: 0.2% of the
+phase-error charge, 0.1% of a held current, and 0.02 fC plus 1% of the net
+charge. An unsettled run therefore fails its drift row with a value, and the
+reading itself is still judged by its own row. A patched copy of commit
+f1147ab read 16.25 fC at fast and ``vout_frac`` 1, with 0.28 fC of drift
+(ratio 1.55), so net_charge catches the fault there too (``signoff sim`` of
+the charge testbench, extracted core). Every point of the row fails under the
+fault:
+
+=========== ============ ============== ============
+Corner      vout_frac 0  vout_frac 0.5  vout_frac 1
+=========== ============ ============== ============
+typical     3.80 fC      6.87 fC        9.12 fC
+slow        3.26 fC      2.71 fC        6.17 fC
+fast        7.88 fC      10.03 fC       16.25 fC
+=========== ============ ============== ============
+
+Pump and charge testbenches near their time-out
+-----------------------------------------------
+
+The pump testbench ran its three lock transients of 72 cycles at a 2 ps
+largest step one after the other in one ngspice process, with the two held
+runs. On a clean clone of commit f3645a8 each lock transient took 11 to 12
+minutes with three simulations sharing the 8 cores, the default point passed
+signoff's 30-minute time-out, five rows gave no value, and CI took 57 minutes.
+The charge testbench took about 2.6 minutes a point for 44 cycles at 2 ps.
+
+Each lock run now settles at a coarse step and writes its last node voltages
+with ``wrnodev``. A fine run of 16 cycles at 2 ps starts from them, and its
+two 8-cycle windows are read. The testbenches save only the vectors that they
+write. The pump testbench settles for 56 cycles at 20 ps and the charge
+testbench for 28 cycles at 10 ps, both with ``trtol=1``. With ngspice's
+default of 7, the settling run ended away from the fine run's own state. In
+the charge testbench at fast and mid-rail, the fine run then started 0.02 fC
+away from its settled charge and still drifted by 0.011 fC between its
+windows after 24 cycles, against 0.002 fC with ``trtol=1``. In the pump
+testbench (48 cycles at 10 ps, then 24 at 2 ps) the phase-error charge with
+10 ps phase errors at typical moved by 0.0037 fC between the windows, against
+0.0042 fC allowed. The present settling run leaves 0.0002 fC there.
+
+With six to eight simulations on the 8 cores (``signoff sim``, extracted
+core), the pump testbench's default point now takes 8.4 minutes at typical
+and 8.1 at slow, against 12.8 minutes at typical for the single fine runs,
+and a point with two lock runs 5.3 to 6.7 minutes. A charge run takes 1.9
+minutes at fast against 2.5. The readings agree with those of the single fine
+runs within their settling tolerances (the studies are in the testbenches'
+comments). The pump's default point stays above the aim of 6 minutes,
+because the cascode gates need about 70 cycles in all and its three lock
+runs share one ngspice process.
