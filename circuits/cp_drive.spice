@@ -5,10 +5,10 @@
 * UP gated rails
 * The enable and force inputs switch the rails of the first stages instead of
 * sitting in series with the pulse, so no gate of the pulse path is a stack.
-* Each rail carries MOS capacitance, because without it the rail dropped at
-* every edge and recovered over about 100 ps, which stretched short pulses at
-* slow. The two first stages have separate ground rails, because a shared one
-* let the latch below hold both low while disabled, with 0.2 mA flowing.
+* Each rail carries MOS capacitance, because without it the rails moved with
+* every edge and stretched short pulses at slow. The two first stages have
+* separate ground rails, because a shared one let the latch below hold both
+* low while disabled, with 0.2 mA flowing.
 xup_head up_vh up_frc vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
 xup_foot_t up_vlt up_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xup_foot_c up_vlc up_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
@@ -77,8 +77,8 @@ xdn_c3_n sw_dnb dn_c2 vss vss sg13_lv_nmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=
 xdn_c3_p sw_dnb dn_c2 vdd vdd sg13_lv_pmos w=14.5u l=0.13u ng=4 ad=2.76p as=3.84p pd=16.0u ps=23.9u
 
 * DN output-switch path, two inversions
-* The pull-down sets the net charge. A weaker one lengthened the DN pulse at
-* fast and moved the net charge there by -1.6 fC (8.5 um against 7.25 um).
+* The pull-down centres the net charge. At 7.25 um the DN pulse was longer,
+* and the net charge moved by -0.7 fC at fast and -0.5 fC at slow.
 xdn_t2_n sw_dn dn_t1 vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.4u
 xdn_t2_p sw_dn dn_t1 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=4 ad=2.0p as=2.78p pd=12.0u ps=17.9u
 
