@@ -326,7 +326,8 @@ of a single UP pulse at slow rises with its width at 150, 119, 108 and 104 uA
 in the steps from 150 to 250 ps, and that of a DN pulse at 132, 111, 108 and
 104 uA, so a longer pulse is still stretched by more at the switches. At slow
 the predrivers take 80 to 100 ps an edge, and no driver node reaches its rail
-within a 200 ps pulse. The drivers have not been reworked yet.
+within a 200 ps pulse. The first rework of the drivers is described in the
+section "Drivers with the skew in the last stage only".
 
 Net charge read while the output ramped
 ---------------------------------------
@@ -404,9 +405,6 @@ settles slowly, and after 56 cycles it still moved by 0.32% between the last
 two windows (150 ps overlap), against 0.2%. A scratch run of the same deck to
 80 cycles gave 0.15% after 64 cycles and 0.02% after 72. Every pump run is now
 72 cycles long.
-=======
-within a 200 ps pulse. The first rework of the drivers is described in the
-next section.
 
 Drivers with the skew in the last stage only
 --------------------------------------------
@@ -487,3 +485,123 @@ between 200 and 225 ps, and enlarging one stage mostly slows the stage ahead
 of it. The core adds its own share as well (at typical, 2.4% in the pump
 testbench against 0.9% for the previous drivers alone).
 
+
+Drivers with gated rails and an alignment latch
+-----------------------------------------------
+
+This is the first attempt with another driver topology on the pump-gain and
+net-charge rows. The enable and force inputs switch the rails of the first
+stages, which carry MOS capacitance, instead of sitting in series with the
+pulse. From each input, two inversions drive the UP dump switch and the DN
+output switch, and three inversions drive the UP output switch and the DN dump
+switch. A weak cross-coupled pair between the inputs of the last stages holds
+the shorter path back, so that the gates of each switch pair cross near a set
+level (0.35 to 0.46 of the supply for UP, 0.4 to 0.75 for DN) instead of
+overlapping by skew.
+
+The sizes were chosen in a scratch testbench that runs the drivers, the bias
+block, the replica loop and the extracted core at one corner, with ``cpout``
+and the dump node held at mid-rail by sources, and single UP and DN pulses
+1.6 ns apart (1 ps largest step, about 3 minutes a corner). It reads the gain
+from the charges of pulse pairs, as the pump testbench does, and the
+switching part of the net charge from a pair of equal pulses. For the
+previous drivers at slow it reads 108.1 uA (+7.8%), 109.9 uA with 10 ps phase
+errors, 141.2 uA with a 150 ps overlap and 313.2 uA with 100 ps, against
+108.2, 111.5, 141.3 and 312.6 uA in the pump testbench. Its switching charges
+of -0.71, -1.15 and -1.99 fC at slow, typical and fast match the -0.76,
+-1.21 and -2.08 fC that the design review derived. The driver charge is the
+charge drawn from the drivers' own supply in one cycle at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drivers
+     - Gain error at slow
+     - 150 ps overlap at slow
+     - Switching charge, slow / typical / fast
+     - Driver charge
+   * - Previous five-stage chain
+     - +7.8%
+     - 141.2 uA
+     - -0.71 / -1.15 / -1.99 fC
+     - 578 fC
+   * - Paths of equal delay, no latch, no rail capacitance
+     - +45%
+     - 333 uA
+     -
+     -
+   * - Latch added
+     - +9.7%
+     - 200 uA
+     -
+     -
+   * - Rail capacitance added
+     - +5.1%
+     - 153 uA
+     -
+     -
+   * - Stronger first stages and skewed last stages
+     - +2.5%
+     - 111 uA
+     - +0.77 / -1.48 / -3.57 fC
+     - 791 fC
+   * - The same at 0.6 of the widths
+     - +2.9%
+     - 117 uA
+     - +1.61 / -0.87 / -3.30 fC
+     - 552 fC
+   * - DN output-switch pull-down 8.5 um (committed, here with one shared
+       ground rail)
+     - +3.2%
+     - 121 uA
+     - +2.09 / -0.31 / -2.57 fC
+     - 556 fC
+   * - DN output-switch pull-down 10 um
+     - +4.0%
+     - 131 uA
+     - +2.60 / not run / -1.65 fC
+     -
+
+Three findings set the sizes. With both paths sized for the same delay and
+no latch, the two-inversion path had 40 to 50 ps edges at slow, both switches
+of a pair were half on for tens of ps, and the common node starved the
+cascode. Without capacitance on the gated rails the rails moved with every
+edge and stretched short pulses at slow. The driver power is set by the last
+two stages, and drivers that met 2.5% at slow drew 37% more charge than the
+previous chain, where the power row leaves about 40 fC a cycle.
+
+The committed drivers (``signoff sim`` of the pump testbench, extracted core,
+commit bd85848) read 103.3 uA at typical, 2.36% above the held cell current
+and 1.51% UP/DN asymmetry, where the previous drivers read 103.3 uA, 2.3% and
+1.73%. The supply power at typical falls from 0.870 to 0.854 mW. They were
+dropped for three faults:
+
+#. The net charge misses its row (charge testbench, commit 0f405b1). At
+   ``vout_frac`` 0, 0.5 and 1 it is -4.48, -1.83 and +0.93 fC at fast and
+   -0.19, +2.18 and +2.70 fC at slow, and -3.36 and -0.23 fC at 0 and 0.5 at
+   typical, against 2 fC. The previous drivers meet the row at every point.
+   In the scratch testbench the charge of a single 200 ps UP pulse falls from
+   slow to fast (21.96, 21.34 and 20.64 fC) while that of a DN pulse rises
+   (19.87, 21.65 and 23.21 fC), although the on-time of the DN output switch
+   at 0.7 of the supply shrinks from 199 to 191 ps. The excess DN charge
+   grows with the switch's overdrive, which points at its channel charge at
+   turn-off. It was not separated further. The previous chain has the same
+   trend, but its DN on-time shrinks from 259 to 221 ps over the corners and
+   keeps the DN charge between 22.6 and 23.0 fC. The switching charge of
+   every candidate of this arrangement spans 4.3 to 4.9 fC from slow to fast,
+   against 1.3 fC for the previous drivers, and the DN pull-down only shifts
+   the band.
+#. The held cell currents of the pump testbench did not settle. While a cell
+   is forced, the PFD pulses keep running, and the header of the first
+   stages is off, so the upper rail floats with its capacitance. At fast the
+   pulse reached the forced node through a first stage, and the held UP
+   current read 127 uA and then -36 uA for about 0.4 ns after it. At slow and
+   typical the held current moved by up to 0.83 uA between the two halves of
+   its run, against 0.1 uA. Read from its phase-error runs alone, the gain at
+   fast is 105.6 uA (+1.8%, 0.5% asymmetry).
+#. With a 150 ps overlap at typical the gain is 105.5 uA, but the held
+   current failed its check there as well.
+
+The next attempt must keep the rails defined while a cell is forced or
+disabled, and must bring the switching charge's spread over the corners
+below about 3 fC before the pump gain at slow is tuned.
