@@ -550,8 +550,8 @@ charge drawn from the drivers' own supply in one cycle at typical.
      - 117 uA
      - +1.61 / -0.87 / -3.30 fC
      - 552 fC
-   * - DN output-switch pull-down 8.5 um (committed, here with one shared
-       ground rail)
+   * - DN output-switch pull-down 8.5 um (commit bd85848, here with one
+       shared ground rail)
      - +3.2%
      - 121 uA
      - +2.09 / -0.31 / -2.57 fC
@@ -570,8 +570,8 @@ edge and stretched short pulses at slow. The driver power is set by the last
 two stages, and drivers that met 2.5% at slow drew 37% more charge than the
 previous chain, where the power row leaves about 40 fC a cycle.
 
-The committed drivers (``signoff sim`` of the pump testbench, extracted core,
-commit bd85848) read 103.3 uA at typical, 2.36% above the held cell current
+The drivers of commit bd85848 (``signoff sim`` of the pump testbench,
+extracted core) read 103.3 uA at typical, 2.36% above the held cell current
 and 1.51% UP/DN asymmetry, where the previous drivers read 103.3 uA, 2.3% and
 1.73%. The supply power at typical falls from 0.870 to 0.854 mW. They were
 dropped for three faults:
@@ -599,8 +599,10 @@ dropped for three faults:
    typical the held current moved by up to 0.83 uA between the two halves of
    its run, against 0.1 uA. Read from its phase-error runs alone, the gain at
    fast is 105.6 uA (+1.8%, 0.5% asymmetry).
-#. With a 150 ps overlap at typical the gain is 105.5 uA, but the held
-   current failed its check there as well.
+#. Read the same way, the gain with 10 ps phase errors is 105.0 uA at slow
+   and 103.9 uA at typical, and with a 150 ps overlap 105.5 uA at typical,
+   within 90 to 110 uA, but the held currents failed their check in each of
+   these runs, so the rows have no value.
 
 The next attempt must keep the rails defined while a cell is forced or
 disabled, and must bring the switching charge's spread over the corners
