@@ -574,11 +574,11 @@ The drivers of commit bd85848 (``signoff sim`` of the pump testbench,
 extracted core) read 103.3 uA at typical, 2.36% above the held cell current
 and 1.51% UP/DN asymmetry, where the previous drivers read 103.3 uA, 2.3% and
 1.73%. The supply power at typical falls from 0.870 to 0.854 mW. They were
-dropped for three faults:
+dropped for two faults:
 
 #. The net charge misses its row (charge testbench, commit 0f405b1). At
    ``vout_frac`` 0, 0.5 and 1 it is -4.48, -1.83 and +0.93 fC at fast and
-   -0.19, +2.18 and +2.70 fC at slow, and -3.36 and -0.23 fC at 0 and 0.5 at
+   -0.19, +2.18 and +2.70 fC at slow, and -3.36, -0.23 and +1.48 fC at
    typical, against 2 fC. The previous drivers meet the row at every point.
    In the scratch testbench the charge of a single 200 ps UP pulse falls from
    slow to fast (21.96, 21.34 and 20.64 fC) while that of a DN pulse rises
@@ -599,10 +599,11 @@ dropped for three faults:
    typical the held current moved by up to 0.83 uA between the two halves of
    its run, against 0.1 uA. Read from its phase-error runs alone, the gain at
    fast is 105.6 uA (+1.8%, 0.5% asymmetry).
-#. Read the same way, the gain with 10 ps phase errors is 105.0 uA at slow
-   and 103.9 uA at typical, and with a 150 ps overlap 105.5 uA at typical,
-   within 90 to 110 uA, but the held currents failed their check in each of
-   these runs, so the rows have no value.
+
+Read the same way, the gain with 10 ps phase errors is 105.0 uA at slow and
+103.9 uA at typical, and with a 150 ps overlap 105.5 uA at typical, within 90
+to 110 uA. The held currents failed their check in each of these runs, so the
+rows have no value there.
 
 The next attempt must keep the rails defined while a cell is forced or
 disabled, and must bring the switching charge's spread over the corners
