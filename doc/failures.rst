@@ -597,8 +597,10 @@ dropped for two faults:
    pulse reached the forced node through a first stage, and the held UP
    current read 127 uA and then -36 uA for about 0.4 ns after it. At slow and
    typical the held current moved by up to 0.83 uA between the two halves of
-   its run, against 0.1 uA. Read from its phase-error runs alone, the gain at
-   fast is 105.6 uA (+1.8%, 0.5% asymmetry).
+   its run, against 0.1 uA. Read from its phase-error runs alone, the gain
+   near lock is 103.9 uA at slow (3.6% above the held cell current of
+   100.3 uA, 0.36% asymmetry), where the previous drivers read 108.2 uA, and
+   105.6 uA at fast (+1.8%, 0.51% asymmetry).
 
 Read the same way, the gain with 10 ps phase errors is 105.0 uA at slow and
 103.9 uA at typical, and with a 150 ps overlap 105.5 uA at typical, within 90
