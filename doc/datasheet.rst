@@ -104,6 +104,14 @@ stopped in the transceiver. The pump turns each PFD pulse into a current pulse
 into or out of ``cpout``. With ``pump_en`` low, both cells keep running into
 the dump node and ``cpout`` is in tri-state.
 
+If ``cpout`` is held at a rail, for example while the loop is out of lock, the
+replica amplifier loses control and drives its DN gate to a rail. The main DN
+trim gates then keep their last level instead of following it, so the cells
+are back at their current within 2 us of the end of the hold (the row
+``recovery``). During a hold of more than a few tens of microseconds at 105 C
+the held gates drift by about 1 mV a microsecond, and they settle again
+through their 400 kHz filter once the hold ends.
+
 Self-test
 ---------
 
@@ -163,14 +171,17 @@ the macro's rows only.
 
 The pump gain is the charge a cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. Each run lasts 72 cycles, and the charge is
-read from its last eight cycles only once it has moved by less than 0.2% of
-the phase-error charge since the eight cycles before. The gain error compares
+25 ps, as a locked loop sees it. Each run first settles at a coarse time
+step, and its last state starts a run of 16 cycles at a 2 ps step, whose two
+windows of eight cycles are read. The gain comes from the later window, and
+the change of the phase-error charge between the windows must stay within
+0.2% of it (the drift rows). The gain error compares
 the gain with the mean DC current of the UP and DN cells held on at the same
 corner. At slow the drivers still stretch a longer pulse by more than a
 shorter one, so the gain error, the gain with a 10 ps phase error and the gain
 with a 150 ps overlap are missed there. The net charge is read the same way,
-with the loop filter's mean held through 1 kohm as a locked loop holds it. Its
+with the loop filter's mean held through 1 kohm as a locked loop holds it, and
+its windows must agree within 0.02 fC plus 1% of the reading. Its
 spread over 30 mismatch samples is missed, and most of it comes from the
 drivers' mismatch. The noise figure is a ``.noise`` estimate with both cells
 held on, so it holds no switching noise.

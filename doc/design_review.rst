@@ -257,3 +257,109 @@ with the extracted core and the other blocks as schematics.
      - The charge testbench holds the mean of ``cpout`` through 1 kohm to the
        filter's held node, as a locked loop does, and reads a settled window.
      - Row ``net_charge`` at every corner on the settled reading
+
+Findings of the review of the settled-pump landing
+--------------------------------------------------
+
+The macro with settled readings, the 10 pF dump node and the amplifier sized
+for offset was run from a clean clone with an empty home folder, and on cases
+that its testbenches did not run (extracted core, other blocks as
+schematics). The review also corrected finding 21 above: its drift came from
+the output ramping in a filter without a DC path, not from the bias filters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The pump testbench ran five transients in one ngspice process, three
+       of them 72 cycles long at a 2 ps step. With three simulations sharing
+       the machine, a point ran past signoff's 30-minute time-out, five rows
+       gave no value, and CI took 57 minutes on 8 cores.
+     - high
+     - Each lock run settles at a coarse step (trtol=1) and its last node
+       voltages start a fine run of 16 cycles at 2 ps, which is read. A study
+       in each testbench's comments shows that both ways read the same. The
+       pump's default point takes about 8 minutes and a charge point about
+       2 minutes with the machine loaded.
+     - CI on a clean clone, with each configuration's time printed
+   * - 23
+     - The charge testbench stopped with an error when its last two windows
+       differed by more than its tolerance, so the planted fault
+       ``amp_input_width_halved`` gave no value at fast and the top of the
+       range and was not counted as caught.
+     - high
+     - Every pump and charge reading is printed with its drift between the
+       last two windows, and the drift is judged by own rows of its own at
+       the same tolerances. The fault now fails the row ``net_charge`` with a
+       value at every point.
+     - Own rows ``pump_settled``, ``net_charge_settled`` and the other drift
+       rows, the fault entry of ``amp_input_width_halved``
+   * - 24
+     - The start-up and recovery figures counted ``vbp``, ``vbn0`` and
+       ``vbn`` only. The main DN trim gates ``vbnf`` settled 4.5 to 5.5 us
+       after the supply ramp and 2.8 to 3.5 us after a rail hold, against
+       5 and 2 us.
+     - medium
+     - Both figures count every cell gate (``vbp``, ``vbn0``, ``vbn``,
+       ``vbnf``, ``vcp``, ``vcn``). A pass device in the ``vbn`` filter holds
+       ``vbnf`` while ``vbn`` is outside its working window, a 10 kohm path
+       speeds the filter while ``pre`` is high, and the replica zero is
+       20 kohm with 7 pF.
+     - Rows ``startup`` and ``recovery`` at every corner
+   * - 25
+     - At slow the five-stage skewed drivers take 80 to 100 ps an edge, so a
+       longer pulse is stretched more. The settled gain near lock is 7.8%
+       above the cell current at slow, 111.5 uA with 10 ps phase errors and
+       141.3 uA with a 150 ps overlap, and the drivers' timing mismatch gives
+       0.79 fC of the net charge's 1.06 fC sigma.
+     - high
+     - DRIVER_FIX
+     - Own rows ``pump_gain_error``, ``pump_fine_phase``,
+       ``pump_short_overlap``, ``net_charge_random``, stretch row
+       ``pump_narrow``
+   * - 26
+     - A PLL closed around the macro locks with about -1.1 fC a cycle at every
+       corner, which uses more than half of the 2 fC limit before mismatch.
+     - low
+     - NOMINAL_FIX
+     - Row ``net_charge``
+   * - 27
+     - The design failures note held a left-over merge marker and a repeated
+       sentence fragment.
+     - low
+     - The two sections are merged.
+     - Reading of the note
+   * - 28
+     - The dump node's mean sits 4.07 mV above ``cpout`` at fast, and at
+       0.218 fC per mV that hides +0.89 fC of the net charge. The switching
+       term alone is -2.08 fC at fast, so a change that removes the buffer's
+       offset first fails the row ``net_charge``.
+     - high
+     - OFFSET_FIX
+     - Row ``net_charge`` at fast
+   * - 29
+     - With its four switch gates driven by ideal complementary sources with
+       10 ps edges, the core meets the pump rows (gain +0.9 to +2.2% above
+       the cell current, 96.4 to 103.3 uA with 10 ps phase errors), so the
+       drivers, not the core, set those rows.
+     - high
+     - Sets the target of the driver attempts in finding 25: switch-gate
+       edges near 10 ps at slow, complementary outputs that cross at a set
+       level.
+     - Own rows ``pump_gain_error``, ``pump_fine_phase``,
+       ``pump_short_overlap``
+   * - 30
+     - A supply step of 120 mV in 20 ns moves the dump node's mean by 22 mV
+       while ``cpout`` moves by 2 mV, and the net charge per cycle goes from
+       -1.14 to -5.3 fC at fast for more than 40 ns.
+     - medium
+     - Not fixed yet. The dump buffer's bias and compensation must be
+       referred to the rail that the supply step moves, and the cascode
+       gates must follow their rail.
+     - No row yet. The supply-step case is listed in ``signoff/pending``.
