@@ -651,8 +651,26 @@ and a point with two lock runs 5.3 to 6.7 minutes. A charge run takes 1.9
 minutes at fast against 2.5. The readings agree with those of the single fine
 runs within their settling tolerances (the studies are in the testbenches'
 comments). The pump's default point stays above the aim of 6 minutes,
-because the cascode gates need about 70 cycles in all and its three lock
-runs share one ngspice process.
+because its three lock runs share one ngspice process and each needs about
+70 cycles in all.
+
+Two other ways to shorten the runs were tried at fast and typical and
+dropped. A coarser settling step (40 ps for the pump, 20 ps for the charge)
+saved less than 10%, because ``trtol=1`` sets the step at the edges. A fine
+run at 5 ps with ``trtol=1`` read an asymmetry of 5.5% at typical against
+1.8% and moved by 1.3 times its tolerance between its windows, so the fine
+step stays at 2 ps.
+
+The long settling does not come from the cascode gates alone. In a 72-cycle
+run at slow (UP first, 20 ps step), ``vcp`` and ``vcn`` start 0.44 and
+0.39 mV away from their level in lock and settle with a time constant near
+9 cycles, while the mean of the dump node falls by 0.9 mV over the first
+8 cycles and then returns with a tail that is still 44 uV away after 40
+cycles and 5 uV after 64. With the legs that bias ``vcp`` and ``vcn`` doubled
+(twice the current at the same density), the cascode gates settled in about
+half the time, but the dump node's tail and the charge per cycle were
+unchanged, so the legs were kept. The dump buffer's slow tail is what a
+shorter run must remove.
 
 Drivers with gated rails and an alignment latch
 -----------------------------------------------
