@@ -654,12 +654,13 @@ comments). The pump's default point stays above the aim of 6 minutes,
 because its three lock runs share one ngspice process and each needs about
 70 cycles in all.
 
-Two other ways to shorten the runs were tried at fast and typical and
-dropped. A coarser settling step (40 ps for the pump, 20 ps for the charge)
-saved less than 10%, because ``trtol=1`` sets the step at the edges. A fine
-run at 5 ps with ``trtol=1`` read an asymmetry of 5.5% at typical against
-1.8% and moved by 1.3 times its tolerance between its windows, so the fine
-step stays at 2 ps.
+Two other ways to shorten the runs were tried and dropped. A coarser
+settling step (40 ps for the pump at slow and fast, 20 ps for the charge at
+fast) read the same figures but did not shorten the runs measurably, because
+``trtol=1`` sets the step at the edges. A fine run at 5 ps with ``trtol=1``
+read an asymmetry of 5.5% at typical against 1.8%, with a drift of 1.3 times
+its tolerance, and a net charge of -1.224 fC at fast against -1.195, so the
+fine step stays at 2 ps.
 
 The long settling does not come from the cascode gates alone. In a 72-cycle
 run at slow (UP first, 20 ps step), ``vcp`` and ``vcn`` start 0.44 and
