@@ -29,11 +29,6 @@ xup_cas4b up_com vcp up_s4 vdd sg13_lv_pmos w=15u l=0.3u ng=5 ad=2.85p as=3.3p p
 xup_out cpout sw_upb up_com vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 xup_dump dump sw_up up_com vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 
-* UP charge cancel
-* Half the output switch, shorted on cpout and driven by the dump gate, takes
-* back the channel charge that the output switch releases at its edges.
-xup_cancel cpout sw_up cpout vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.4u
-
 * DN sources, fixed 20 uA and trim 5 uA each
 * 40 um2 a unit at gm/Id 12, equal 2 um fingers throughout the NMOS mirror
 xdn_fix1a dn_s1 vbn0 vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=1.82p pd=9.5u ps=11.8u
@@ -67,9 +62,6 @@ xdn_cas4b dn_com vcn dn_s4 vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.1p as=1.1p pd=
 * same gate area as the UP switches, so both drivers see one load
 xdn_out cpout sw_dn dn_com vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 xdn_dump dump sw_dnb dn_com vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-
-* DN charge cancel
-xdn_cancel cpout sw_dnb cpout vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.4u
 
 * replica UP unit
 xrup_srca rup_s vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=5 ad=2.85p as=3.3p pd=16.9u ps=20.2u

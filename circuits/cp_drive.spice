@@ -2,112 +2,79 @@
 
 .subckt cp_drive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd vss
 
-* UP gated rails
-* The enable and force inputs switch the rails of the first stages instead of
-* sitting in series with the pulse, so no gate of the pulse path is a stack.
-* Each rail carries MOS capacitance, because without it the rails moved with
-* every edge and stretched short pulses at slow. The two first stages have
-* separate ground rails, because a shared one let the latch below hold both
-* low while disabled, with 0.2 mA flowing.
-xup_head up_vh up_frc vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
-xup_foot_t up_vlt up_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xup_foot_c up_vlc up_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+* UP gate, (up and up_en) or up_frc, inverted
+* The enable and force devices only switch in test. They are made wide so that the
+* stacks are nearly as fast as their signal devices alone.
+xup_aoi_n1 up_n up up_x vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xup_aoi_n2 up_x up_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xup_aoi_n3 up_n up_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_aoi_p1 up_n up up_y vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+xup_aoi_p2 up_n up_en up_y vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_aoi_p3 up_y up_frc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
 
-* UP rail keepers
-* Pull the upper rail to ground and the lower rails to ground while forced,
-* and the lower rails to the supply while disabled and not forced. A floating
-* rail let the PFD pulses reach the forced node and moved the held current.
-xup_keep_h up_vh up_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_keep_ft up_vlt up_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_keep_fc up_vlc up_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_keep_st up_kst up_frc vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xup_keep_lt up_vlt up_en up_kst vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xup_keep_sc up_ksc up_frc vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xup_keep_lc up_vlc up_en up_ksc vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xup_cap_h vss up_vh vss vss sg13_lv_nmos w=10u l=10u ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xup_cap_lt vdd up_vlt vdd vdd sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.7u ps=10.7u
-xup_cap_lc vdd up_vlc vdd vdd sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+* UP split into true and complement
+* The pass gate stands in for one inverter delay. Its size keeps both branches within
+* a few ps of each other at every corner.
+xup_pass_n up_t vdd up_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_pass_p up_t vss up_n vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xup_inv_n up_c up_n vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xup_inv_p up_c up_n vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* UP first stages
-xup_t1_n up_t1 up up_vlt vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xup_t1_p up_t1 up up_vh vdd sg13_lv_pmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=10.2u ps=10.2u
-xup_c1_n up_c1 up up_vlc vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xup_c1_p up_c1 up up_vh vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+* UP predrivers
+* The first stage is kept small to delay UP until its switches move with the DN switches.
+xup_pret_n up_tt up_t vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_pret_p up_tt up_t vdd vdd sg13_lv_pmos w=1.9u l=0.13u ad=0.646p as=0.646p pd=4.48u ps=4.48u
+xup_prec_n up_cc up_c vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_prec_p up_cc up_c vdd vdd sg13_lv_pmos w=1.9u l=0.13u ad=0.646p as=0.646p pd=4.48u ps=4.48u
 
-* UP idle and force
-xup_t1_idle up_t1 up_en up_vh vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xup_t1_force up_t1 up_frc vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xup_c1_idle up_c1 up_en up_vh vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xup_c1_force up_c1 up_frc vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* UP second predrivers
+* Strong pull-ups here and strong pull-downs in the switch drivers make every falling
+* edge come first. Each PMOS switch turns on before its partner turns off, and the cell
+* current is never interrupted.
+xup_drvt_n up_true_in up_tt vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xup_drvt_p up_true_in up_tt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+xup_drvc_n up_comp_in up_cc vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xup_drvc_p up_comp_in up_cc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
 
-* UP output-switch path, three inversions
-xup_c2_n up_c2 up_c1 vss vss sg13_lv_nmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=10.2u ps=10.2u
-xup_c2_p up_c2 up_c1 vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.3u ps=20.4u
-xup_c3_n sw_upb up_c2 vss vss sg13_lv_nmos w=7.25u l=0.13u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
-xup_c3_p sw_upb up_c2 vdd vdd sg13_lv_pmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.4u
+* UP switch drivers
+xup_true_n sw_up up_true_in vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.4u
+xup_true_p sw_up up_true_in vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2 ad=0.798p as=1.43p pd=4.96u ps=9.76u
+xup_comp_n sw_upb up_comp_in vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.4u
+xup_comp_p sw_upb up_comp_in vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2 ad=0.798p as=1.43p pd=4.96u ps=9.76u
 
-* UP dump-switch path, two inversions
-* The first stage is made slow on purpose, by a fanout near 5, to wait for the
-* three-inversion path.
-xup_t2_n sw_up up_t1 vss vss sg13_lv_nmos w=7.25u l=0.13u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
-xup_t2_p sw_up up_t1 vdd vdd sg13_lv_pmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.4u
+* DN gate, (dn and dn_en) or dn_frc, inverted
+xdn_aoi_n1 dn_n dn dn_x vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdn_aoi_n2 dn_x dn_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xdn_aoi_n3 dn_n dn_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn_aoi_p1 dn_n dn dn_y vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+xdn_aoi_p2 dn_n dn_en dn_y vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn_aoi_p3 dn_y dn_frc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
 
-* UP alignment latch
-* The weak cross-coupled pair holds up_t1 until up_c2 has moved, so the two
-* switch gates cross between 0.35 and 0.46 of the supply at every corner.
-xup_latch_tn up_t1 up_c2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_latch_tp up_t1 up_c2 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u
-xup_latch_cn up_c2 up_t1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_latch_cp up_c2 up_t1 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u
+* DN split into true and complement
+xdn_pass_n dn_t vdd dn_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn_pass_p dn_t vss dn_n vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xdn_inv_n dn_c dn_n vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdn_inv_p dn_c dn_n vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* DN gated rails
-xdn_head dn_vh dn_frc vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
-xdn_foot_t dn_vlt dn_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xdn_foot_c dn_vlc dn_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+* DN predrivers
+xdn_pret_n dn_tt dn_t vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdn_pret_p dn_tt dn_t vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.22p as=1.22p pd=7.88u ps=7.88u
+xdn_prec_n dn_cc dn_c vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdn_prec_p dn_cc dn_c vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.22p as=1.22p pd=7.88u ps=7.88u
 
-* DN rail keepers
-xdn_keep_h dn_vh dn_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdn_keep_ft dn_vlt dn_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdn_keep_fc dn_vlc dn_frc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdn_keep_st dn_kst dn_frc vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdn_keep_lt dn_vlt dn_en dn_kst vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdn_keep_sc dn_ksc dn_frc vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdn_keep_lc dn_vlc dn_en dn_ksc vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdn_cap_h vss dn_vh vss vss sg13_lv_nmos w=10u l=10u ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xdn_cap_lt vdd dn_vlt vdd vdd sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.7u ps=10.7u
-xdn_cap_lc vdd dn_vlc vdd vdd sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.7u ps=10.7u
+* DN second predrivers
+* The DN chain mirrors the UP chain. Every rising edge comes first, and both NMOS switches
+* conduct during each transfer.
+xdn_drvt_n dn_true_in dn_tt vss vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xdn_drvt_p dn_true_in dn_tt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
+xdn_drvc_n dn_comp_in dn_cc vss vss sg13_lv_nmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xdn_drvc_p dn_comp_in dn_cc vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 
-* DN first stages
-xdn_t1_n dn_t1 dn dn_vlt vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xdn_t1_p dn_t1 dn dn_vh vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdn_c1_n dn_c1 dn dn_vlc vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xdn_c1_p dn_c1 dn dn_vh vdd sg13_lv_pmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=10.2u ps=10.2u
-
-* DN idle and force
-xdn_t1_idle dn_t1 dn_en dn_vh vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdn_t1_force dn_t1 dn_frc vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdn_c1_idle dn_c1 dn_en dn_vh vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdn_c1_force dn_c1 dn_frc vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* DN dump-switch path, three inversions
-* A strong pull-up makes the dump switch take the current back before the
-* output switch has turned off.
-xdn_c2_n dn_c2 dn_c1 vss vss sg13_lv_nmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=10.2u ps=10.2u
-xdn_c2_p dn_c2 dn_c1 vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.3u ps=20.4u
-xdn_c3_n sw_dnb dn_c2 vss vss sg13_lv_nmos w=4.75u l=0.13u ad=1.62p as=1.62p pd=10.2u ps=10.2u
-xdn_c3_p sw_dnb dn_c2 vdd vdd sg13_lv_pmos w=14.5u l=0.13u ng=4 ad=2.76p as=3.84p pd=16.0u ps=23.9u
-
-* DN output-switch path, two inversions
-* The pull-down centres the net charge. At 7.25 um the DN pulse was longer,
-* and the net charge moved by -0.7 fC at fast and -0.5 fC at slow.
-xdn_t2_n sw_dn dn_t1 vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.4u
-xdn_t2_p sw_dn dn_t1 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=4 ad=2.0p as=2.78p pd=12.0u ps=17.9u
-
-* DN alignment latch
-xdn_latch_tn dn_t1 dn_c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdn_latch_tp dn_t1 dn_c2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u
-xdn_latch_cn dn_c2 dn_t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdn_latch_cp dn_c2 dn_t1 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u
+* DN switch drivers
+xdn_true_n sw_dn dn_true_in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+xdn_true_p sw_dn dn_true_in vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.98p pd=16.5u ps=24.6u
+xdn_comp_n sw_dnb dn_comp_in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
+xdn_comp_p sw_dnb dn_comp_in vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.98p pd=16.5u ps=24.6u
 
 * estimated wiring
 cw_sw_up sw_up vss 5f
