@@ -778,3 +778,146 @@ rows have no value there.
 The next attempt must keep the rails defined while a cell is forced or
 disabled, and must bring the switching charge's spread over the corners
 below about 3 fC before the pump gain at slow is tuned.
+
+Output-switch charge cancelled on cpout
+---------------------------------------
+
+This is the second attempt with another driver topology on the pump-gain and
+net-charge rows. It keeps the gated-rail drivers of commit 0f405b1 and adds
+two changes (commit cd235d9):
+
+#. Rail keepers in the drivers. While a cell is forced, a 1 um NMOS pulls
+   the upper rail of its first stages to ground and two more pull the lower
+   rails to ground, so the first stages no longer pull the forced node while
+   the PFD pulses run. While
+   a cell is disabled and not forced, two 2 um PMOS in series pull each lower
+   rail to the supply.
+#. Charge-cancel devices in the schematic of ``cp_core``. A PMOS of half the
+   UP output switch (10 um by 0.13 um, two fingers) has source and drain on
+   ``cpout`` and its gate on ``sw_up``, and an NMOS of the same size on
+   ``cpout`` has its gate on ``sw_dnb``. Each should take back the channel
+   charge that its output switch releases into ``cpout`` at an edge.
+
+The layout was not changed. Drawn, the two devices would sit in the switch
+column beside ``xup_out`` and ``xdn_out``, with both diffusions on the
+``cpout`` wire and the gates on ``sw_up`` and ``sw_dnb``, whose drivers would
+then carry half an output switch more.
+
+Every figure below is from ``signoff sim`` with ``--schematic``, so the core
+is simulated from its schematic. The previous five-stage chain is that of
+commit cac2d24, run the same way. "Keepers only" is the drivers of commit
+cd235d9 with the core of commit cac2d24.
+
+.. list-table:: Net charge (charge testbench), fC at vout_frac 0 / 0.5 / 1
+   :header-rows: 1
+
+   * - Circuit
+     - Slow
+     - Typical
+     - Fast
+   * - Previous five-stage chain
+     - not run
+     - -0.96 / -1.06 / -1.02
+     - not run
+   * - Keepers only
+     - not run
+     - -3.93 / -1.14 / +0.66
+     - -5.13 / -3.15 / -0.02
+   * - Keepers and charge-cancel devices
+     - -0.84 / +1.33 / +1.68
+     - -4.09 / -1.18 / +0.65
+     - -5.51 / -3.08 / +0.72
+   * - Keepers, DN output-switch pull-down 4 um instead of 8.5 um
+     - not run
+     - -6.34 / not run / -0.62
+     - not run
+   * - Keepers, DN dump-switch pull-up 22 um instead of 14.5 um
+     - not run
+     - -4.99 / not run / +0.67
+     - not run
+
+The charge-cancel devices move the net charge by 0.4 fC or less, except at
+fast and ``vout_frac`` 1, where they add 0.74 fC. The spread over the output
+range is 4.6 fC without them and 4.7 fC with them at typical, and 5.1 and
+6.2 fC at fast, against 0.1 fC for the previous chain at typical. They
+cannot do more, because a device whose source and drain are both on
+``cpout`` gives back in every cycle all the charge that it takes, so it only
+moves charge from one edge to another. A run of one cycle from the
+settled state (typical, ``vout_frac`` 0, 1 ps step) shows this. The charge
+into the loop filter between 470 and 560 ps, over the turn-off edges, fell
+from -3.81 to -0.45 fC with the devices, but it rose from -1.13 to -2.50 fC
+over the turn-on edges (250 to 330 ps) and from +1.79 to -0.01 fC over the
+pulse. The cycle sums are -3.79 and -3.78 fC. The added gate load also delays
+the rise of ``sw_up`` and the fall of ``sw_dnb`` by 5 ps.
+
+The net charge of a cycle is set by the part of an output switch's channel
+charge that goes to its common node, and from there to the dump node, at one
+edge and not at the other. In the previous chain each switch turns on 32 to
+35 ps before its partner turns off, at both edges of both pairs (crossings of
+half the supply, typical), and its net charge at typical is flat over the
+output range.
+In the gated-rail drivers the UP pair overlaps by 3 ps at turn-on and 6 ps at
+turn-off, and the DN pair by 17 ps at turn-on, while at turn-off the DN
+output switch falls through half the supply 6 ps before the DN dump switch
+rises through it. A weaker DN pull-down (4 um) turned that gap into a 3 ps
+overlap, but it also lengthened the DN pulse by 16 ps, and the spread grew
+to 5.7 fC. A stronger DN dump-switch pull-up (22 um) moved the rise of
+``sw_dnb`` by only 1 ps, because the alignment latch sets where the pair
+crosses, and delayed its fall by 9 ps. Its spread is 5.7 fC as well. With the
+latch, the overlap of a pair cannot be sized at one edge alone. The next
+attempt should set equal overlaps at both edges of each pair, as the previous
+chain does, and find a way to keep them at slow, where the previous chain's
+skew stretches short pulses.
+
+The rail keepers bring the held cell currents back within their check at
+typical and fast. With the charge-cancel devices, the pump testbench at its
+default point reads:
+
+.. list-table:: Pump testbench, default point, commit cd235d9, schematic core
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Held cell current
+     - Gain error
+     - Asymmetry
+     - Held drift ratio
+   * - Typical
+     - 102.87 uA
+     - 100.95 uA
+     - +1.91%
+     - 1.03%
+     - 0.51
+   * - Fast
+     - 105.42 uA
+     - 103.71 uA
+     - +1.64%
+     - 0.11%
+     - 0.45
+   * - Slow
+     - stopped
+     - 100.34 uA
+     -
+     -
+     - 1.11
+
+At slow every settling run of the pump testbench stopped with "timestep too
+small" at ``vhold``, at 16.39 ns, where an UP edge of the eleventh cycle
+starts (25.6 ns in the run with equal pulses). The drivers of commit 0f405b1
+without the keepers stop there as well on the schematic core, and the keepers
+alone stop there on the extracted core. Run alone in a scratch deck, without
+the held-current runs ahead of it, the same settling transient finished for
+both driver versions. The previous chain runs at slow and reads 108.54 uA
+(+8.2% against 100.30 uA held, 0.70% asymmetry). The held-current runs at
+slow did finish. With the keepers alone, the drift ratio of the held
+currents is 0.76 on the schematic core and 0.83 on the extracted core,
+against 1, and the previous chain reads 0.006. With the charge-cancel
+devices as well, the held DN current fails its check with 1.11. At typical
+the held currents still step by 10 to 20 uA for about 30 ps at each PFD
+edge.
+
+The supply power at typical is 0.880 mW against 0.9 mW. The 10 ps and
+150 ps points were not run, because the net charge already misses its row.
+The attempt was dropped, and the five-stage chain and the core schematic of
+commit cac2d24 were restored. A pump point took about 4.5 minutes and a
+charge point about 1.1 minutes on one thread.
