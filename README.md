@@ -11,7 +11,7 @@ because that mismatch sets the static phase offset and the reference spurs.
                    |        10 uA to each amplifier
  up, dn ------>[cp_drive]-- sw_up, sw_upb, sw_dn, sw_dnb -->[cp_core]-- cpout --> loop filter
  up_en, dn_en ->   |                                          |    |  \
- up_frc, dn_frc ->                                          dump  rep  vbn, vbnf (RC)
+ up_frc, dn_frc ->                                          dump  rep  vbn, vbnf (RC, held)
                                   dump buffer [cp_amp] <------+     |    ^
                                   cpout -> dump                     |    |
                                   replica amplifier [cp_amp] <------+----+
@@ -30,8 +30,11 @@ through the other cell's common node. A quarter-scale replica of one UP and one 
 node `rep`, and the replica amplifier sets the DN gate voltage until `rep`
 equals `cpout`. The main cells, on the same gates and drain voltages, then
 match to within device mismatch. Every DN unit is split into a fixed part on
-the mirror gate (20 uA) and a trim part on `vbn` (5 uA), so the DN cells still
-sink 80 uA when an output stuck at the supply has driven `vbn` to 0 V.
+the mirror gate (20 uA) and a trim part (5 uA) on `vbnf`, which follows `vbn`
+through a 400 kHz filter. While the replica loop has lost control, for example
+with `cpout` held at a rail, `vbn` leaves a window around its working level
+and a pass device in the filter holds `vbnf`, so the main DN cells keep their
+current and the pump recovers within 2 us once the hold ends.
 
 Both amplifiers are one two-stage Miller design with complementary input pairs
 and a class-AB output. The dump buffer's instance runs its class-AB output at
@@ -84,7 +87,7 @@ up to 150 pF in all (nominal value, about 165 pF at the slow capacitor corner)
 ends a 2 us reset with `cpout` inside the output range. With a larger filter,
 hold reset longer in proportion to its capacitance. These figures come from
 `signoff sim signoff/chargepump.toml startup --corner slow --at
-filter_side=115,300,315,330` on commit 4b24d80 (extracted core). The
+filter_side=115,300,315,330` on commit dacb13c (extracted core). The
 parameter sizes the large capacitor of the start-up testbench's filter, which
 has 2 pF at `cpout` and about 2 kohm in series with the large capacitor. A 315 um side (149 pF) leaves
 `cpout` at 0.420 V after reset, and a 330 um side (163 pF) leaves it at
