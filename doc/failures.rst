@@ -778,3 +778,180 @@ rows have no value there.
 The next attempt must keep the rails defined while a cell is forced or
 disabled, and must bring the switching charge's spread over the corners
 below about 3 fC before the pump gain at slow is tuned.
+
+Four-stage drivers for steering switches of half the width
+-----------------------------------------------------------
+
+This is the third attempt with another arrangement on the pump-gain and
+net-charge rows. The steering switches (``xup_out``, ``xup_dump``,
+``xdn_out``, ``xdn_dump``) are 10 um wide in two 5 um fingers at
+l = 0.13 um instead of 20 um, which halves the gate load of every switch
+driver and the channel charge that each switch carries into ``cpout`` at its
+edges. Only the schematic of the core was changed, and every figure below
+comes from the schematic core, so it is not comparable with the extracted
+figures of the sections above to better than the core's wiring.
+
+The drivers start from the previous five-stage chain, because the gated-rail
+drivers spread the switching charge by 4.3 to 4.9 fC over the corners and left
+their rails floating while a cell was forced. The small first predrivers of
+the chain are removed, so each path has the AOI gate, the split into true and
+complement, one predriver and the switch driver. Each path now has an even
+number of inversions, so the pass-gate branch drives the complement switch.
+The predrivers and switch drivers keep the previous skew (strong pull-ups
+ahead of strong pull-downs for UP, the reverse for DN) at about half the
+previous widths. The enable and force devices stay at the rails of the AOI
+gate, where they only switch in test and leave every stage output driven
+while a cell is enabled, disabled or forced. Taking them out of the stack
+altogether means gating the rails, which is what let the rails float in the
+previous attempt.
+
+Headroom
+~~~~~~~~
+
+The match testbench (``signoff sim``, schematic core, previous drivers, with
+the switches at 10 um) gives a mismatch of 0.030% at slow and 0.039% at fast,
+against 2%. With 20 um switches it gives 0.0004% and 0.009%. At slow, the
+held UP current falls from 100.24 uA at 0.42 V to 100.12 uA at the top of the
+range (0.66 V), where the 20 um switches lose 0.07 uA. The held DN current is
+highest at the bottom of the range (100.24 uA), so it does not fall at its own
+end. At fast the UP current falls by 0.21 uA from 0.42 to 0.90 V, against
+0.18 uA with 20 um switches. The cascodes stay in saturation at both ends, at
+the cost of about 0.06% more droop at the top of the range.
+
+Sizing
+~~~~~~
+
+The sizes were chosen in the scratch testbench described in "Drivers with
+gated rails and an alignment latch", with the schematic core in place of the
+extracted one. Every figure in the table is at slow. The gain error is
+against the held cell current of 100.2 uA, and the switching charge is that
+of a pair of equal 200 ps pulses with ``cpout`` and the dump node held at
+mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drivers on 10 um switches
+     - Gain error
+     - 150 ps overlap
+     - Switching charge
+   * - Previous five-stage chain
+     - +5.6%
+     - 128.1 uA
+     - -0.37 fC
+   * - Three stages (AOI, split, switch driver)
+     - +14.7%
+     - 147.7 uA
+     - +2.06 fC
+   * - Four stages, AOI and split as before
+     - +4.6%
+     - 123.7 uA
+     - +0.16 fC
+   * - The same with predrivers and switch drivers 1.5 times wider
+     - +6.7%
+     - 130.1 uA
+     - +0.74 fC
+   * - AOI signal devices and split 1.5 times wider
+     - +2.7%
+     - 117.8 uA
+     - -0.02 fC
+   * - AOI and split twice as wide
+     - +1.9%
+     - 112.1 uA
+     - -0.09 fC
+   * - AOI 2.7 and split 2 times as wide (present candidate)
+     - +1.7%
+     - 109.7 uA
+     - -0.06 fC
+
+With three stages the split stage could not drive the switch drivers, the
+switch edges took 35 to 70 ps at slow, and the DN pair crossed near half the
+supply, so both DN switches were partly off at each transfer. Wider final
+stages slowed the stage ahead of them and stretched short pulses more. The
+AOI gate and the split set the stretch. With the present sizes the UP output
+switch is on for 80 to 85 ps longer than its input pulse at 100, 150 and
+200 ps alike, where the previous chain on the same switches adds 38, 63 and
+68 ps.
+The enable and force devices of the AOI gate were widened with its signal
+devices (20 um NMOS, 32 um PMOS), so that the stack stays as fast as the
+signal devices alone. The input gate load of each AOI gate grows from about 9
+to 24 um of gate width.
+
+Figures
+~~~~~~~
+
+The candidate is commit b809137. Every figure is from ``signoff sim`` of the
+named testbench with the schematic core. The pump gain near lock (25 ps phase
+errors, 200 ps pulses) is 101.9 uA at slow, 102.2 uA at typical and 104.8 uA
+at fast, 1.71%, 1.24% and 1.06% above the held cell currents of 100.2, 100.9
+and 103.7 uA, with an UP/DN asymmetry of 1.09%, 1.31% and 0.56%. Every drift
+row is met (at most 0.09 of its limit). At typical the gain also lies inside
+the centred band of 97 to 103 uA. With the schematic core and three
+simulations at once, the default point took 4.3 minutes at each corner, each
+other pump point about 3 minutes and five charge points 4.9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Slow
+     - Typical
+     - Fast
+   * - Gain error near lock
+     - +1.71%
+     - +1.24%
+     - +1.06%
+   * - Gain, 10 ps phase errors
+     - 102.9 uA
+     - 102.4 uA
+     - 104.9 uA
+   * - Gain, 150 ps overlap
+     - 109.5 uA
+     - 104.0 uA
+     - 105.8 uA
+   * - Net charge at ``vout_frac`` 0, 0.5 and 1
+     - +0.30, -0.05, -0.20 fC
+     - +0.68, +0.53, +0.39 fC
+     - +1.35, +1.69, +1.43 fC
+   * - Net charge at ``vout_frac`` 0.25 and 0.75
+     - +0.15, -0.18 fC
+     - +0.65, +0.39 fC
+     - +1.50, +1.58 fC
+   * - Mismatch over the range (match)
+     - 0.030%
+     -
+     - 0.039%
+
+The supply power at typical is 0.778 mW (power testbench), because the
+drivers switch half the gate load. The test-pin error is at most 0.016% and the
+tri-state leakage at fast is 0.70 nA. In the charge testbench at fast and
+mid-rail the charge per cycle stays between 1.693 and 1.696 fC over the 16
+cycles of the fine run, with a spike of about +91 uA at the leading edge and
+-80 uA at the trailing edge of each pulse pair.
+
+A short mismatch run of the charge testbench at typical and mid-rail (10
+samples instead of the row's 30, same seed) gives a sigma of 0.49 fC and a
+band of 3 sigma from -0.76 to +2.16 fC, where 30 samples of the previous
+drivers with the extracted core gave 1.06 fC and -4.13 to +2.20 fC. The
+sigma is halved, but the band is centred near +0.7 fC and still leaves
+plus and minus 2 fC at its top. The row on the net charge under mismatch
+stays pending until the full run is made and the mean is brought nearer
+zero.
+
+The candidate meets every row that the drivers must keep on the schematic
+core, and also the pump-gain, fine-phase and short-overlap rows that the
+previous drivers miss. The 150 ps overlap at slow (109.5 uA) lies 0.5 uA
+inside its band, and the net charge at fast (up to 1.69 fC) keeps 0.3 fC of
+margin and misses the aim of about 0.5 fC. The net charge rises from slow to
+fast at every output voltage, by 1.1 to 1.8 fC, and spans -0.20 to +1.69 fC
+over the corners and the range, where the gated-rail drivers spanned -4.48 to
++2.70 fC in the same testbench with the extracted core.
+
+It was not adopted, because the drawn core still has 20 um switches and the
+macro is judged on the extracted core. The layout must draw each steering
+switch as two 5 um fingers instead of four, keep the ``cpout`` and dump drains
+on the inner diffusion, and pass DRC, LVS and extraction again. The extracted
+wiring of the four switch gates must then be compared with the 5 fF that the
+drivers estimate, and the pump and charge testbenches rerun on the extracted
+core, where the 150 ps overlap at slow and the net charge at fast have the
+least margin.
