@@ -25,9 +25,9 @@ xup_cas4a up_com vcp up_s4 vdd sg13_lv_pmos w=15u l=0.3u ng=5 ad=2.85p as=3.3p p
 xup_cas4b up_com vcp up_s4 vdd sg13_lv_pmos w=15u l=0.3u ng=5 ad=2.85p as=3.3p pd=16.9u ps=20.2u
 
 * UP steering
-* 0.1 V at 100 uA at slow with cpout at the top of the range
-xup_out cpout sw_upb up_com vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-xup_dump dump sw_up up_com vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+* half the earlier width, to halve the drivers' load and the channel charge
+xup_out cpout sw_upb up_com vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xup_dump dump sw_up up_com vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 
 * DN sources, fixed 20 uA and trim 5 uA each
 * 40 um2 a unit at gm/Id 12, equal 2 um fingers throughout the NMOS mirror
@@ -60,8 +60,8 @@ xdn_cas4b dn_com vcn dn_s4 vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.1p as=1.1p pd=
 
 * DN steering
 * same gate area as the UP switches, so both drivers see one load
-xdn_out cpout sw_dn dn_com vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-xdn_dump dump sw_dnb dn_com vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xdn_out cpout sw_dn dn_com vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdn_dump dump sw_dnb dn_com vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 
 * replica UP unit
 xrup_srca rup_s vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=5 ad=2.85p as=3.3p pd=16.9u ps=20.2u

@@ -290,7 +290,7 @@ def draw_taps(block, tap, near, far, far_right):
 
 
 def draw_switches(block, kind, output_gate, dump_gate, tie_y):
-    size = {"out": ("20u", "0.13u", "4"), "replica": ("5u", "0.13u", "1")}
+    size = {"out": ("10u", "0.13u", "2"), "replica": ("5u", "0.13u", "1")}
     d0 = 3.0
     bottom = block.bottom((d0, d0 + 5.0))
     replica = Device(kind, size["replica"], SWITCH_X, bottom)
