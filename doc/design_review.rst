@@ -319,7 +319,11 @@ the output ramping in a filter without a DC path, not from the bias filters.
        141.3 uA with a 150 ps overlap, and the drivers' timing mismatch gives
        0.79 fC of the net charge's 1.06 fC sigma.
      - high
-     - DRIVER_FIX
+     - The steering switches are halved to 10 um, and four-stage drivers
+       with a wide AOI gate and split stage drive them, with the enable and
+       force devices at the rails of the AOI gate. Two other arrangements
+       (gated rails with an alignment latch, and dummy devices on ``cpout``)
+       were tried first and dropped, as the design failures note records.
      - Own rows ``pump_gain_error``, ``pump_fine_phase``,
        ``pump_short_overlap``, ``net_charge_random``, stretch row
        ``pump_narrow``
@@ -327,7 +331,10 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - A PLL closed around the macro locks with about -1.1 fC a cycle at every
        corner, which uses more than half of the 2 fC limit before mismatch.
      - low
-     - NOMINAL_FIX
+     - With the narrower switches and the new drivers the net charge lies
+       between -0.35 and +0.47 fC at slow and typical over the output range.
+       At fast it is +1.16 to +1.31 fC, above the aim of 0.5 fC. The devices
+       that set it at fast have not been separated yet.
      - Row ``net_charge``
    * - 27
      - The design failures note held a left-over merge marker and a repeated
@@ -341,7 +348,10 @@ the output ramping in a filter without a DC path, not from the bias filters.
        term alone is -2.08 fC at fast, so a change that removes the buffer's
        offset first fails the row ``net_charge``.
      - high
-     - OFFSET_FIX
+     - The dump buffer is unchanged, so by the slope of this finding its
+       offset still adds about +0.9 fC at fast, and the switching term of
+       the new drivers is near +0.3 to +0.4 fC there. A smaller buffer
+       offset would now lower the net charge at fast, not raise it.
      - Row ``net_charge`` at fast
    * - 29
      - With its four switch gates driven by ideal complementary sources with

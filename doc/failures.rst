@@ -1109,11 +1109,16 @@ fast at every output voltage, by 1.1 to 1.8 fC, and spans -0.20 to +1.69 fC
 over the corners and the range, where the gated-rail drivers spanned -4.48 to
 +2.70 fC in the same testbench with the extracted core.
 
-It was not adopted, because the drawn core still has 20 um switches and the
-macro is judged on the extracted core. The layout must draw each steering
-switch as two 5 um fingers instead of four, keep the ``cpout`` and dump drains
-on the inner diffusion, and pass DRC, LVS and extraction again. The extracted
-wiring of the four switch gates must then be compared with the 5 fF that the
-drivers estimate, and the pump and charge testbenches rerun on the extracted
-core, where the 150 ps overlap at slow and the net charge at fast have the
-least margin.
+The layout now draws each steering switch as two 5 um fingers, with the
+``cpout`` and dump drains on the inner diffusion, and passes DRC, LVS and
+extraction (``signoff run`` of ``signoff/cp_core.toml`` on commit daccae8).
+On the extracted core (``signoff run`` of ``signoff/chargepump.toml`` on the
+same commit) the gain near lock is 101.4, 102.3 and 105.2 uA at slow,
+typical and fast, 1.20%, 1.35% and 1.49% above the held cell currents, with
+an asymmetry of at most 1.26%. With 10 ps phase errors it is 102.3 to
+105.4 uA, and with a 150 ps overlap 103.6 to 107.2 uA. The net charge lies
+between -0.35 and +1.31 fC over the corners and the output range, and the
+30 mismatch samples at typical give a band of 3 sigma from -1.22 to
++1.60 fC. The supply power at typical is 0.773 mW. These drivers and switches
+were adopted. With a 100 ps overlap the gain is still 140.7 uA at slow, so the
+stretch row ``pump_narrow`` stays missed.
