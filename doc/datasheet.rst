@@ -150,8 +150,8 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit d1ec081 with an empty HOME on 8 cores, whose row check on the macro
-took 46 minutes. It ran
+commit 610b093 with an empty HOME on 8 cores, whose row check on the macro
+took 40 minutes 53 seconds. It ran
 ``signoff run`` on ``signoff/chargepump.toml`` and on ``signoff/cp_core.toml``.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
 resistors and capacitors) and fast (ff, 1.32 V, 105 C, best-case resistors and
@@ -161,11 +161,9 @@ cell holds the worst value of the row at that corner over its sweep (output
 voltage, steering state, phase error), and is empty where the row is stated at
 fewer corners. The model agreement compares the model with the extracted core,
 the sequencer rows come from Icarus and from the stock OpenROAD flow, and the
-rule counts come from the drawn core. The row check ended
-``OPEN`` on the macro, because every row that it missed apart from the stretch
-rows is listed in ``signoff/pending``. The planted faults and the run of
-``cp_core`` had not finished when this table was written, so the table holds
-the macro's rows only.
+rule counts come from the drawn core. The row check ended ``SIGNOFF PASS`` on
+the macro, where only the stretch rows for noise and for a 100 ps overlap
+are missed, and ``SIGNOFF PASS`` on the core.
 
 .. include:: results_table.rst
 
@@ -177,13 +175,11 @@ windows of eight cycles are read. The gain comes from the later window, and
 the change of the phase-error charge between the windows must stay within
 0.2% of it (the drift rows). The gain error compares
 the gain with the mean DC current of the UP and DN cells held on at the same
-corner. At slow the drivers still stretch a longer pulse by more than a
-shorter one, so the gain error, the gain with a 10 ps phase error and the gain
-with a 150 ps overlap are missed there. The net charge is read the same way,
-with the loop filter's mean held through 1 kohm as a locked loop holds it, and
-its windows must agree within 0.02 fC plus 1% of the reading. Its
-spread over 30 mismatch samples is missed, and most of it comes from the
-drivers' mismatch. The noise figure is a ``.noise`` estimate with both cells
+corner. With a 100 ps overlap the drivers still shorten the dump-switch
+gate pulse at slow, so that stretch row is missed. The net charge is read the
+same way, with the loop filter's mean held through 1 kohm as a locked loop
+holds it, and its windows must agree within 0.02 fC plus 1% of the reading.
+The noise figure is a ``.noise`` estimate with both cells
 held on, so it holds no switching noise.
 
 Curves
@@ -196,7 +192,7 @@ testbench of that run, at the sweep points of the mismatch testbench.
 .. figure:: plots/mismatch.png
 
    UP/DN mismatch against output voltage at the three corners, extracted core
-   and model. The systematic mismatch stays below 0.01% across the range,
+   and model. The systematic mismatch stays below 0.07% across the range,
    because the replica loop cancels the cells' output conductance.
 
 .. figure:: plots/net_charge.png
@@ -310,7 +306,7 @@ Planted faults
 
 Each sign-off run applies four deliberate faults to a copy of the project and
 checks that a row catches each of them. All four were caught in the
-clean-clone run of commit aa1bfc3.
+clean-clone run of commit 610b093.
 
 .. list-table::
    :header-rows: 1
@@ -339,16 +335,11 @@ testbench read 7.0 fC on a patched copy of commit 9df59ac at typical
 Open items
 ----------
 
-``signoff/pending`` lists every row that is missed, with its figure and
-reason. The gain error, the gains with a 10 ps phase error and with a 150 ps
-overlap, and the centred gain at typical wait for drivers that settle within a
-short pulse at slow. One driver rework met the 10 ps row but raised the net
-charge at fast to 2.66 fC, so it was not adopted. The net charge's spread over
-mismatch waits for drivers with less mismatch. The stretch rows for noise and
-for a 100 ps overlap are missed. The main DN trim gates follow ``vbn`` through
-their filter and settle 4.5 to 5.5 us after the supply ramp, later than the
-rest of the bias, and the start-up and recovery testbenches print that time
-without holding it to a row. In the run of d1ec081 the input-width fault was
-not counted as caught, because at fast and the top of the range the charge
-testbench refused the patched copy's reading as unsettled, so it is listed in
-``signoff/pending`` as well.
+``signoff/pending`` lists every item that is missed or not built, with its
+figure and reason. The stretch row for a 100 ps overlap is missed at slow,
+because the drivers still shorten the dump-switch gate pulse there. The
+stretch row for noise is missed, because the bias gate filters must keep
+their corners near 400 kHz for the recovery. The net charge at fast stays
+above the aim of 0.5 fC. A supply step moves the dump node away from
+``cpout`` and raises the net charge for tens of ns, and no row holds that
+case yet.

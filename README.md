@@ -21,7 +21,11 @@ because that mismatch sets the static phase offset and the reference spurs.
 ```
 
 Four 25 uA UP units and four 25 uA DN units are cascoded and steered by
-differential switches either to `cpout` or to the dump node. The dump buffer
+differential switches, 10 um wide, either to `cpout` or to the dump node.
+`cp_drive` makes the four switch gates from each PFD pulse in four stages: an
+AOI gate whose enable and force devices sit at its rails, a split into true
+and complement, a predriver and the switch driver, skewed so that each switch
+turns on before its partner turns off. The dump buffer
 holds the dump node at `cpout`, so the cascode drains do not move when the
 pump steers. The dump node also carries 10 pF of MIM capacitance over the
 cells, because while one cell has reached `cpout` and the other has not, the
@@ -100,66 +104,67 @@ every corner, the main curves and the model's records.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-d1ec081 with an empty HOME on 8 cores. Its `signoff run
-signoff/chargepump.toml` took 46 minutes for the rows alone and simulated every row at typical (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
+610b093 with an empty HOME on 8 cores, which took 42 minutes in all.
+Its `signoff run signoff/chargepump.toml` took 40 minutes 53 seconds, of
+which about 10 went to the planted faults. It simulated every row at typical
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
-from their schematics. Its row check ended `OPEN`, because every row that
-failed is in `signoff/pending`. The planted faults and `signoff run
-signoff/cp_core.toml` of that run had not finished when this table was
-written, so the core's own row below still gives the figure of the earlier
-clean-clone run of commit aa1bfc3, whose core is unchanged.
+from their schematics. It ended `SIGNOFF PASS`, and
+`signoff run signoff/cp_core.toml` ended `SIGNOFF PASS` in 12 seconds. The
+only rows missed are the stretch rows for noise and for a 100 ps overlap,
+which gate nothing and are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 103.3 uA | | extracted core | met |
-| Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 103.3 uA | 108.2 uA (slow) | extracted core | met |
-| Pump gain near lock centred at typical (own row) | 97 to 103 uA | 103.3 uA | | extracted core | missed, pending |
-| Pump gain against the DC cell current (own row) | 3% | 2.3% | 7.8% (slow) | extracted core | missed, pending |
-| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.73% | 1.73% (typical) | extracted core | met |
-| Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 103.9 uA | 111.5 uA (slow) | extracted core | missed, pending |
-| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 107.4 uA | 141.3 uA (slow) | extracted core | missed, pending |
-| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.7 uA | 104.1 uA (fast) | extracted core | met |
-| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 152.6 uA | 312.6 uA (slow) | extracted core | missed |
-| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.0008% | 0.009% (fast) | extracted core | met |
-| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.4 to 3.0% | | extracted core | met |
-| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 64.8 deg | 61.3 deg (fast) | extracted core | met |
-| Phase margin, replica loop, same points | 55 deg | 76.9 deg | 70.7 deg (fast) | extracted core | met |
-| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 1.10 fC | 1.19 fC (fast) | extracted core | met |
-| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 1.15 fC | 1.12 fC (fast) | extracted core | met |
-| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -4.12 to 2.13 fC | | extracted core | missed, pending |
-| Tri-state leakage, fast only | 20 nA | | 0.96 nA (fast) | extracted core | met |
-| Test-pin error, UP only and DN only | 1% | 0.003% | 0.013% (slow) | extracted core | met |
-| Power in lock, typical only | 0.9 mW | 0.87 mW | | extracted core | met |
-| Start-up, biases settled and `cpout` in range, after a 1 us supply ramp | 5 us | 3.1 us | 3.6 us (slow) | extracted core | met |
-| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 19.4 pA/rtHz | 21.2 pA/rtHz (fast) | extracted core | missed |
-| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0006 pp | 0.0031 pp (fast) | model and extracted core | met |
+| Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 102.3 uA | | extracted core | met |
+| Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 102.3 uA | 105.2 uA (fast) | extracted core | met |
+| Pump gain near lock centred at typical (own row) | 97 to 103 uA | 102.3 uA | | extracted core | met |
+| Pump gain against the DC cell current (own row) | 3% | 1.35% | 1.49% (fast) | extracted core | met |
+| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.26% | 1.26% (typical) | extracted core | met |
+| Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 102.6 uA | 105.4 uA (fast) | extracted core | met |
+| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 103.6 uA | 107.2 uA (slow) | extracted core | met |
+| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.4 uA | 104.1 uA (fast) | extracted core | met |
+| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 112.8 uA | 140.7 uA (slow) | extracted core | missed |
+| Settling of every pump reading, drift over its tolerance (own rows) | 1 | 0.056 | 0.12 (slow) | extracted core | met |
+| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.062% | 0.062% (typical) | extracted core | met |
+| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.20 to 3.60% | | extracted core | met |
+| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 64.9 deg | 61.4 deg (fast) | extracted core | met |
+| Phase margin, replica loop, same points | 55 deg | 73.6 deg | 68.1 deg (fast) | extracted core | met |
+| Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.47 fC | 1.31 fC (fast) | extracted core | met |
+| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 0.35 fC | 1.22 fC (fast) | extracted core | met |
+| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -1.22 to 1.60 fC | | extracted core | met |
+| Settling of every net-charge reading, drift over its tolerance (own rows) | 1 | 0.10 | 0.12 (fast) | extracted core | met |
+| Tri-state leakage, fast only | 20 nA | | 0.69 nA (fast) | extracted core | met |
+| Test-pin error, UP only and DN only | 1% | 0.006% | 0.016% (slow) | extracted core | met |
+| Power in lock, typical only | 0.9 mW | 0.773 mW | | extracted core | met |
+| Start-up, every cell gate settled and `cpout` in range, after a 1 us supply ramp | 5 us | 3.67 us | 4.54 us (slow) | extracted core | met |
+| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 19.0 pA/rtHz | 20.5 pA/rtHz (fast) | extracted core | missed |
+| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0005 pp | 0.0023 pp (fast) | model and extracted core | met |
 | Sequencer testbench failures | 0 | 0 | | logic | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | logic | met |
 | Sequencer routing violations (stock OpenROAD flow) | 0 | 0 | | sg13g2_stdcell | met |
 | Sequencer setup slack, slow and fast with a 5% derate | 0 ns | | 58.6 ns (slow) | sg13g2_stdcell | met |
 | Sequencer hold slack, slow and fast with a 5% derate | 0 ns | | 0.14 ns (fast) | sg13g2_stdcell | met |
-| Recovery after `cpout` was held at either rail (own row) | 2 us | 1.80 us | 1.80 us (typical) | extracted core | met |
+| Recovery after `cpout` was held at either rail, every cell gate (own row) | 2 us | 1.68 us | 1.76 us (fast) | extracted core | met |
 | Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | extracted core | met |
 | LU.b violations, project's own script (own row) | 0 | 0 | | drawn core | met |
 | Wide-metal spacing violations, project's own script (own row) | 0 | 0 | | drawn core | met |
-| Cell current drift across the output range, `cp_core` alone (own row, run of aa1bfc3) | 1% | 0.46% | 0.58% (fast) | extracted core | met |
+| Cell current drift across the output range, `cp_core` alone (own row) | 1% | 0.42% | 0.57% (fast) | extracted core | met |
 
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
 25 ps, as a locked loop sees it. Each run first settles for 56 cycles at a
 20 ps largest step (with ngspice's `trtol=1`), and its last node voltages
 start a run of 16 cycles at 2 ps, whose two windows of eight cycles are read.
-The gain comes from the later window. The change of the phase-error charge between the two windows,
-over 0.2% of the charge, is printed as `pump.drift_ratio` and must stay at 1
-or below (own rows `pump_settled`, `pump_settled_phase`,
-`pump_settled_overlap` and the stretch row `pump_settled_narrow`). The held
-cell currents give `pump.held_drift_ratio` against 0.1% (own row
-`pump_held_settled`). An unsettled run thus fails a row with a value. The
-asymmetry compares the gains on the two sides of zero phase error. At slow the
-drivers still stretch a longer pulse by more than a shorter one, so the gain
-error and the gains with a 10 ps phase error and a 150 ps overlap are missed
-there.
+The gain comes from the later window. The change of the phase-error charge
+between the two windows, over 0.2% of the charge, is printed as
+`pump.drift_ratio` and must stay at 1 or below (own rows `pump_settled`,
+`pump_settled_phase`, `pump_settled_overlap` and the stretch row
+`pump_settled_narrow`). The held cell currents give `pump.held_drift_ratio`
+against 0.1% (own row `pump_held_settled`). An unsettled run thus fails a row
+with a value. The asymmetry compares the gains on the two sides of zero phase
+error. With a 100 ps overlap the drivers still shorten the dump-switch gate
+pulse at slow, so that stretch row is missed.
 
 The net charge is read with the mean of the loop filter held through 1 kohm
 as a locked loop holds it. The run settles for 28 cycles at 10 ps (with
@@ -169,27 +174,27 @@ plus 1% of the reading gives `charge.drift_ratio`, judged at 1 or below by the
 own rows `net_charge_settled`, `net_charge_random_settled` and
 `power_settled`. The comments of `benches/pump.sp` and `benches/charge.sp`
 compare these runs and their steps with the earlier single fine runs of 72
-and 44 cycles. The spread of the net charge over mismatch comes mostly from
-the drivers (0.79 fC of sigma, found by giving mismatch to one group of
-devices at a time). The noise estimate is the transistors' and resistors'
-noise from `.noise` at the operating point with both cells on, so it holds no
-switching noise. The bias filters keep their corners near 400 kHz, because a
-slower filter holds the step that a rail hold puts on the cell gates well past
-the 2 us recovery, and they leave the noise at about 19 pA/rtHz.
+and 44 cycles. The net charge rises from slow to fast at every output
+voltage, and at fast it stays above the aim of 0.5 fC. The noise estimate is
+the transistors' and resistors' noise from `.noise` at the operating point
+with both cells on, so it holds no switching noise. The bias filters keep
+their corners near 400 kHz, because a slower filter holds the step that a
+rail hold puts on the cell gates well past the 2 us recovery, and they leave
+the noise at about 19 pA/rtHz.
+
+The run time of CI is above its aim of 30 minutes on 8 cores. The row check
+of the macro spends about 94 CPU-minutes on the 15 pump points and 93 on the
+45 charge runs, and signoff reruns the row `net_charge` under the input-width
+fault on 2 cores (about 10 minutes; in the run of 610b093 a `make crossings`
+run shared the machine during those reruns, and an earlier run of the same
+rows with the machine to itself took 9.5 minutes for them). Every ngspice run
+takes at most 8.5 minutes. What sets the length of the pump and charge runs is the dump
+buffer's slow settling tail, as the design failures note records.
 
 The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
 the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
 `net_charge`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
-and `tests/faults/local_via_misplaced.patch` by LVS. In the run of d1ec081 the
-replica fault was caught, and the input-width fault, regenerated for the
-amplifier's offset sizing, read 2.7 to 9.1 fC at typical and slow but was not
-counted as caught, because at fast and the top of the range the charge
-testbench refused the patched copy's reading as unsettled. The testbench now
-gives that reading with its drift as a figure of its own. A patched copy of
-commit f1147ab read 16.25 fC there, with a drift ratio of 1.55, and 2.71 to
-10.03 fC at the other points of the row (`signoff sim` of the charge
-testbench at each corner, extracted core), so the row net_charge fails at
-every corner under this fault.
+and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in the run of 610b093. The input-width fault read far beyond the row `net_charge` at every point, with each reading and its drift given as figures.
 
 ## Getting started
 
