@@ -65,10 +65,12 @@ Results
 -------
 
 The figures come from one run of ``make crossings`` on the circuits and
-testbenches of commit 4b24d80. Every row was met at every crossing, and the
-run ended with ``SIGNOFF PASS``.
-The table gives the worst value of each row over its sweep points (output
-voltage and steering state) and the crossing where it occurred.
+testbenches of commit 610b093, with the narrower steering switches and the
+four-stage drivers. The run ended with ``SIGNOFF FAIL``, because the own row
+``recovery`` misses its 2 us at two hot crossings. That miss is listed in
+``signoff/pending``. Every other row was met at every crossing. The table
+gives the worst value of each row over its sweep points (output voltage and
+steering state) and the crossing where it occurred.
 
 .. list-table::
    :header-rows: 1
@@ -79,29 +81,49 @@ voltage and steering state) and the crossing where it occurred.
      - Worst crossing
    * - Pump gain near lock (``cp_drive``, ``cp_core``)
      - 90 to 110 uA
-     - 104.1 to 109.2 uA
-     - slow_fast_passives
+     - 101.5 to 105.0 uA
+     - fast_slow_passives
+   * - Settling of the pump reading, drift over its tolerance
+     - 1
+     - 0.35 or less
+     - ss_high_hot
    * - Net charge per cycle (``cp_drive``)
      - 2 fC
-     - 0.31 to 1.74 fC
+     - 1.31 fC or less
      - fast_slow_passives
+   * - Settling of the net charge, drift over its tolerance
+     - 1
+     - 0.21 or less
+     - fs_high_hot
    * - Mismatch across the output range (``cp_core``, ``cp_bias``)
      - 2%
-     - 0.008% or less
-     - fast_slow_passives
-   * - Start-up with ``cpout`` in range (``cp_bias``)
+     - 0.067% or less
+     - sf_low_cold
+   * - Start-up, every cell gate settled and ``cpout`` in range (``cp_bias``)
      - 5 us
-     - 2.42 to 3.26 us
+     - 2.64 to 4.59 us
      - ss_high_hot
+   * - Recovery after a rail hold, every cell gate (``cp_top``)
+     - 2 us
+     - 1.36 to 2.19 us
+     - fast_slow_passives (2.19 us) and ss_high_hot (2.17 us), missed
    * - Phase margin, dump buffer (``cp_amp``)
      - 55 deg
-     - 71.4 deg or more
+     - 57.5 deg or more
      - slow_fast_passives
    * - Phase margin, replica loop (``cp_amp``)
      - 55 deg
-     - 72.1 deg or more
-     - fs_high_hot
+     - 68.8 deg or more
+     - slow_fast_passives
    * - Tri-state leakage (``cp_mux``, switches)
      - 20 nA
-     - 0.96 nA or less
+     - 0.69 nA or less
      - fast_slow_passives
+
+At the two hot crossings where recovery is missed, ``vbn`` is still 10 to
+30 mV from its level when the pass device of the ``vbnf`` hold turns on
+again, and ``vbnf`` follows that tail through its filter. A longer delay
+before the pass device turns on mends both crossings but pushes the start-up
+at slow toward its 5 us, as the design failures note records. The dump
+buffer's phase margin of 57.5 degrees at ss, 1.08 V, 0 C with fast passives
+is the thinnest margin of a met row. The run took 25 minutes on 6 cores.
