@@ -7,7 +7,7 @@ where they cross, so the shortest testbench of each block was run once at the
 crossings that the operating ranges allow. ``make crossings`` runs them from
 ``signoff/crossings/chargepump_crossings.toml``, with the limits of the
 specification, on the extracted core and the schematics of the other blocks.
-It takes about 10 minutes on 8 cores, so CI does not run it.
+It takes about 25 minutes on 6 cores, so CI does not run it.
 
 Corners
 -------
