@@ -59,26 +59,41 @@ set wr_vecnames
 option numdgt=9
 
 * settle in lock coarsely
-* The run settles for 28 cycles at a 10 ps largest step, and its last node
-* voltages (wrnodev) start a run of 16 cycles at 2 ps, whose two windows of
-* eight cycles are read. The dump buffer settles with a time constant near
-* 20 ns. The settling run uses trtol=1 because with the default of 7 it
-* settled to another charge than the fine run. At fast and mid-rail
-* (signoff sim, circuits of commit f3645a8 with the core extracted, six to
-* eight runs on 8 cores):
-*   44 cycles at 2 ps                       -1.192 fC, drift 0.004, 2.5 min
-*   28 at 10 ps, trtol=1, then 16 at 2 ps   -1.195 fC, drift 0.003, 1.9 min
-*   32 at 10 ps, trtol=7, then 24 at 2 ps   -1.206 fC, drift 0.011, 2.1 min
-*   48 at 10 ps, trtol=1, read there        -1.236 fC
+* The run settles for 20 cycles at a 10 ps largest step, and its last node
+* voltages (wrnodev) start a run of 16 cycles at 3 ps, whose two windows of
+* eight cycles are read. The settling run uses trtol=1 because with the
+* default of 7 it settled to another charge than the fine run. The reading
+* settles with the dump buffer's loop and, more slowly, with the ramp of cpout
+* that the net charge drives into the loop filter, which the buffer follows.
+* At fast and the top of the range, where the reading drifts most (signoff
+* sim, circuits of commit 610b093 with the core extracted, read at 2 ps; drift
+* is the change between the windows over its tolerance):
+*   settling cycles    net charge    drift
+*   8                  1.128 fC      1.84
+*   12                 1.144 fC      1.33
+*   16                 1.152 fC      0.79
+*   20                 1.157 fC      0.40
+*   28                 1.160 fC      0.12
+* After 20 cycles, the bottom of the range at fast drifted by 0.20 of its
+* tolerance and the top at slow by 0.15, and at typical and mid-rail 12
+* cycles left 0.10.
 save v(up_s)
 option trtol=1
-tran 10p 44.8n 0 10p
+tran 10p 32n 0 10p
 wrnodev lock.ic
 
 * read in lock finely from the settled state
-* Read after 32 cycles at 10 ps (trtol=1), 16 cycles at 2 ps gave -1.197 fC
-* and at 1 ps -1.166 fC at fast and mid-rail, so the 2 ps step reads about
-* 0.03 fC high.
+* After 20 settling cycles, the net charge read at each largest step
+* (signoff sim, circuits of commit 610b093, extracted core):
+*   step    fast, mid-rail   fast, top of range   typical, mid-rail
+*   1 ps    1.298 fC         1.152 fC             0.170 fC
+*   2 ps    1.304 fC         1.157 fC
+*   3 ps    1.314 fC         1.165 fC             0.164 fC
+*   4 ps    1.322 fC
+* The 3 ps step reads within 0.017 fC of the 1 ps step, less than the
+* 0.02 fC plus 1% that a reading may move between its windows and under 1%
+* of the 2 fC limit. The pump testbench, whose phase-error charges are
+* differences of a few fC, keeps 2 ps.
 * signoff writes the deck as run.sp in the run folder, and a missing file
 * stops ngspice with an error.
 echo * charge in lock from its settled state > lock.sp
@@ -87,7 +102,7 @@ echo .include run.sp >> lock.sp
 source lock.sp
 save i(vlf) i(vdd)
 option trtol=7
-tran 2p 25.8n 0 2p
+tran 3p 25.8n 0 3p
 wrdata lock.txt i(vlf) i(vdd)
 remcirc
 end

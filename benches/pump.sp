@@ -78,63 +78,57 @@ alterparam hold_down=0
 alterparam pump_en=1
 
 * settle each lock run coarsely
-* Each lock run settles for 56 cycles at a 20 ps largest step, and its last
-* node voltages (wrnodev) start a run of 16 cycles at 2 ps, whose two windows
-* of eight cycles are read. The phase-error charge settles with the dump
-* buffer (about 5 cycles) and then with the cascode gates (about 10 cycles).
-* A single fine run needed 72 cycles at fast with a 150 ps overlap (0.32%
-* between its last windows after 56 cycles, 0.15% after 64, 0.02% after 72).
-* The settling runs use trtol=1. With the default of 7 they ended away from
-* the fine runs' own state, and the change of step moved each fine run by up
-* to 0.007 fC before it settled again, against 0.0015 fC with trtol=1. With
-* 10 ps phase errors at typical that left 0.0037 fC between the windows after
-* 48 + 24 cycles, against 0.0042 fC allowed, and 0.0002 fC with trtol=1.
-* Readings of the default point (signoff sim, circuits of commit f3645a8 with
-* the core extracted, six to eight runs on 8 cores):
-*                                    gain     gain error  asymmetry  time
-*   typical, 72 cycles at 2 ps       103.26   2.29%       1.73%      12.8 min
-*   typical, 56 + 16 cycles          103.24   2.27%       1.83%      8.4 min
-*   typical, 48 at 10 ps, trtol=7,   103.24   2.27%       1.78%      7.8 min
-*     + 24 cycles
-*   typical, 56 at 10 ps, trtol=7,   103.20   2.23%       1.88%      7.1 min
-*     + 16 cycles
-*   slow, 72 cycles at 2 ps, CI      108.2    7.85%       0.59%
-*     of d1ec081
-*   slow, 56 + 16 cycles             108.15   7.83%       0.58%      8.1 min
-*   fast, 72 cycles at 2 ps, CI      105.2    1.45%       1.69%
-*     of d1ec081
-*   fast, 56 + 16 cycles             105.21   1.44%       1.78%      8.2 min
-* The asymmetry reads up to 0.1 pp higher, which is 0.0026 fC between the two
-* pair charges that it compares, against 0.005 fC that each may move between
-* its windows.
-* With 10 ps phase errors, 56 + 16 cycles read 103.86, 111.49 and 105.01 uA
-* at typical, slow and fast, against 103.9, 111.5 and 105.1 uA in the CI of
-* d1ec081, in 5.5 to 5.8 minutes. At fast with a 150 ps overlap they read
-* 107.50 uA (107.5 uA in that CI) with 0.0007 fC between the windows, in 5.3
-* minutes, and with 200 ps phase errors at typical 101.66 uA (101.7 uA).
+* Each lock run settles for 48 cycles at a 20 ps largest step with trtol=1,
+* and its last node voltages (wrnodev) start a run of 16 cycles at 2 ps,
+* whose two windows of eight cycles are read. The phase-error charge settles
+* with the dump buffer's loop, whose response to the phase error's mean
+* current into the dump node rings down over some 40 cycles, so the change
+* between the windows does not fall steadily with the settling length.
+* With default trtol (7) the settling runs ended away from the fine runs' own
+* state. 24 cycles at trtol=7 followed by 24 at trtol=1 read within 0.01 uA
+* of 48 cycles at trtol=1 at typical and fast, but the trtol=7 cycles took
+* only 16% less time each, so trtol=1 is kept throughout.
+* Default point (signoff sim, circuits of commit 610b093 with the core
+* extracted, six to ten runs on 8 cores); drift is the worst change of a
+* phase-error charge between the windows over 0.2% of it:
+*   settling cycles      slow              typical           fast
+*                        gain    drift     gain    drift     gain    drift
+*   24                   101.31  0.92
+*   32                   101.33  0.12      102.13  0.64      105.09  0.15
+*   36                                     102.19  0.71
+*   40                   101.35  0.15      102.23  0.54
+*   44                   101.37  0.19      102.25  0.31
+*   48                                     102.26  0.13      105.24  0.22
+*   56 (CI of 610b093)   101.41  0.12      102.27  0.05      105.24  0.04
+* After 32 cycles at slow, the points with 10 and 200 ps phase errors and
+* with 150 and 100 ps overlaps drifted by 0.07 to 0.12 of their tolerance.
 save v(up_s)
 reset
 option trtol=1
-tran 20p 89.6n 0 20p
+tran 20p 76.8n 0 20p
 wrnodev pump_up.ic
 alterparam up_first=0
 if both_run > 0.5
   reset
   option trtol=1
-  tran 20p 89.6n 0 20p
+  tran 20p 76.8n 0 20p
   wrnodev pump_zero.ic
 end
 alterparam dn_first=1
 reset
 option trtol=1
-tran 20p 89.6n 0 20p
+tran 20p 76.8n 0 20p
 wrnodev pump_down.ic
 
 * read each lock run finely from its settled state
 * A 25 ps phase error adds only about 2.5 fC a cycle, so the read runs at
-* 2 ps. After 48 cycles at 10 ps (trtol=7), a read of 24 cycles at typical
-* gave 103.24 uA, 2.27% and 1.78% at 2 ps, and 103.22 uA, 2.25% and 1.79% at
-* 1 ps.
+* 2 ps. After 56 settling cycles (signoff sim, circuits of commit 610b093,
+* extracted core), the gain and UP/DN asymmetry read:
+*   step     typical           fast
+*   1 ps     102.28  1.26%     105.25  1.23%
+*   2 ps     102.27  1.26%     105.24  1.12%
+*   3 ps     102.28  1.28%     105.14  0.51%
+* so 3 ps loses the asymmetry at fast, and 2 ps stays.
 * Only the vectors written are saved. An earlier deck that kept every vector
 * held about 0.9 GB six minutes into its run.
 * signoff writes the deck as run.sp in the run folder, and a missing file

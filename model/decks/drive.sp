@@ -58,12 +58,11 @@ option numdgt=9
 * The steps, lengths and trtol are those of the charge testbench, whose
 * comment holds their study. deck_file is set in .spiceinit by model/spice.py,
 * and the title line is a comment, so that the deck can include itself.
-* At slow the model read 0.888 fC of net charge and a buffer offset in lock of
-* 0.339 mV this way, against 0.888 fC and 0.344 mV from 44 cycles at 2 ps,
-* and each run took 1.6 minutes instead of 2.3.
+* The steps and lengths follow the charge testbench: 20 settling cycles at
+* 10 ps and 16 cycles read at 3 ps.
 save v(sw_up)
 option trtol=1
-tran 10p 44.8n 0 10p
+tran 10p 32n 0 10p
 wrnodev drive.ic
 echo * drivers pulsing the cells from their settled state > drive_fine.sp
 echo .include drive.ic >> drive_fine.sp
@@ -71,7 +70,7 @@ echo .include $deck_file >> drive_fine.sp
 source drive_fine.sp
 save i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 option trtol=7
-tran 2p 25.8n 0 2p
+tran 3p 25.8n 0 3p
 wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 remcirc
 end
