@@ -150,8 +150,8 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 610b093 with an empty HOME on 8 cores, whose row check on the macro
-took 40 minutes 53 seconds. It ran
+commit 4f24ac7 with an empty HOME on 8 cores, whose row check on the macro
+took 28 minutes 22 seconds. It ran
 ``signoff run`` on ``signoff/chargepump.toml`` and on ``signoff/cp_core.toml``.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
 resistors and capacitors) and fast (ff, 1.32 V, 105 C, best-case resistors and
@@ -170,15 +170,16 @@ are missed, and ``SIGNOFF PASS`` on the core.
 The pump gain is the charge a cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
 25 ps, as a locked loop sees it. Each run first settles at a coarse time
-step, and its last state starts a run of 16 cycles at a 2 ps step, whose two
-windows of eight cycles are read. The gain comes from the later window, and
+step for 48 cycles, and its last state starts a run of 16 cycles at a 2 ps
+step, whose two windows of eight cycles are read. The gain comes from the later window, and
 the change of the phase-error charge between the windows must stay within
 0.2% of it (the drift rows). The gain error compares
 the gain with the mean DC current of the UP and DN cells held on at the same
 corner. With a 100 ps overlap the drivers still shorten the dump-switch
 gate pulse at slow, so that stretch row is missed. The net charge is read the
 same way, with the loop filter's mean held through 1 kohm as a locked loop
-holds it, and its windows must agree within 0.02 fC plus 1% of the reading.
+holds it, after 20 settling cycles and at a 3 ps step, and its windows must
+agree within 0.02 fC plus 1% of the reading.
 The noise figure is a ``.noise`` estimate with both cells
 held on, so it holds no switching noise.
 
@@ -306,7 +307,7 @@ Planted faults
 
 Each sign-off run applies four deliberate faults to a copy of the project and
 checks that a row catches each of them. All four were caught in the
-clean-clone run of commit 610b093.
+clean-clone run of commit 4f24ac7.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +318,7 @@ clean-clone run of commit 610b093.
      - ``mismatch_range``
    * - One device of the amplifier's NMOS input pair at half its width, which
        moves the model's buffer offset and net charge (``cp_amp``)
-     - ``net_charge``
+     - ``net_charge_between``
    * - The Via2 between each source half and its cascode half drawn at the
        wrong end (``layout/cp_core.py``)
      - LVS of ``cp_core``
@@ -330,7 +331,10 @@ amplifier was sized for offset, a patched copy at typical gave a dump buffer
 offset of 60 mV instead of 0.3 mV in the ``model`` testbench. The regenerated
 fault puts 46 mV into a follower at typical and mid-rail, and the charge
 testbench read 7.0 fC on a patched copy of commit 9df59ac at typical
-(``signoff sim``, extracted core).
+(``signoff sim``, extracted core). The fault is aimed at the row
+``net_charge_between``, whose six runs signoff repeats under the fault in
+less time than the nine of ``net_charge``; in the run of 4f24ac7 the patched
+copy read 2.09 to 9.82 fC at its points.
 
 Open items
 ----------

@@ -286,7 +286,10 @@ the output ramping in a filter without a DC path, not from the bias filters.
        voltages start a fine run of 16 cycles at 2 ps, which is read. A study
        in each testbench's comments shows that both ways read the same. The
        pump's default point takes about 8 minutes and a charge point about
-       2 minutes with the machine loaded.
+       2 minutes with the machine loaded. On commit 4f24ac7 the pump runs
+       settle for 48 cycles and the charge runs for 20 and are read at 3 ps,
+       the input-width fault reruns the row ``net_charge_between``, and CI
+       on a clean clone took 29 minutes 40 seconds on 8 cores.
      - CI on a clean clone, with each configuration's time printed
    * - 23
      - The charge testbench stopped with an error when its last two windows
@@ -297,7 +300,9 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - Every pump and charge reading is printed with its drift between the
        last two windows, and the drift is judged by own rows of its own at
        the same tolerances. The fault now fails the row ``net_charge`` with a
-       value at every point.
+       value at every point. Its entry now names ``net_charge_between``, which
+       it fails at every point with fewer reruns (2.09 to 9.82 fC in the run
+       of commit 4f24ac7).
      - Own rows ``pump_settled``, ``net_charge_settled`` and the other drift
        rows, the fault entry of ``amp_input_width_halved``
    * - 24

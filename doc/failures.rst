@@ -673,6 +673,75 @@ half the time, but the dump node's tail and the charge per cycle were
 unchanged, so the legs were kept. The dump buffer's slow tail is what a
 shorter run must remove.
 
+CI above its 30-minute aim after the coarse settling
+---------------------------------------------------
+
+The clean-clone CI of commit 610b093 took 42 minutes on 8 cores: 30.5
+minutes of row checks, with the 8 cores busy from start to end (about 236
+CPU-minutes), and 10.3 minutes of fault reruns. The pump testbench took
+about 100 CPU-minutes over its 15 points, the charge testbench 97 over its 45
+runs, and the model 17.
+
+ngspice's own counts (``rusage``) show where a run's time goes. Loading the
+device models takes 91% of it. A read cycle at 2 ps takes 819 time points
+with 2.3 Newton iterations each, and a settling cycle at a 10 or 20 ps
+largest step with ``trtol=1`` about 300 to 350 points, because the step is
+cut at every edge. Only fewer cycles or fewer points shorten a run.
+
+Settling lengths were shortened where studies show the readings settled
+(the tables are in the testbenches' comments). The pump's drift between its
+windows does not fall steadily with the settling length, because the dump
+buffer's loop rings down over some 40 cycles after the phase error's mean
+current reaches the dump node: at typical it was 0.64, 0.71, 0.54, 0.31 and
+0.13 of its tolerance after 32, 36, 40, 44 and 48 cycles, against 0.12 at
+slow already after 32. The pump now settles for 48 cycles instead of 56,
+and the charge testbench and the model's driver testbench for 20 instead of
+28. The charge is read at a 3 ps largest step, within 0.017 fC of a 1 ps
+read. The pump stays at 2 ps: at 3 ps its asymmetry at fast read 0.51%
+against 1.23% at 1 ps. The input-width fault is now aimed at the row
+``net_charge_between``, which signoff reruns with six charge runs instead of
+nine.
+
+Four other ways were tried and dropped:
+
+#. Settling at ``trtol=7`` for the first 24 cycles and at ``trtol=1`` for
+   the next 24 read within 0.01 uA of 48 cycles at ``trtol=1``, but the
+   ``trtol=7`` cycles took only 16% less time each.
+#. Extrapolating three settled states, four cycles apart, along their common
+   slowest mode (written by ``wrnodev`` and combined by a script) left the
+   charge testbench at 0.12 and 0.17 of its tolerance at slow and typical
+   after 16 cycles, but at fast and the top of the range it overshot to 6.7
+   times the tolerance, because the charge there still follows the slow ramp
+   of ``cpout`` in the loop filter.
+#. Returning the charge testbench's DC path across the loop filter's series
+   capacitor, to remove that ramp, left 0.30 of the tolerance after 28
+   cycles against 0.12 (fast, top of the range). ``cpout`` then rose by
+   1.1 mV while the charge settled instead of 0.3 mV, and the replica loop
+   moved ``vbn`` by 1.2 mV instead of 0.4 mV, which the filtered DN gates
+   follow slowly.
+#. A faster dump buffer. A 1 mV step of ``cpout`` (scratch testbench, the
+   cells on the dump node) settles to 1% in 65 ns at typical and fast and
+   80 ns at slow. The zero of the 40 kohm nulling resistors with 0.34 pF
+   lies near 12 MHz, below the output pole that 10 pF on the dump node sets,
+   and leaves a slow doublet. With the Miller capacitors halved the phase
+   margin fell to 30 degrees, and with 5 pF on the dump node the slow corner
+   settled no faster. With 1.5 times the buffer's bias current and 26 kohm
+   the step settled in 41, 48 and 74 ns at typical, fast and slow, with 57.5
+   degrees of margin at slow and 0.814 mW of supply power, and the pump's
+   drift after 32 settling cycles was 0.08, 0.18 and 0.43 of its tolerance
+   at typical, slow and fast (1.57 at slow after 24). That would have saved
+   about a minute of CI for 7 degrees of margin at slow, and it was not
+   adopted.
+
+With the shorter settling and the 3 ps charge read, ``.ci/run`` on a clean
+clone of commit 4f24ac7 took 29 minutes 40 seconds on 8 cores: 24.1 minutes
+of row checks (about 88 CPU-minutes of pump runs, 64 of charge runs and 12 of
+the model) and 4.3 minutes of fault reruns. The longest ngspice run, the
+pump's default point with its three lock runs, took 7.7 minutes with the
+machine loaded. That is inside the aim with little to spare. A dump buffer
+whose loop settles faster without the slow doublet, at the same margin, is
+what would give more room.
+
 Drivers with gated rails and an alignment latch
 -----------------------------------------------
 

@@ -104,13 +104,13 @@ every corner, the main curves and the model's records.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-610b093 with an empty HOME on 8 cores, which took 42 minutes in all.
-Its `signoff run signoff/chargepump.toml` took 40 minutes 53 seconds, of
-which about 10 went to the planted faults. It simulated every row at typical
+4f24ac7 with an empty HOME on 8 cores, which took 29 minutes 40 seconds in
+all. Its `signoff run signoff/chargepump.toml` took 28 minutes 22 seconds, of
+which 4 minutes 16 seconds went to the planted faults. It simulated every row at typical
 (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
 from their schematics. It ended `SIGNOFF PASS`, and
-`signoff run signoff/cp_core.toml` ended `SIGNOFF PASS` in 12 seconds. The
+`signoff run signoff/cp_core.toml` ended `SIGNOFF PASS` in 13 seconds. The
 only rows missed are the stretch rows for noise and for a 100 ps overlap,
 which gate nothing and are listed in `signoff/pending`.
 
@@ -119,21 +119,21 @@ which gate nothing and are listed in `signoff/pending`.
 | Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 102.3 uA | | extracted core | met |
 | Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 102.3 uA | 105.2 uA (fast) | extracted core | met |
 | Pump gain near lock centred at typical (own row) | 97 to 103 uA | 102.3 uA | | extracted core | met |
-| Pump gain against the DC cell current (own row) | 3% | 1.35% | 1.49% (fast) | extracted core | met |
-| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.26% | 1.26% (typical) | extracted core | met |
+| Pump gain against the DC cell current (own row) | 3% | 1.34% | 1.49% (fast) | extracted core | met |
+| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.25% | 1.25% (typical) | extracted core | met |
 | Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 102.6 uA | 105.4 uA (fast) | extracted core | met |
-| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 103.6 uA | 107.2 uA (slow) | extracted core | met |
+| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 103.6 uA | 107.1 uA (slow) | extracted core | met |
 | Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.4 uA | 104.1 uA (fast) | extracted core | met |
 | Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 112.8 uA | 140.7 uA (slow) | extracted core | missed |
-| Settling of every pump reading, drift over its tolerance (own rows) | 1 | 0.056 | 0.12 (slow) | extracted core | met |
+| Settling of every pump reading, drift over its tolerance (own rows) | 1 | 0.14 | 0.22 (fast) | extracted core | met |
 | Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.062% | 0.062% (typical) | extracted core | met |
 | Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.20 to 3.60% | | extracted core | met |
 | Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 64.9 deg | 61.4 deg (fast) | extracted core | met |
 | Phase margin, replica loop, same points | 55 deg | 73.6 deg | 68.1 deg (fast) | extracted core | met |
 | Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.47 fC | 1.31 fC (fast) | extracted core | met |
-| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 0.35 fC | 1.22 fC (fast) | extracted core | met |
-| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -1.22 to 1.60 fC | | extracted core | met |
-| Settling of every net-charge reading, drift over its tolerance (own rows) | 1 | 0.10 | 0.12 (fast) | extracted core | met |
+| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 0.35 fC | 1.24 fC (fast) | extracted core | met |
+| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -1.22 to 1.59 fC | | extracted core | met |
+| Settling of every net-charge reading, drift over its tolerance (own rows) | 1 | 0.052 | 0.40 (fast) | extracted core | met |
 | Tri-state leakage, fast only | 20 nA | | 0.69 nA (fast) | extracted core | met |
 | Test-pin error, UP only and DN only | 1% | 0.006% | 0.016% (slow) | extracted core | met |
 | Power in lock, typical only | 0.9 mW | 0.773 mW | | extracted core | met |
@@ -153,7 +153,7 @@ which gate nothing and are listed in `signoff/pending`.
 
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
-25 ps, as a locked loop sees it. Each run first settles for 56 cycles at a
+25 ps, as a locked loop sees it. Each run first settles for 48 cycles at a
 20 ps largest step (with ngspice's `trtol=1`), and its last node voltages
 start a run of 16 cycles at 2 ps, whose two windows of eight cycles are read.
 The gain comes from the later window. The change of the phase-error charge
@@ -167,14 +167,13 @@ error. With a 100 ps overlap the drivers still shorten the dump-switch gate
 pulse at slow, so that stretch row is missed.
 
 The net charge is read with the mean of the loop filter held through 1 kohm
-as a locked loop holds it. The run settles for 28 cycles at 10 ps (with
-ngspice's `trtol=1`) and is then read over 16 cycles at 2 ps. The later of the
+as a locked loop holds it. The run settles for 20 cycles at 10 ps (with
+ngspice's `trtol=1`) and is then read over 16 cycles at 3 ps. The later of the
 two 8-cycle windows gives the net charge, and their difference over 0.02 fC
 plus 1% of the reading gives `charge.drift_ratio`, judged at 1 or below by the
 own rows `net_charge_settled`, `net_charge_random_settled` and
 `power_settled`. The comments of `benches/pump.sp` and `benches/charge.sp`
-compare these runs and their steps with the earlier single fine runs of 72
-and 44 cycles. The net charge rises from slow to fast at every output
+hold the studies of the settling lengths and the read steps. The net charge rises from slow to fast at every output
 voltage, and at fast it stays above the aim of 0.5 fC. The noise estimate is
 the transistors' and resistors' noise from `.noise` at the operating point
 with both cells on, so it holds no switching noise. The bias filters keep
@@ -182,19 +181,19 @@ their corners near 400 kHz, because a slower filter holds the step that a
 rail hold puts on the cell gates well past the 2 us recovery, and they leave
 the noise at about 19 pA/rtHz.
 
-The run time of CI is above its aim of 30 minutes on 8 cores. The row check
-of the macro spends about 94 CPU-minutes on the 15 pump points and 93 on the
-45 charge runs, and signoff reruns the row `net_charge` under the input-width
-fault on 2 cores (about 10 minutes; in the run of 610b093 a `make crossings`
-run shared the machine during those reruns, and an earlier run of the same
-rows with the machine to itself took 9.5 minutes for them). Every ngspice run
-takes at most 8.5 minutes. What sets the length of the pump and charge runs is the dump
-buffer's slow settling tail, as the design failures note records.
+CI took 29 minutes 40 seconds on 8 cores, inside its aim of 30 minutes with
+little to spare. The row check of the macro spends about 88 CPU-minutes on
+the 15 pump points and 64 on the 45 charge runs, and signoff reruns the row
+`net_charge_between` under the input-width fault on 2 cores. Every ngspice
+run takes at most 7.7 minutes (the pump's default point, with the machine
+loaded). What sets the length of the pump runs is the ringing of the dump
+buffer's loop after the phase error's mean current reaches the dump node, as
+the design failures note records.
 
 The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
 the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
-`net_charge`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
-and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in the run of 610b093. The input-width fault read far beyond the row `net_charge` at every point, with each reading and its drift given as figures.
+`net_charge_between`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
+and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in the run of 4f24ac7. The input-width fault read 2.09 to 9.82 fC at the points of the row `net_charge_between`, beyond its 2 fC at every point, with each reading and its drift given as figures.
 
 ## Getting started
 
