@@ -7,7 +7,7 @@ where they cross, so the shortest testbench of each block was run once at the
 crossings that the operating ranges allow. ``make crossings`` runs them from
 ``signoff/crossings/chargepump_crossings.toml``, with the limits of the
 specification, on the extracted core and the schematics of the other blocks.
-It takes about 25 minutes on 6 cores, so CI does not run it.
+It takes about 16 to 25 minutes, so CI does not run it.
 
 Corners
 -------
@@ -65,10 +65,12 @@ Results
 -------
 
 The figures come from one run of ``make crossings`` on the circuits and
-testbenches of commit 610b093, with the narrower steering switches and the
-four-stage drivers. The run ended with ``SIGNOFF FAIL``, because the own row
-``recovery`` misses its 2 us at two hot crossings. That miss is listed in
-``signoff/pending``. Every other row was met at every crossing. The table
+testbenches of commit 4f24ac7, with the narrower steering switches, the
+four-stage drivers and the shorter settling of the pump and charge
+testbenches (48 and 20 cycles, the charge read at 3 ps). The run ended with
+``SIGNOFF OPEN``, because the own row ``recovery`` misses its 2 us at two
+hot crossings, and that miss is listed in ``signoff/pending``. Every other
+row was met at every crossing. The table
 gives the worst value of each row over its sweep points (output voltage and
 steering state) and the crossing where it occurred.
 
@@ -85,15 +87,15 @@ steering state) and the crossing where it occurred.
      - fast_slow_passives
    * - Settling of the pump reading, drift over its tolerance
      - 1
-     - 0.35 or less
+     - 0.64 or less
      - ss_high_hot
    * - Net charge per cycle (``cp_drive``)
      - 2 fC
-     - 1.31 fC or less
+     - 1.32 fC or less
      - fast_slow_passives
    * - Settling of the net charge, drift over its tolerance
      - 1
-     - 0.21 or less
+     - 0.49 or less
      - fs_high_hot
    * - Mismatch across the output range (``cp_core``, ``cp_bias``)
      - 2%
@@ -126,4 +128,8 @@ again, and ``vbnf`` follows that tail through its filter. A longer delay
 before the pass device turns on mends both crossings but pushes the start-up
 at slow toward its 5 us, as the design failures note records. The dump
 buffer's phase margin of 57.5 degrees at ss, 1.08 V, 0 C with fast passives
-is the thinnest margin of a met row. The run took 25 minutes on 6 cores.
+is the thinnest margin of a met row. The hot crossings settle the pump
+reading more slowly than the sign-off corners: after 48 cycles it drifted by
+0.64, 0.59 and 0.46 of its tolerance at ss_high_hot, fast_slow_passives and
+fs_high_hot, where 56 cycles on commit 610b093 left 0.35 or less. The run
+took 16 minutes with the machine to itself.

@@ -344,6 +344,7 @@ figure and reason. The stretch row for a 100 ps overlap is missed at slow,
 because the drivers still shorten the dump-switch gate pulse there. The
 stretch row for noise is missed, because the bias gate filters must keep
 their corners near 400 kHz for the recovery. The net charge at fast stays
-above the aim of 0.5 fC. A supply step moves the dump node away from
+above the aim of 0.5 fC, mostly because of the dump buffer's systematic
+offset of 5.4 mV there (model of the run of 4f24ac7). A supply step moves the dump node away from
 ``cpout`` and raises the net charge for tens of ns, and no row holds that
 case yet.

@@ -338,8 +338,14 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - low
      - With the narrower switches and the new drivers the net charge lies
        between -0.35 and +0.47 fC at slow and typical over the output range.
-       At fast it is +1.16 to +1.31 fC, above the aim of 0.5 fC. The devices
-       that set it at fast have not been separated yet.
+       At fast it is +1.16 to +1.31 fC, above the aim of 0.5 fC. The model
+       of the run of commit 4f24ac7 separates it at fast: the dump buffer's
+       systematic offset (5.4 mV, against 0.8 mV at typical and 0.3 mV at
+       slow) puts 0.72 to 1.26 fC through the steering nodes, the switching
+       residual 0.56 to -0.02 fC, and the drivers' on-time difference and the
+       static mismatch under 0.05 fC each, so the buffer's offset sets it.
+       Which devices inside the buffer set that offset at fast was not
+       separated.
      - Row ``net_charge``
    * - 27
      - The design failures note held a left-over merge marker and a repeated
