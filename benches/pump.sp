@@ -102,6 +102,8 @@ alterparam pump_en=1
 *   56 (CI of 610b093)   101.41  0.12      102.27  0.05      105.24  0.04
 * After 32 cycles at slow, the points with 10 and 200 ps phase errors and
 * with 150 and 100 ps overlaps drifted by 0.07 to 0.12 of their tolerance.
+* After 48 cycles they drifted by 0.11 to 0.14 at typical, and the points
+* with 10 and 200 ps phase errors by 0.21 at fast.
 save v(up_s)
 reset
 option trtol=1

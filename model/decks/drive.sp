@@ -58,8 +58,6 @@ option numdgt=9
 * The steps, lengths and trtol are those of the charge testbench, whose
 * comment holds their study. deck_file is set in .spiceinit by model/spice.py,
 * and the title line is a comment, so that the deck can include itself.
-* The steps and lengths follow the charge testbench: 20 settling cycles at
-* 10 ps and 16 cycles read at 3 ps.
 save v(sw_up)
 option trtol=1
 tran 10p 32n 0 10p
