@@ -165,6 +165,16 @@ def mismatch_percent(i_up, i_down):
     return 100 * (i_up - i_down) / icp
 
 
+def trim_steps_percent(current, nominal_code):
+    """Steps between adjacent codes over the current at the nominal code, in %."""
+    current = np.asarray(current, dtype=float)
+    if current.ndim != 1 or current.size <= nominal_code:
+        raise MeasureError("the trim sweep has no nominal code")
+    if current[nominal_code] <= 0:
+        raise MeasureError("the current at the nominal code is not positive")
+    return 100 * np.diff(current) / current[nominal_code]
+
+
 def worst_mismatch_percent(i_up, i_down):
     """Largest |Iup - Idn| / Icp over a sweep, in percent."""
     values = mismatch_percent(i_up, i_down)

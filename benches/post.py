@@ -25,6 +25,10 @@ CHARGE_CYCLES = CYCLES
 CHARGE_TOLERANCE = 0.02e-15
 CHARGE_TOLERANCE_SHARE = 0.01
 
+# trim: codes 0 to 15, nominal current at code 8
+TRIM_CODES = 16
+TRIM_NOMINAL_CODE = 8
+
 # output range, 0.42 V from either rail
 RANGE_MARGIN = 0.42
 
@@ -174,6 +178,26 @@ def mc(folder):
     return {"mismatch_pct": float(measure.mismatch_percent(up[middle], down[middle]))}
 
 
+def trim_currents(folder, name, sign):
+    data = table(folder, name)
+    codes = measure.column(data, "code")
+    if not np.array_equal(codes, np.arange(TRIM_CODES)):
+        raise measure.MeasureError(f"{name} does not hold codes 0 to {TRIM_CODES - 1} in order")
+    current = sign * measure.column(data, "current")
+    if np.any(current <= 0):
+        raise measure.MeasureError(f"{name}: a cell current flows the wrong way")
+    return current
+
+
+def trim_step(folder):
+    """Smallest and largest step between adjacent codes, UP and DN, in % of the code-8 current."""
+    steps = []
+    for name, sign in (("trim_up.txt", 1), ("trim_down.txt", -1)):
+        current = trim_currents(folder, name, sign)
+        steps.extend(measure.trim_steps_percent(current, TRIM_NOMINAL_CODE))
+    return {"step_pct": [min(steps), max(steps)]}
+
+
 def loop_curve(folder, loop):
     """Frequency and loop gain T of one amplifier from its two injection runs."""
     voltage = table(folder, f"loop_{loop}_v.txt")
@@ -293,7 +317,7 @@ def noise(folder):
 BENCHES = {
     "pump": pump, "charge": charge, "power": power, "match": match, "mc": mc,
     "stability": stability, "leak": leak, "testpin": testpin, "startup": startup, "noise": noise,
-    "recover": recover, "precharge": precharge,
+    "recover": recover, "precharge": precharge, "trim_step": trim_step,
 }
 
 
@@ -308,7 +332,8 @@ def main(argv):
         print(f"post.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in np.atleast_1d(value):
+            print(f"{name} = {each:.6g}")
     return 0
 
 

@@ -38,8 +38,19 @@ rup up_s up 100
 vdn dn_s 0 pulse(0 {vdd} {0.6n - dn_width + 15p} 30p 30p {dn_width - 30p} 1.6n)
 rdn dn_s dn 100
 
+* trim code through 100 ohm
+.param trim_code=8
+vtrim3 trim3_s 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+rtrim3 trim3_s trim3 100
+vtrim2 trim2_s 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+rtrim2 trim2_s trim2 100
+vtrim1 trim1_s 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+rtrim1 trim1_s trim1 100
+vtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+rtrim0 trim0_s trim0 100
+
 * macro
-xdut vdd 0 iref up dn up_en dn_en up_frc dn_frc test_sel pre cpout atest cp_top
+xdut vdd 0 iref up dn up_en dn_en up_frc dn_frc test_sel pre trim3 trim2 trim1 trim0 cpout atest cp_top
 
 * output held at mid-rail
 vhold cpout 0 {vout}

@@ -1,23 +1,67 @@
 * Charge-pump bias mirror
 
-.subckt cp_bias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd vss
+.subckt cp_bias iref pre trim3 trim2 trim1 trim0 vbp vcp vcn vbn0 ibias_dump ibias_rep vdd vss
+
+* trim of the reference current
+* The pin current is scaled by (25 + code) / 33 before it reaches the
+* reference diode, so that every current of the macro, the amplifiers' bias
+* included, follows the code. Once trimmed, every bias sits at its nominal
+* value whatever the reference error. A step is 1/33 of the nominal current.
+* Every finger is 1u/10u, in moderate inversion at 0.3 uA. Both sides have
+* low-voltage cascodes, which hold the ratio within 0.1% over the supply range.
+xin in_s iref vss vss sg13_lv_nmos w=33u l=10u ng=33 ad=6.42p as=6.42p pd=46.84u ps=46.84u
+xin_cas iref vcn in_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xdac_fix dac_s iref vss vss sg13_lv_nmos w=25u l=10u ng=25 ad=4.9p as=4.9p pd=35.8u ps=35.8u
+xdac0 dac_s dac_g0 vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdac1 dac_s dac_g1 vss vss sg13_lv_nmos w=2u l=10u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xdac2 dac_s dac_g2 vss vss sg13_lv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xdac3 dac_s dac_g3 vss vss sg13_lv_nmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
+xdac_cas tsum vcn dac_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* bit gates
+* A bit is switched at its gate, which carries no current, so no switch drop
+* enters a ratio. An off bit has its gate held at vss.
+xsel_inv0_n trim_b0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv0_p trim_b0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xsel_on0 iref trim0 dac_g0 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_off0 dac_g0 trim_b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv1_n trim_b1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv1_p trim_b1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xsel_on1 iref trim1 dac_g1 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_off1 dac_g1 trim_b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv2_n trim_b2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv2_p trim_b2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xsel_on2 iref trim2 dac_g2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_off2 dac_g2 trim_b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv3_n trim_b3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_inv3_p trim_b3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xsel_on3 iref trim3 dac_g3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xsel_off3 dac_g3 trim_b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* trimmed current into the reference diode, low-voltage cascodes on vcp
+xtsum tsum_s tsum vdd vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xtsum_cas tsum vcp tsum_s vdd sg13_lv_pmos w=12u l=0.3u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xtref tref_s tsum vdd vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xtref_cas ref vcp tref_s vdd sg13_lv_pmos w=12u l=0.3u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 
 * reference diode, low-voltage cascode
-* Same fingers, density and drain voltage as the DN sources, so iref is also the raw vbn0.
-xref iref_s iref vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xref_cas iref vcn iref_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Same fingers, density and drain voltage as the DN sources, so ref is also the raw vbn0.
+xref ref_s ref vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
+xref_cas ref vcn ref_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* cascode gate legs, 2.5 uA each
-* Plain mirrors keep vcn out of its own supply path, so the block has no zero-current state.
-xnleg_n pleg iref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* cascode gate legs, 2.4 uA each
+* Both legs mirror the pin current before the trim, so the cascodes of the
+* trim's own mirrors are biased before any trimmed current flows, and the
+* block has no zero-current state.
+xnleg_n pleg iref vss vss sg13_lv_nmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 xnleg_p pleg pleg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xvcn_src vcn pleg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xvcn vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xvcp_src vcp iref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xvcp_src vcp iref vss vss sg13_lv_nmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 xvcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PMOS reference, 10 uA, low-voltage cascode
-xpref_sink pref_n iref vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
+xpref_sink pref_n ref vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 xpref_sink_cas pref vcn pref_n vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xpref pref_s pref vdd vdd sg13_lv_pmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
 xpref_cas pref vcp pref_s vdd sg13_lv_pmos w=12u l=0.3u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
@@ -40,7 +84,7 @@ xcf_bp vbp vdd cap_cmim w=66u l=66u
 * vbn0, 25 kohm against 13 pF of cmim and about 1.5 pF of gates
 * For a given corner the resistor's noise at 1 MHz falls as the capacitor
 * grows, and the reference current still charges 13 pF within the reset.
-xrf_bn iref vbn0 vss rppd w=1u l=96u
+xrf_bn ref vbn0 vss rppd w=1u l=96u
 xcf_bn vbn0 vss cap_cmim w=93u l=93u
 
 * filter bypass while pre is high
@@ -48,8 +92,8 @@ xpre_inv_n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6
 xpre_inv_p preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xbyp_bp_n pref pre vbp vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xbyp_bp_p pref preb vbp vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xbyp_bn_n iref pre vbn0 vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xbyp_bn_p iref preb vbn0 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xbyp_bn_n ref pre vbn0 vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xbyp_bn_p ref preb vbn0 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * estimated wiring to the cells and amplifiers
 cw_vbp vbp vss 60f
@@ -58,4 +102,5 @@ cw_vcp vcp vss 60f
 cw_vcn vcn vss 60f
 cw_ibias_dump ibias_dump vss 20f
 cw_ibias_rep ibias_rep vss 20f
+cw_iref iref vss 20f
 .ends

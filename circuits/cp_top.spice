@@ -6,18 +6,18 @@
 .include cp_amp.spice
 .include cp_mux.spice
 
-.subckt cp_top vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre cpout atest
-xloops vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre cpout atest
+.subckt cp_top vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre trim3 trim2 trim1 trim0 cpout atest
+xloops vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre trim3 trim2 trim1 trim0 cpout atest
 + dump dump vbn vbn cp_top_loops
 .ends cp_top
 
 * The same macro with both amplifier loops brought out, so that the stability
 * testbench can open them. cp_top closes them by tying each pair together.
-.subckt cp_top_loops vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre cpout atest
+.subckt cp_top_loops vdd vss iref up dn up_en dn_en up_frc dn_frc test_sel pre trim3 trim2 trim1 trim0 cpout atest
 + dump_drive dump vbn_drive vbn
 
 * bias, drivers and cells
-xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd vss cp_bias
+xbias iref pre trim3 trim2 trim1 trim0 vbp vcp vcn vbn0 ibias_dump ibias_rep vdd vss cp_bias
 xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd vss cp_drive
 xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd vss cp_core
 

@@ -877,3 +877,49 @@ def test_noise_refuses_a_silent_or_wrong_resistor(tmp_path):
     (tmp_path / "noise_rhigh.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.noise(str(tmp_path))
+
+
+def write_trim(folder, up, down):
+    codes = np.arange(len(up))
+    write_table(folder, "trim_up.txt", ["code", "current"], np.column_stack([codes, up]))
+    write_table(folder, "trim_down.txt", ["code", "current"], np.column_stack([codes, down]))
+
+
+def test_trim_steps_against_the_nominal_code():
+    current = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
+    steps = measure.trim_steps_percent(current, 8)
+    print("trim steps", steps)
+    assert steps == pytest.approx(np.full(15, 3.0))
+
+
+def test_trim_step_figures_take_the_worst_of_both_cells(tmp_path):
+    up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
+    down = -up.copy()
+    down[8:] -= 1e-6
+    write_trim(tmp_path, up, down)
+    figures = post.trim_step(str(tmp_path))
+    print("trim figures", figures)
+    assert figures["step_pct"][0] == pytest.approx(100 * 3e-6 / 101e-6)
+    assert figures["step_pct"][1] == pytest.approx(100 * 4e-6 / 101e-6)
+    write_trim(tmp_path, -down, -up)
+    assert post.trim_step(str(tmp_path))["step_pct"][1] == pytest.approx(100 * 4e-6 / 101e-6)
+
+
+def test_trim_step_figures_show_a_step_back(tmp_path):
+    up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
+    up[[7, 8]] = up[[8, 7]]
+    write_trim(tmp_path, up, -100e-6 * (1 + 0.03 * (np.arange(16) - 8)))
+    assert post.trim_step(str(tmp_path))["step_pct"][0] < 0
+
+
+def test_trim_step_figures_reject_bad_tables(tmp_path):
+    up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
+    write_trim(tmp_path, up, up)
+    with pytest.raises(measure.MeasureError):
+        post.trim_step(str(tmp_path))
+    write_trim(tmp_path, up[:12], -up[:12])
+    with pytest.raises(measure.MeasureError):
+        post.trim_step(str(tmp_path))
+    os.remove(tmp_path / "trim_down.txt")
+    with pytest.raises(measure.MeasureError):
+        post.trim_step(str(tmp_path))

@@ -14,8 +14,19 @@ rsel sel_s test_sel 100
 vpre pre_s 0 0
 rpre pre_s pre 100
 
+* trim code through 100 ohm
+.param trim_code=8
+vtrim3 trim3_s 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+rtrim3 trim3_s trim3 100
+vtrim2 trim2_s 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+rtrim2 trim2_s trim2 100
+vtrim1 trim1_s 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+rtrim1 trim1_s trim1 100
+vtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+rtrim0 trim0_s trim0 100
+
 * bias for the dump buffer
-xbias iref pre vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
+xbias iref pre trim3 trim2 trim1 trim0 vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
 xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * dump buffer holding the guard node
