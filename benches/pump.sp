@@ -61,7 +61,7 @@ rpad atest 0 10meg
 
 * The run with both pulses equal only serves the UP/DN asymmetry, which is
 * judged at the default point alone.
-.param both_run={phase_ps == 25 && width_ps == 200 ? 1 : 0}
+.param both_run={phase_ps == 25 && width_ps == 200 && trim_code == 8 ? 1 : 0}
 .csparam both_run={both_run}
 
 .control
