@@ -179,6 +179,7 @@ def mc(folder):
 
 
 def trim_currents(folder, name, sign):
+    """Cell currents at codes 0 to 15, positive in the cell's own direction."""
     data = table(folder, name)
     codes = measure.column(data, "code")
     if not np.array_equal(codes, np.arange(TRIM_CODES)):
@@ -190,12 +191,10 @@ def trim_currents(folder, name, sign):
 
 
 def trim_step(folder):
-    """Smallest and largest step between adjacent codes, UP and DN, in % of the code-8 current."""
-    steps = []
-    for name, sign in (("trim_up.txt", 1), ("trim_down.txt", -1)):
-        current = trim_currents(folder, name, sign)
-        steps.extend(measure.trim_steps_percent(current, TRIM_NOMINAL_CODE))
-    return {"step_pct": [min(steps), max(steps)]}
+    """Smallest and largest step of the UP current between adjacent codes, in % of the code-8 current."""
+    current = trim_currents(folder, "trim_up.txt", 1)
+    steps = measure.trim_steps_percent(current, TRIM_NOMINAL_CODE)
+    return {"step_pct": [float(np.min(steps)), float(np.max(steps))]}
 
 
 def loop_curve(folder, loop):

@@ -1,20 +1,19 @@
 Cell currents at every trim code
 
 .include ../circuits/cp_top.spice
-.param steer=1
 
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-* static controls through 100 ohm, one cell forced on
+* static controls through 100 ohm, the UP cell forced on
 vupen upen_s 0 0
 rupen upen_s up_en 100
 vdnen dnen_s 0 0
 rdnen dnen_s dn_en 100
-vupf upf_s 0 {steer > 0 ? vdd : 0}
+vupf upf_s 0 {vdd}
 rupf upf_s up_frc 100
-vdnf dnf_s 0 {steer < 0 ? vdd : 0}
+vdnf dnf_s 0 0
 rdnf dnf_s dn_frc 100
 vsel sel_s 0 0
 rsel sel_s test_sel 100
@@ -26,14 +25,15 @@ vdn dn_s 0 0
 rdn dn_s dn 100
 
 * trim code through 100 ohm
-.param trim_code=8
-vtrim3 trim3_s 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+* The code is swept as a voltage, and each pin takes its bit of it.
+vcode code 0 0
+btrim3 trim3_s 0 v={vdd}*(floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
 rtrim3 trim3_s trim3 100
-vtrim2 trim2_s 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+btrim2 trim2_s 0 v={vdd}*(floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
 rtrim2 trim2_s trim2 100
-vtrim1 trim1_s 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+btrim1 trim1_s 0 v={vdd}*(floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
 rtrim1 trim1_s trim1 100
-vtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+btrim0 trim0_s 0 v={vdd}*(floor(v(code) + 1e-3) - 2*floor(v(code)/2 + 1e-3))
 rtrim0 trim0_s trim0 100
 
 * macro with its output held at mid-rail
@@ -43,25 +43,18 @@ xcpad atest 0 cap_cmim w=36u l=36u
 rpad atest 0 10meg
 
 .control
+set wr_singlescale
+set wr_vecnames
 option numdgt=9
-echo code current > trim_up.txt
-echo code current > trim_down.txt
 
-* operating point at each code, UP on, then DN on
-let code = 0
-while code < 16
-  alterparam trim_code = $&code
-  alterparam steer = 1
-  reset
-  op
-  let current = i(vhold)
-  echo $&code $&current >> trim_up.txt
-  alterparam steer = -1
-  reset
-  op
-  let current = i(vhold)
-  echo $&code $&current >> trim_down.txt
-  let code = code + 1
-end
+* every code with the UP cell on
+* Each code's step moves the bias by 3% or more, and every point falls back
+* to gmin stepping, about 2.5 s each at typical. The DN cells follow UP
+* through the replica loop at every code (row trim_mismatch_range), so the
+* steps are read on UP alone.
+dc vcode 0 15 1
+let code = v(code)
+let current = i(vhold)
+wrdata trim_up.txt code current
 .endc
 .end

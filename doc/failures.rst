@@ -1191,3 +1191,27 @@ between -0.35 and +1.31 fC over the corners and the output range, and the
 +1.60 fC. The supply power at typical is 0.773 mW. These drivers and switches
 were adopted. With a 100 ps overlap the gain is still 140.7 uA at slow, so the
 stretch row ``pump_narrow`` stays missed.
+
+Trim front end off its ratio, or without current
+------------------------------------------------
+
+The trim scales the pin current by (25 + code)/33 in a mirror of unit
+fingers before the reference diode. Three versions were run with the
+trim step testbench (``signoff sim`` on the circuits of commit 3e67d3d with
+the trim added, extracted core):
+
+* Fingers of 1u/4u at 0.3 uA, no cascodes. The input diode sat at 0.28 V in
+  weak inversion, while the outputs saw 0.65 V, and drain-induced barrier
+  lowering put 116.8 uA at code 8 at typical instead of about 102.
+* Fingers of 1u/10u with low-voltage cascodes on vcn and vcp. vcn and vcp
+  came from the trimmed current, so the slow corner's operating point found
+  the whole bias without current (0 uA at every code).
+* Fingers of 1u/10u, no cascodes, long PMOS mirror. Code 8 gave 106.9 uA at
+  typical and 114.4 uA at fast, above the pump's band, and 3% less at 1.08 V
+  than at 1.2 V.
+
+The front end now has low-voltage cascodes on both sides, and the two legs
+that set vcn and vcp mirror the pin current before the trim, so the
+cascodes are biased before any trimmed current flows. Code 8 gives
+101.8 uA at typical, 100.8 at slow and 105.8 at fast, 0.5% less at 1.08 V than
+at 1.2 V, and steps of 2.83 to 2.98%.

@@ -879,10 +879,8 @@ def test_noise_refuses_a_silent_or_wrong_resistor(tmp_path):
         post.noise(str(tmp_path))
 
 
-def write_trim(folder, up, down):
-    codes = np.arange(len(up))
-    write_table(folder, "trim_up.txt", ["code", "current"], np.column_stack([codes, up]))
-    write_table(folder, "trim_down.txt", ["code", "current"], np.column_stack([codes, down]))
+def write_trim(folder, up):
+    write_table(folder, "trim_up.txt", ["code", "current"], np.column_stack([np.arange(len(up)), up]))
 
 
 def test_trim_steps_against_the_nominal_code():
@@ -892,34 +890,34 @@ def test_trim_steps_against_the_nominal_code():
     assert steps == pytest.approx(np.full(15, 3.0))
 
 
-def test_trim_step_figures_take_the_worst_of_both_cells(tmp_path):
+def test_trim_step_figures_take_the_smallest_and_largest_step(tmp_path):
     up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
-    down = -up.copy()
-    down[8:] -= 1e-6
-    write_trim(tmp_path, up, down)
+    up[12:] += 1e-6
+    write_trim(tmp_path, up)
     figures = post.trim_step(str(tmp_path))
     print("trim figures", figures)
-    assert figures["step_pct"][0] == pytest.approx(100 * 3e-6 / 101e-6)
-    assert figures["step_pct"][1] == pytest.approx(100 * 4e-6 / 101e-6)
-    write_trim(tmp_path, -down, -up)
-    assert post.trim_step(str(tmp_path))["step_pct"][1] == pytest.approx(100 * 4e-6 / 101e-6)
+    assert figures["step_pct"] == pytest.approx([3.0, 4.0])
+    early = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
+    early[4:] += 1e-6
+    write_trim(tmp_path, early)
+    assert post.trim_step(str(tmp_path))["step_pct"] == pytest.approx([300 / 101, 400 / 101])
 
 
 def test_trim_step_figures_show_a_step_back(tmp_path):
     up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
     up[[7, 8]] = up[[8, 7]]
-    write_trim(tmp_path, up, -100e-6 * (1 + 0.03 * (np.arange(16) - 8)))
+    write_trim(tmp_path, up)
     assert post.trim_step(str(tmp_path))["step_pct"][0] < 0
 
 
 def test_trim_step_figures_reject_bad_tables(tmp_path):
     up = 100e-6 * (1 + 0.03 * (np.arange(16) - 8))
-    write_trim(tmp_path, up, up)
+    write_trim(tmp_path, -up)
     with pytest.raises(measure.MeasureError):
         post.trim_step(str(tmp_path))
-    write_trim(tmp_path, up[:12], -up[:12])
+    write_trim(tmp_path, up[:12])
     with pytest.raises(measure.MeasureError):
         post.trim_step(str(tmp_path))
-    os.remove(tmp_path / "trim_down.txt")
+    os.remove(tmp_path / "trim_up.txt")
     with pytest.raises(measure.MeasureError):
         post.trim_step(str(tmp_path))
