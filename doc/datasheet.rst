@@ -47,6 +47,9 @@ Pins
    * - ``pre``
      - in
      - precharges ``cpout`` to mid-rail and bypasses the bias filters, from ``cp_seq``
+   * - ``trim[3:0]``
+     - in
+     - static trim code of the reference current, from your configuration register (8 is nominal)
    * - ``cpout``
      - out
      - pump output to the loop filter
@@ -71,7 +74,7 @@ Operating conditions
    * - Junction temperature
      - 0 to 105 C
    * - Reference current
-     - 10 uA
+     - 10 uA, trimmed for errors of up to 15%
    * - Output range
      - 0.42 V to vdd - 0.42 V
    * - PFD update rate
