@@ -60,6 +60,10 @@ vtester force 0 {vdd/2}
 
 .control
 option numdgt=9
+
+* settled reading
+* A DC operating point stands for the tester's reading once the code has
+* settled, because the UP test state neither switches nor holds a state.
 op
 
 * reading, positive out of the pin

@@ -63,6 +63,11 @@ class Search:
 
     def run(self):
         """Successive approximation from the MSB, then the nearer of the two codes about the target."""
+        # Successive approximation is used because it needs no step size, so a
+        # part whose steps are off still trims, and it takes five reads at most.
+        # A guess from one read and the nominal step needs two or three when the
+        # step is right but more when it is not.
+
         # find the highest code at or below the target
         code = 0
         for bit in reversed(range(self.bits)):
