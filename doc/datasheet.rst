@@ -146,6 +146,163 @@ state 0.
      - 0
      - tri-state leakage, near 0
 
+Trim
+----
+
+Every current of the macro follows the reference on ``iref`` one for one, so
+an error of the reference moves the pump current by the same share. The
+static inputs ``trim3`` (MSB) to ``trim0`` scale the reference by
+(25 + code) / 33 in ``cp_bias`` before it reaches the reference diode, and
+every bias, the amplifiers' included, follows the code. With 10 uA on
+``iref`` the pump current is nominally
+
+    Icp = 100 uA x (Iref / 10 uA) x (25 + code) / 33
+
+so code 8 gives 100 uA and each step adds about 3% of it. Drive the trim
+inputs from static logic levels, for example fuses or a register.
+
+The table gives the nominal current of each code and the UP and DN cell
+currents that the testbench ``trim_step`` read at typical with 10 uA on
+``iref``, one cell forced on and ``cpout`` held at mid-rail (``signoff sim``
+on commit 3c43cd3, extracted core). The simulated currents sit 1.6 to 1.8 uA
+above the formula, and each step is 2.95 to 2.98% of the code-8 current. At
+code 8 the testbench ``trim`` below read 100.7 uA at slow and 105.8 uA at
+fast.
+
+====  ======================  =====================  ================  ================
+Code  ``trim3`` to ``trim0``  Nominal at 10 uA (uA)  UP, typical (uA)  DN, typical (uA)
+====  ======================  =====================  ================  ================
+0     0000                    75.8                   77.59             77.57
+1     0001                    78.8                   80.62             80.60
+2     0010                    81.8                   83.65             83.62
+3     0011                    84.8                   86.68             86.65
+4     0100                    87.9                   89.70             89.67
+5     0101                    90.9                   92.72             92.69
+6     0110                    93.9                   95.74             95.71
+7     0111                    97.0                   98.76             98.72
+8     1000                    100.0                  101.77            101.73
+9     1001                    103.0                  104.78            104.75
+10    1010                    106.1                  107.80            107.76
+11    1011                    109.1                  110.81            110.77
+12    1100                    112.1                  113.82            113.77
+13    1101                    115.2                  116.83            116.78
+14    1110                    118.2                  119.83            119.79
+15    1111                    121.2                  122.84            122.79
+====  ======================  =====================  ================  ================
+
+Production trim
+~~~~~~~~~~~~~~~
+
+The tester trims each part on the UP-only current at ``atest``:
+
+1. Hold ``rst_n`` low for at least 2 us, then raise it with ``test_en`` high.
+   ``cp_seq`` is then in state 0, with ``test_sel`` and ``up_frc`` high and
+   ``dn_frc``, ``up_en``, ``dn_en`` and ``pre`` low, so only the UP cells
+   drive the pin.
+2. Force ``atest`` to vdd / 2 with a force-voltage, measure-current unit and
+   read the current out of the pin.
+3. Search the code from the MSB. Start from code 0, and for each bit from
+   ``trim3`` to ``trim0`` set the bit, wait 5 us and read. Keep the bit if the
+   reading is at most 100 uA. Of the code found and the next code up, keep the
+   one whose reading is nearer 100 uA (the lower one on a tie). One of the two
+   has always been read already, so the search takes at most five reads.
+4. Reject the part if a reading is lower than that of a lower code, if code 0
+   still reads above 102 uA or if code 15 still reads below 98 uA.
+5. Write the code to the fuses or register that drive ``trim3`` to
+   ``trim0``, and take ``test_en`` low for normal mode.
+
+The wait of 5 us covers the bias filters. A transient copy of the trim
+testbench's deck, which stepped through codes 8, 4, 6 and 7 for 6 us each
+with 10 uA on ``iref`` (commit bca5583, extracted core, run outside
+``signoff``), settled within 0.1% of its final reading 3.0 us after the step
+from code 8 to 4 at slow (2.6 us at typical, 2.3 us at fast) and within 0.01%
+after 4.3 us. Every final reading matched the operating point of the same
+code within 0.001%.
+
+The testbench ``trim`` runs this search on the whole macro. Each read is a DC
+operating point of the UP test state, with ``atest`` on the resistor side of
+the kit's analog pad (``sg13g2_IOPadAnalog``, whose secondary protection drops
+about 60 mV at 100 uA) and the tester's source at vdd / 2 behind 2 ohm of
+contact, board, relay and cable. The reading therefore includes the pad's
+leakage, 6.3 nA at fast. Its rows hold the trimmed current within 2% of
+100 uA at every corner for references of 8.5, 10 and 11.5 uA
+(``trim_error``), and count the references that the trim cannot reach
+(``trim_reach``). The figures below come from ``signoff sim
+signoff/chargepump.toml trim`` on commit 70b6e0c, extracted core. Each run
+took 14 to 19 s with two running side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``iref``
+     - Codes read
+     - Code written
+     - Trimmed current
+     - Error
+   * - typical
+     - 8.5 uA
+     - 8, 12, 14, 13
+     - 13
+     - 99.59 uA
+     - -0.41%
+   * - typical
+     - 10 uA
+     - 8, 4, 6, 7
+     - 7
+     - 98.74 uA
+     - -1.26%
+   * - typical
+     - 11.5 uA
+     - 8, 4, 2, 3
+     - 3
+     - 99.45 uA
+     - -0.55%
+   * - slow
+     - 8.5 uA
+     - 8, 12, 14, 13
+     - 14
+     - 100.92 uA
+     - +0.92%
+   * - slow
+     - 10 uA
+     - 8, 4, 6, 7
+     - 8
+     - 100.73 uA
+     - +0.73%
+   * - slow
+     - 11.5 uA
+     - 8, 4, 2, 3
+     - 3
+     - 98.48 uA
+     - -1.52%
+   * - fast
+     - 8.5 uA
+     - 8, 12, 10, 11
+     - 12
+     - 100.39 uA
+     - +0.39%
+   * - fast
+     - 10 uA
+     - 8, 4, 6, 7
+     - 6
+     - 99.79 uA
+     - -0.21%
+   * - fast
+     - 11.5 uA
+     - 8, 4, 2, 1
+     - 2
+     - 100.80 uA
+     - +0.80%
+
+The error can reach half a step, and a step is largest at the largest
+reference (3.4 uA at 11.5 uA and slow). Scaled from the typical code table, the trim reaches references from
+about 8.0 to 13.1 uA. Outside that range the testbench prints the error as it
+is and the row ``trim_reach`` fails. At typical, 7.5 uA left code 15 at
+92.69 uA (-7.31%) and 13.5 uA left code 0 at 104.30 uA (+4.30%), and both
+counted as out of reach (``signoff sim`` with ``--at iref_ua=7.5,13.5`` on
+commit bca5583, extracted core).
+
 Results
 -------
 
