@@ -114,11 +114,12 @@ class Tester:
             raise TrimError(f"no pad library {pad}")
         with open(DECK) as handle:
             self.deck = handle.read()
-        self.header = header
-        self.netlist = netlist
+        # ngspice runs in each read's own folder
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
         self.extra = spice.bare_top() + f'.include "{pad}"\n'
         self.params = {"vdd": vdd, "iref_ua": iref_ua}
-        self.folder = folder
+        self.folder = os.path.abspath(folder)
         self.init = spice.spiceinit(header)
         self.nodes = {}
 
