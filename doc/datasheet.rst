@@ -228,8 +228,8 @@ leakage, 6.3 nA at fast. Its rows hold the trimmed current within 2% of
 100 uA at every corner for references of 8.5, 10 and 11.5 uA
 (``trim_error``), and count the references that the trim cannot reach
 (``trim_reach``). The figures below come from ``signoff sim
-signoff/chargepump.toml trim`` on commit 70b6e0c, extracted core. Each run
-took 14 to 19 s with two running side by side.
+signoff/chargepump.toml trim`` on commit 5f69437, extracted core. Each run
+took 15 to 18 s with two running side by side.
 
 .. list-table::
    :header-rows: 1
