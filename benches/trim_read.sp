@@ -1,8 +1,8 @@
 Tester read of the UP-only current at one trim code
 
 * supplies and reference
-* The IO supply follows the core corner by 3.3 V / 1.2 V, so the pad's clamps
-* leak most at fast, where the core supply is highest.
+* The IO supply follows the core supply, 3.3 V at 1.2 V, so it is highest at
+* fast, where the pad's clamps also leak most.
 vdd vdd 0 {vdd}
 viovdd iovdd 0 {3.3*vdd/1.2}
 iref vdd iref {iref_ua*1u}
