@@ -178,6 +178,12 @@ def mc(folder):
     return {"mismatch_pct": float(measure.mismatch_percent(up[middle], down[middle]))}
 
 
+def offset(folder):
+    """Worst |v(dump) - v(cpout)| over the output range, in mV."""
+    data = table(folder, "offset.txt")
+    return {"buffer_offset_mv": 1e3 * float(np.max(np.abs(measure.column(data, "offset"))))}
+
+
 def trim_currents(folder, name, sign):
     """Cell currents at codes 0 to 15, positive in the cell's own direction."""
     data = table(folder, name)
@@ -316,7 +322,7 @@ def noise(folder):
 BENCHES = {
     "pump": pump, "charge": charge, "power": power, "match": match, "mc": mc,
     "stability": stability, "leak": leak, "testpin": testpin, "startup": startup, "noise": noise,
-    "recover": recover, "precharge": precharge, "trim_step": trim_step,
+    "recover": recover, "precharge": precharge, "trim_step": trim_step, "offset": offset,
 }
 
 

@@ -921,3 +921,25 @@ def test_trim_step_figures_reject_bad_tables(tmp_path):
     os.remove(tmp_path / "trim_up.txt")
     with pytest.raises(measure.MeasureError):
         post.trim_step(str(tmp_path))
+
+
+def test_buffer_offset_takes_the_worst_magnitude(tmp_path):
+    vout = np.linspace(0.42, 0.78, 13)
+    offset = np.full(13, 0.5e-3)
+    offset[3] = -2e-3
+    write_table(tmp_path, "offset.txt", ["v-sweep", "offset"], np.column_stack([vout, offset]))
+    figures = post.offset(str(tmp_path))
+    print("offset figures", figures)
+    assert figures["buffer_offset_mv"] == pytest.approx(2.0)
+    offset[3] = 2e-3
+    offset[9] = -3e-3
+    write_table(tmp_path, "offset.txt", ["v-sweep", "offset"], np.column_stack([vout, offset]))
+    assert post.offset(str(tmp_path))["buffer_offset_mv"] == pytest.approx(3.0)
+
+
+def test_buffer_offset_fails_without_its_table(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.offset(str(tmp_path))
+    write_table(tmp_path, "offset.txt", ["v-sweep", "other"], [[0.42, 1e-3]])
+    with pytest.raises(measure.MeasureError):
+        post.offset(str(tmp_path))
