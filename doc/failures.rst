@@ -1212,6 +1212,11 @@ the trim added, extracted core):
 
 The front end now has low-voltage cascodes on both sides, and the two legs
 that set vcn and vcp mirror the pin current before the trim, so the
-cascodes are biased before any trimmed current flows. Code 8 gives
+cascodes are biased before any trimmed current flows. Code 8 gave
 101.8 uA at typical, 100.8 at slow and 105.8 at fast, 0.5% less at 1.08 V than
-at 1.2 V, and steps of 2.83 to 2.98%.
+at 1.2 V, and steps of 2.83 to 2.98%. The fingers were then drawn at
+0.5u/5u, a quarter of the area, which gives 101.8, 100.7 and 106.1 uA at code 8
+and steps of 2.82 to 2.97% (circuit of commit fa6a1fd, trim step
+testbench). The start-up at slow, which the front end had moved from 4.54 to
+4.71 us, read 4.69 us with the smaller gates, so the delay is in the bias
+legs' own start and not in charging the trim's gates.
