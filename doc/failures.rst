@@ -1218,5 +1218,6 @@ at 1.2 V, and steps of 2.83 to 2.98%. The fingers were then drawn at
 0.5u/5u, a quarter of the area, which gives 101.8, 100.7 and 106.1 uA at code 8
 and steps of 2.82 to 2.97% (circuit of commit fa6a1fd, trim step
 testbench). The start-up at slow, which the front end had moved from 4.54 to
-4.71 us, read 4.69 us with the smaller gates, so the delay is in the bias
-legs' own start and not in charging the trim's gates.
+4.71 us, read 4.69 us with the smaller gates, so charging the trim's gates
+is not what delays it. Every bias node settles 0.15 to 0.35 us later than
+before, and which part of the front end sets that was not separated.
