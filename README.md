@@ -8,7 +8,7 @@ because that mismatch sets the static phase offset and the reference spurs.
 
 ```
  iref 10 uA -->[cp_bias]-- vbp, vbn0, vcp, vcn (RC filtered, bypassed while pre),
-                   |        10 uA to each amplifier
+ trim[3:0] --->    |        10 uA to each amplifier
  up, dn ------>[cp_drive]-- sw_up, sw_upb, sw_dn, sw_dnb -->[cp_core]-- cpout --> loop filter
  up_en, dn_en ->   |                                          |    |  \
  up_frc, dn_frc ->                                          dump  rep  vbn, vbnf (RC, held)
@@ -39,6 +39,15 @@ through a 400 kHz filter. While the replica loop has lost control, for example
 with `cpout` held at a rail, `vbn` leaves a window around its working level
 and a pass device in the filter holds `vbnf`, so the main DN cells keep their
 current and the pump recovers within 2 us once the hold ends.
+
+`cp_bias` scales the pin current by (25 + code)/33 with the static inputs
+`trim3` to `trim0` before its reference diode, so every current of the macro
+follows the code in steps of about 3%, and a reference that is up to 15% off
+can be trimmed back within half a step. The mirror of unit fingers is
+switched at its gates, which carry no current, so no switch drop enters a
+ratio, and low-voltage cascodes on both sides hold the ratio over the supply
+range. A production tester reads the UP-only current on `atest` and searches
+the code from the MSB (the datasheet gives the procedure).
 
 Both amplifiers are one two-stage Miller design with complementary input pairs
 and a class-AB output. The dump buffer's instance runs its class-AB output at
@@ -74,6 +83,7 @@ the schematics of the other blocks.
 | up_frc, dn_frc | in | hold a cell on (self-test) |
 | test_sel | in | connects `cpout` to `atest` |
 | pre | in | precharges `cpout` to mid-rail and bypasses the bias filters |
+| trim3 to trim0 | in | static trim code of the reference current, 8 is nominal |
 | cpout | out | pump output, 0.42 V to vdd - 0.42 V |
 | atest | inout | analog test pin |
 
