@@ -7,15 +7,17 @@
 * reference diode, so that every current of the macro, the amplifiers' bias
 * included, follows the code. Once trimmed, every bias sits at its nominal
 * value whatever the reference error. A step is 1/33 of the nominal current.
-* Every finger is 0.5u/5u, in moderate inversion at 0.3 uA. Both sides have
-* low-voltage cascodes, which hold the ratio within 0.1% over the supply range.
-xin in_s iref vss vss sg13_lv_nmos w=16.5u l=5u ng=33 ad=3.21p as=3.21p pd=29.84u ps=29.84u
+* Every finger is 0.5u/10u at 0.3 uA. Both sides have low-voltage cascodes,
+* which hold the ratio within 0.5% over the supply range. The input cascode
+* has little room, because the diode sits at only 0.33 to 0.44 V, and leaves
+* the outputs 1 to 2% high. The input fingers are 2% wider to centre code 8.
+xin in_s iref vss vss sg13_lv_nmos w=16.83u l=10u ng=33 ad=3.274p as=3.274p pd=30.18u ps=30.18u
 xin_cas iref vcn in_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xdac_fix dac_s iref vss vss sg13_lv_nmos w=12.5u l=5u ng=25 ad=2.45p as=2.45p pd=22.8u ps=22.8u
-xdac0 dac_s dac_g0 vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdac1 dac_s dac_g1 vss vss sg13_lv_nmos w=1u l=5u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
-xdac2 dac_s dac_g2 vss vss sg13_lv_nmos w=2u l=5u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u
-xdac3 dac_s dac_g3 vss vss sg13_lv_nmos w=4u l=5u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xdac_fix dac_s iref vss vss sg13_lv_nmos w=12.5u l=10u ng=25 ad=2.45p as=2.45p pd=22.8u ps=22.8u
+xdac0 dac_s dac_g0 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdac1 dac_s dac_g1 vss vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xdac2 dac_s dac_g2 vss vss sg13_lv_nmos w=2u l=10u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u
+xdac3 dac_s dac_g3 vss vss sg13_lv_nmos w=4u l=10u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
 xdac_cas tsum vcn dac_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * bit gates
@@ -53,11 +55,11 @@ xref_cas ref vcn ref_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.
 * Both legs mirror the pin current before the trim, so the cascodes of the
 * trim's own mirrors are biased before any trimmed current flows, and the
 * block has no zero-current state.
-xnleg_n pleg iref vss vss sg13_lv_nmos w=4u l=5u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xnleg_n pleg iref vss vss sg13_lv_nmos w=4u l=10u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
 xnleg_p pleg pleg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xvcn_src vcn pleg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xvcn vcn vcn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xvcp_src vcp iref vss vss sg13_lv_nmos w=4u l=5u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xvcp_src vcp iref vss vss sg13_lv_nmos w=4u l=10u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
 xvcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PMOS reference, 10 uA, low-voltage cascode
