@@ -1214,10 +1214,24 @@ The front end now has low-voltage cascodes on both sides, and the two legs
 that set vcn and vcp mirror the pin current before the trim, so the
 cascodes are biased before any trimmed current flows. Code 8 gave
 101.8 uA at typical, 100.8 at slow and 105.8 at fast, 0.5% less at 1.08 V than
-at 1.2 V, and steps of 2.83 to 2.98%. The fingers were then drawn at
-0.5u/5u, a quarter of the area, which gives 101.8, 100.7 and 106.1 uA at code 8
-and steps of 2.82 to 2.97% (circuit of commit fa6a1fd, trim step
-testbench). The start-up at slow, which the front end had moved from 4.54 to
-4.71 us, read 4.69 us with the smaller gates, so charging the trim's gates
-is not what delays it. Every bias node settles 0.15 to 0.35 us later than
-before, and which part of the front end sets that was not separated.
+at 1.2 V, and steps of 2.83 to 2.98%.
+
+That first cascoded front end still read 0.5 to 2.4% above the currents
+before the trim (100.9, 100.2 and 103.7 uA at typical, slow and fast), and
+1.3% at typical would have left the pump gain near lock above the 103 uA of
+its centred row. Ammeters in a scratch copy of the bias showed the cause:
+the input diode sits at only 0.26 V at fast, so its cascode, whose gate is
+the shared vcn, has about 50 mV across it and leaves the input's drain 74 mV
+below the outputs'. A separate, lower cascode gate for the front end pushed
+both drains toward triode and gave 2 to 11% errors, so it was dropped. The
+fingers are now 0.5u/10u, which raises the diode to 0.33 V at fast, the two
+legs of vcn and vcp use the same fingers, so that they still carry 2.4 uA,
+and the input fingers are 2% wider to centre code 8. Code 8 gives 100.5 uA
+at typical, 99.1 at slow and 103.2 at fast, with steps of 2.68 to 2.97%
+(trim step testbench, circuit of the commit that widened the fingers). With
+legs left at the shorter fingers, the higher diode voltage raised the legs'
+current, moved vcn and vcp, and put 109.7 uA at code 8 at fast, because the
+cells' sources sit close to triode under their cascodes. The start-up at slow,
+which the front end had moved from 4.54 to 4.71 us, reads 4.72 us. Every bias
+node settles 0.15 to 0.35 us later than before, and which part of the front
+end sets that was not separated.
