@@ -1228,7 +1228,7 @@ fingers are now 0.5u/10u, which raises the diode to 0.33 V at fast, the two
 legs of vcn and vcp use the same fingers, so that they still carry 2.4 uA,
 and the input fingers are 2% wider to centre code 8. Code 8 gives 100.5 uA
 at typical, 99.1 at slow and 103.2 at fast, with steps of 2.68 to 2.97%
-(trim step testbench, circuit of the commit that widened the fingers). With
+(trim step testbench, circuit of commit d1b8a86). With
 legs left at the shorter fingers, the higher diode voltage raised the legs'
 current, moved vcn and vcp, and put 109.7 uA at code 8 at fast, because the
 cells' sources sit close to triode under their cascodes. The start-up at slow,
