@@ -5,7 +5,7 @@ import sys
 
 from benches import measure
 
-from . import bench, records
+from . import bench, closed_loop, records
 from .spice import ModelError
 
 
@@ -13,6 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="the model bench at the corner that signoff sets")
+    commands.add_parser("closed-loop", help="figures of a closed-loop run in SIGNOFF_DIR")
     record = commands.add_parser("records", help="the model over the whole range at every corner")
     record.add_argument("--out", default="build/model")
     record.add_argument("--step-mv", type=float, default=5.0)
@@ -20,6 +21,8 @@ def main(argv=None):
     try:
         if arguments.command == "bench":
             bench.main()
+        elif arguments.command == "closed-loop":
+            closed_loop.main()
         else:
             records.main(arguments.out, arguments.step_mv)
     except (ModelError, measure.MeasureError, OSError) as error:

@@ -111,10 +111,13 @@ def run(corner):
 
     # loop
     offset_time = loop.phase_offset(net, icp)
-    spurs = np.array([
-        loop.lock_spur(net[k], model_fraction[k] * icp[k], (t_up[k] + t_down[k]) / 2,
-                       terms["buffer"][k], terms["on_time"][k] + terms["residual"][k])
-        for k in range(len(voltages))])
+    # The output current's shape is carried across the range phase by phase,
+    # and the loop's correction of the net charge at each output is added to it.
+    phase = np.arange(blocks.SHAPE_BINS) / blocks.SHAPE_BINS / loop.UPDATE_RATE
+    shapes = np.array([smooth(switching_points, column, voltages) for column in drive["shape"].T]).T
+    edge = smooth(switching_points, drive["edge"], voltages)
+    spurs = np.array([loop.spur_dbc(loop.lock_ripple(phase, shapes[k], net[k], edge[k]))
+                      for k in range(len(voltages))])
 
     rows = {
         "vout_v": voltages, "transistor_pct": transistor_pct, "model_pct": model_pct,

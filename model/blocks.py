@@ -35,6 +35,9 @@ CYCLES = 8
 CHARGE_TOLERANCE = 0.02e-15
 CHARGE_TOLERANCE_SHARE = 0.01
 
+# phases of a cycle at which the output current's shape is kept, 5 ps apart
+SHAPE_BINS = 320
+
 AC_FREQUENCY = 10e6
 NOISE_FREQUENCY = 1e6
 
@@ -249,7 +252,8 @@ def steering(corner, points, vbn):
 
 def drive(corner, points, vbn):
     """On-times of both switch pairs, the charge a cycle into a held output and the dump buffer's offset."""
-    result = {name: np.zeros(len(points)) for name in ("t_up", "t_down", "block_charge", "dump_offset")}
+    result = {name: np.zeros(len(points)) for name in ("t_up", "t_down", "block_charge", "dump_offset", "edge")}
+    result["shape"] = np.zeros((len(points), SHAPE_BINS))
     for k, vout in enumerate(points):
         progress(f"drivers pulsing the cells at {vout:.3f} V")
         (path,) = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]), ["drive.txt"])
@@ -268,6 +272,11 @@ def drive(corner, points, vbn):
             # The buffer cannot follow the steps on dump, so its offset in lock is a cycle's mean.
             result["dump_offset"][k] = measure.average(
                 t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"), window, t[-1])
+
+            # output current over a cycle of the last window, and its leading switch edges
+            phase, result["shape"][k] = charge.folded_shape(t, measure.column(data, "i(vout)"), window, PERIOD,
+                                                            CYCLES, SHAPE_BINS)
+            result["edge"][k] = (charge.rise_time(t, up, window) + charge.rise_time(t, down, window)) / 2 - window
         except measure.MeasureError as error:
             raise ModelError(f"driver bench at {vout:.3f} V: {error}") from error
     return result

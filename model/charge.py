@@ -30,6 +30,26 @@ def on_time(t, drive, after, pulses):
     return float(np.mean(widths))
 
 
+def rise_time(t, drive, after):
+    """Time of the first rise of a switch pair's gate difference through zero after a given time."""
+    try:
+        return measure.first_crossing(t, drive, 0.0, after, falling=False)
+    except measure.MeasureError as error:
+        raise ModelError(f"switch edge: {error}") from error
+
+
+def folded_shape(t, y, start, period, cycles, bins):
+    """Mean of y at bins evenly spaced phases of the cycle, over whole cycles from start."""
+    if cycles < 1 or bins < 4:
+        raise ModelError("a cycle's shape needs one cycle and four phases or more")
+    t = np.asarray(t, dtype=float)
+    if start < t[0] or start + cycles * period > t[-1] + 1e-15:
+        raise ModelError(f"cycles from {start:g} s run past the record, {t[0]:g} to {t[-1]:g} s")
+    phase = np.arange(bins) / bins * period
+    samples = [np.interp(start + k * period + phase, t, y) for k in range(cycles)]
+    return phase, np.mean(samples, axis=0)
+
+
 def switching_residual(block_charge, i_up, i_down, t_up, t_down, buffer_charge):
     """Channel charge and feedthrough left after a whole period.
 

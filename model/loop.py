@@ -33,34 +33,47 @@ def filter_impedance(frequency, c2=FILTER_C2, resistance=FILTER_R, c1=FILTER_C1)
     return 1 / (s * c2 + 1 / (resistance + 1 / (s * c1)))
 
 
-def ripple_current(edge_charges, mismatch_current, on_time, frequency=UPDATE_RATE):
-    """Amplitude of the output current at the update rate in lock.
+def cycle_coefficient(phase, current, period):
+    """c1 = (1/T) integral over one cycle of i(t) exp(-j w t), from samples at evenly spaced phases.
 
-    edge_charges are (time, charge) pairs, and the mismatch current flows
-    from 0 to the on-time. Derived here.
+    The tone of the current at the update rate then has the amplitude 2|c1|.
     """
-    omega = 2 * math.pi * frequency
-    period = 1 / frequency
-    phasor = sum(charge * np.exp(-1j * omega * time) for time, charge in edge_charges)
-    phasor += mismatch_current * (1 - np.exp(-1j * omega * on_time)) / (1j * omega)
-    return 2 * abs(phasor) / period
+    phase = np.asarray(phase, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if phase.size < 4 or phase.shape != current.shape:
+        raise ModelError("a cycle's current needs equal vectors of four samples or more")
+    if not np.allclose(np.diff(phase), period / phase.size, rtol=1e-6, atol=0):
+        raise ModelError("the current is not sampled evenly over exactly one cycle")
+    return complex(np.mean(current * np.exp(-2j * math.pi * phase / period)))
 
 
-def spur_dbc(ripple, frequency=UPDATE_RATE, vco_gain=VCO_GAIN):
-    """Sideband of the VCO at the update rate, narrow-band FM. Derived here."""
-    voltage = ripple * abs(filter_impedance(frequency))
+def lock_ripple(phase, current, net_charge, edge_time, period=1 / UPDATE_RATE):
+    """Amplitude of the output current's tone at the update rate in lock.
+
+    current is the block's own output current over one cycle at zero phase
+    error, whose net charge is net_charge. In lock the loop cancels that charge
+    with a phase offset, so a charge -net_charge flows at the leading switch
+    edge, edge_time, while one switch pair is on and the other not yet.
+    Derived here.
+    """
+    correction = -net_charge * np.exp(-2j * math.pi * edge_time / period) / period
+    return 2 * abs(cycle_coefficient(phase, current, period) + correction)
+
+
+def voltage_spur_dbc(voltage, frequency=UPDATE_RATE, vco_gain=VCO_GAIN):
+    """Sideband of the VCO from a tone of amplitude voltage on its control, narrow-band FM.
+
+    The peak frequency deviation over the tone's frequency is the modulation
+    index, and each sideband is half of it. Derived here.
+    """
+    if voltage < 0 or frequency <= 0:
+        raise ModelError("a tone needs a positive frequency and an amplitude of 0 or more")
     deviation = vco_gain * voltage / frequency
-    if deviation <= 0:
+    if deviation == 0:
         return -math.inf
     return 20 * math.log10(deviation / 2)
 
 
-def lock_spur(net_charge, mismatch_current, on_time, start_charges, end_charges):
-    """Spur in lock from the pump's charges.
-
-    The correction pulse that cancels the net charge and the charges released
-    as the cells steer to the output (start_charges) sit at the leading edge,
-    and those of the trailing edge (end_charges) at the on-time.
-    """
-    edges = [(0.0, -net_charge + start_charges), (on_time, end_charges)]
-    return spur_dbc(ripple_current(edges, mismatch_current, on_time))
+def spur_dbc(ripple, frequency=UPDATE_RATE, vco_gain=VCO_GAIN):
+    """Sideband of the VCO from a current tone of amplitude ripple into the loop filter."""
+    return voltage_spur_dbc(ripple * abs(filter_impedance(frequency)), frequency, vco_gain)

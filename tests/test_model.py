@@ -11,7 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from benches import measure  # noqa: E402
-from model import blocks, charge, leakage, loop, mismatch, noise, spice  # noqa: E402
+from model import blocks, charge, closed_loop, leakage, loop, mismatch, noise, spice, spread  # noqa: E402
 from model.spice import ModelError  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "model")
@@ -192,12 +192,40 @@ def test_drive_reads_the_settled_end(tmp_path):
     assert result["t_up"][0] == pytest.approx(210e-12, abs=1.5e-12)
     assert result["t_down"][0] == pytest.approx(200e-12, abs=1.5e-12)
     assert result["dump_offset"][0] == pytest.approx(1e-3, rel=1e-6)
+    # the shape holds the cycle's charge, and both pairs rise at the window's start
+    assert np.mean(result["shape"][0]) * 1.6e-9 == pytest.approx(-1.5e-15, abs=0.05e-15)
+    assert result["edge"][0] == pytest.approx(0.0, abs=1.5e-12)
 
 
 def test_drive_refuses_a_drifting_charge(tmp_path):
     paths = write_drive_table(str(tmp_path), lambda t: -1.5e-15 - 2e-15 * np.exp(-t / 40e-9))
     with pytest.raises(ModelError, match="not settled"):
         blocks.drive(TableCorner(paths), [0.6], [0.35])
+
+
+def test_folded_shape_of_a_pulse_train():
+    t = np.arange(0, 10 * 1.6e-9 + 0.5e-12, 1e-12)
+    phase_of_time = np.mod(t, 1.6e-9)
+    current = np.where((phase_of_time > 0.05e-9) & (phase_of_time < 0.45e-9), 2e-6, 0.0)
+    phase, shape = charge.folded_shape(t, current, 3.2e-9, 1.6e-9, 4, 16)
+    print("shape:", shape)
+    assert phase[4] == pytest.approx(0.4e-9, rel=1e-9)
+    assert shape[1:5] == pytest.approx([2e-6] * 4)
+    assert shape[5:] == pytest.approx([0.0] * 11, abs=1e-9)
+    assert shape[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_folded_shape_refuses_cycles_past_the_record():
+    t = np.arange(0, 4 * 1.6e-9, 1e-12)
+    with pytest.raises(ModelError):
+        charge.folded_shape(t, np.ones_like(t), 1.6e-9, 1.6e-9, 4, 16)
+
+
+def test_rise_time_of_a_switch_pair():
+    t, drive = switch_drive(210e-12)
+    assert charge.rise_time(t, drive, 3.0e-9) == pytest.approx(0.2e-9 + 2 * 1.6e-9, abs=1.5e-12)
+    with pytest.raises(ModelError):
+        charge.rise_time(t, -np.ones_like(t), 0.0)
 
 
 def test_on_time_fails_without_pulses():
@@ -274,14 +302,42 @@ def test_filter_is_c2_at_high_and_both_capacitors_at_low_frequency():
     assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * (loop.FILTER_C1 + loop.FILTER_C2)), rel=0.01)
 
 
-def test_ripple_of_one_impulse_and_of_two_that_cancel():
+def test_cycle_coefficient_of_a_cosine_is_half_its_amplitude():
     period = 1 / loop.UPDATE_RATE
-    one = loop.ripple_current([(0.0, 1e-15)], 0.0, 200e-12)
-    assert one == pytest.approx(2e-15 / period, rel=1e-9)
-    assert loop.ripple_current([(0.0, 1e-15), (0.0, -1e-15)], 0.0, 200e-12) == pytest.approx(0.0, abs=1e-18)
-    # a short mismatch pulse carries its charge as an impulse would
-    short = loop.ripple_current([], 1e-6, 1e-12)
-    assert short == pytest.approx(2e-18 / period, rel=1e-3)
+    phase = np.arange(64) / 64 * period
+    coefficient = loop.cycle_coefficient(phase, 3e-6 * np.cos(2 * math.pi * phase / period) + 1e-6, period)
+    print("c1:", coefficient)
+    assert coefficient == pytest.approx(1.5e-6, abs=1e-15)
+
+
+def test_cycle_coefficient_refuses_a_partial_cycle():
+    period = 1 / loop.UPDATE_RATE
+    phase = np.arange(64) / 128 * period
+    with pytest.raises(ModelError):
+        loop.cycle_coefficient(phase, np.ones(64), period)
+
+
+def test_lock_ripple_of_a_cancelled_charge_and_of_a_correction_alone():
+    period = 1 / loop.UPDATE_RATE
+    bins = 320
+    phase = np.arange(bins) / bins * period
+    # 1 fC in the bin at 100 ps: the loop's correction at the same time cancels it
+    current = np.where(np.arange(bins) == 20, 1e-15 / (period / bins), 0.0)
+    assert loop.lock_ripple(phase, current, 1e-15, 100e-12) == pytest.approx(0.0, abs=1e-12)
+    # a quiet block with a net charge: only the correction, an impulse of -1 fC
+    quiet = loop.lock_ripple(phase, np.zeros(bins), 1e-15, 100e-12)
+    print("ripple of the correction:", quiet)
+    assert quiet == pytest.approx(2e-15 / period, rel=1e-9)
+    # half a cycle apart, the block's charge and the correction add
+    assert loop.lock_ripple(phase, current, 1e-15, 100e-12 + period / 2) == pytest.approx(4e-15 / period, rel=1e-9)
+
+
+def test_voltage_spur_of_a_known_tone():
+    # 1 mV at 625 MHz with 1 GHz/V: 1 MHz of deviation, modulation index 1.6e-3
+    assert loop.voltage_spur_dbc(1e-3) == pytest.approx(20 * math.log10(0.8e-3), abs=1e-9)
+    assert loop.voltage_spur_dbc(2e-3) - loop.voltage_spur_dbc(1e-3) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    with pytest.raises(ModelError):
+        loop.voltage_spur_dbc(-1e-3)
 
 
 def test_spur_is_zero_dbc_at_a_modulation_index_of_two():
@@ -339,3 +395,171 @@ def test_sweep_ends_half_a_step_past_the_last_point():
     assert step == pytest.approx((points[-1] - points[0]) / 240)
     assert stop - points[-1] == pytest.approx(step / 2)
     assert blocks.sweep(np.array([0.6]))[2] == 1.0
+
+
+# closed loop
+
+def test_window_means_count_back_from_the_end():
+    t = np.arange(0, 3 * 8 * 1.6e-9 + 0.5e-12, 1e-12)
+    lag = np.where(t < 8 * 1.6e-9, 3.0, 1.0)
+    means, stops = closed_loop.window_means(t, lag, 1.6e-9, 8)
+    print("window means:", means)
+    assert means == pytest.approx([3.0, 1.0, 1.0], abs=1e-3)
+    assert stops[-1] == pytest.approx(t[-1])
+    with pytest.raises(ModelError):
+        closed_loop.window_means(t[:100], lag[:100], 1.6e-9, 8)
+
+
+def test_fourier_coefficient_of_a_shifted_sine():
+    period = 1.6e-9
+    t = np.arange(0, 16 * period, 0.5e-12)
+    y = 0.6 + 2e-4 * np.sin(2 * math.pi * t / period)
+    coefficient = closed_loop.fourier_coefficient(t, y, 1 / period, 7 * period, 8)
+    print("c1:", coefficient)
+    assert 2 * abs(coefficient) == pytest.approx(2e-4, rel=1e-4)
+    assert coefficient.imag == pytest.approx(-1e-4, rel=1e-4)
+
+
+def trapezoids(t, starts, width, vdd, edge=30e-12):
+    """Detector pulses that rise at each start and are width wide at half height."""
+    y = np.zeros_like(t)
+    for start in starts:
+        y = np.maximum(y, vdd * np.clip(np.minimum((t - start) / edge, (start + width + edge - t) / edge), 0, 1))
+    return y
+
+
+def lock_tables(lag_ps, ripple, step=1e-12, cycles=32):
+    period = 1.6e-9
+    t = np.arange(round(cycles * period / step) + 1) * step
+    starts = 0.2e-9 + period * np.arange(cycles)
+    lock = {"time": t, "v(lag)": np.full_like(t, lag_ps), "v(cpout)": 0.6 + ripple * np.cos(2 * math.pi * t / period),
+            "i(vpump)": np.zeros_like(t),
+            "v(up_s)": trapezoids(t, starts, 200e-12 - min(lag_ps, 0) * 1e-12, 1.2),
+            "v(dn_s)": trapezoids(t, starts + lag_ps * 1e-12 * (lag_ps > 0), 200e-12 - max(lag_ps, 0) * 1e-12
+                                  + max(lag_ps, 0) * 1e-12, 1.2)}
+    settle_t = np.arange(0, 64 * period + step / 2, 10e-12)
+    settle = {"time": settle_t, "v(lag)": lag_ps + 5 * np.exp(-settle_t / 10e-9)}
+    return settle, lock
+
+
+@pytest.mark.parametrize("lag_ps", [-3.0, 3.0])
+def test_closed_loop_figures_of_a_known_lock(lag_ps):
+    settle, lock = lock_tables(lag_ps, 1e-4)
+    values, course = closed_loop.figures(settle, lock, 1.2, 0.6)
+    print(values)
+    assert values["offset_ps"] == pytest.approx(lag_ps, abs=1e-9)
+    assert values["drift_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert values["spur_dbc"] == pytest.approx(loop.voltage_spur_dbc(1e-4), abs=0.01)
+    assert values["ripple_uv"] == pytest.approx(100, rel=1e-3)
+    assert values["cpout_offset_uv"] == pytest.approx(0.0, abs=0.01)
+    assert course["settle_lag_ps"][0] > course["settle_lag_ps"][-1] + 1
+
+
+def test_closed_loop_figures_refuse_a_record_between_cycles():
+    settle, lock = lock_tables(2.0, 1e-4)
+    short = {name: values[:-300] for name, values in lock.items()}
+    with pytest.raises(ModelError):
+        closed_loop.figures(settle, short, 1.2, 0.6)
+
+
+# random spread
+
+KIT = {"delvto": 4e-3, "factuo": 5e-3, "dw": 4e-9, "dl": 2e-9}
+
+
+def test_current_sigma_of_a_square_micron():
+    sigma = spread.current_sigma(10.0, 1e-6, 1e-6, KIT)
+    print("device sigma:", sigma)
+    assert sigma == pytest.approx(math.sqrt(0.04 ** 2 + 0.005 ** 2 + 0.004 ** 2 + 0.002 ** 2), rel=1e-9)
+    # four times the area halves the threshold and mobility terms
+    larger = spread.current_sigma(10.0, 2e-6, 2e-6, KIT)
+    assert larger == pytest.approx(math.sqrt(0.02 ** 2 + 0.0025 ** 2 + 0.002 ** 2 + 0.001 ** 2), rel=1e-9)
+    with pytest.raises(ModelError):
+        spread.current_sigma(10.0, 0.0, 1e-6, KIT)
+
+
+def test_group_and_mismatch_sigmas():
+    assert spread.group_sigma([0.02] * 4) == pytest.approx(0.01, rel=1e-9)
+    assert spread.mismatch_sigma(0.003, 0.004, 0.0, 0.012) == pytest.approx(0.013, rel=1e-9)
+    assert spread.split_sigma(0.01, 0.02) == pytest.approx(math.sqrt(0.008 ** 2 + 0.004 ** 2), rel=1e-9)
+    with pytest.raises(ModelError):
+        spread.group_sigma([])
+
+
+def test_offset_sigma_refers_current_errors_to_the_input():
+    # 1% of 10 uA in each of two devices over 0.2 mS
+    sigma = spread.offset_sigma([10e-6, 10e-6], [0.01, 0.01], 0.2e-3)
+    assert sigma == pytest.approx(math.sqrt(2) * 0.5e-3, rel=1e-9)
+    with pytest.raises(ModelError):
+        spread.offset_sigma([10e-6], [0.01], 0.0)
+
+
+def test_net_charge_sigma_of_its_four_terms():
+    # 1% of 100 uA for 200 ps, 2 mV across 150 fF, 1 mV on 50 fF and 2 mV on 100 fF
+    sigma = spread.net_charge_sigma(0.01, 100e-6, 200e-12, 2e-3, 50e-15, 100e-15, 1e-3, 2e-3)
+    print("net charge sigma:", sigma)
+    assert sigma == pytest.approx(math.sqrt(0.2 ** 2 + 0.3 ** 2 + 0.05 ** 2 + 0.2 ** 2) * 1e-15, rel=1e-9)
+    with pytest.raises(ModelError):
+        spread.net_charge_sigma(0.01, 100e-6, 200e-12, 2e-3, 0.0, 100e-15, 1e-3, 2e-3)
+
+
+def test_gm_over_id_of_an_exponential():
+    x = np.linspace(0.2, 0.6, 401)
+    current = 1e-9 * np.exp(x / 0.05)
+    assert spread.gm_over_id(x, current, 1e-6) == pytest.approx(20.0, rel=1e-3)
+    with pytest.raises(ModelError):
+        spread.gm_over_id(x, current, 1.0)
+
+
+def test_kit_parameters_read_and_refuse_a_missing_one(tmp_path):
+    good = tmp_path / "good.lib"
+    lines = [f".param sg13g2_lv_{polarity}_{name}_mm = {value}"
+             for polarity in ("nmos", "pmos") for name, value in KIT.items()]
+    good.write_text("\n".join(lines) + "\n")
+    assert spread.kit_parameters(str(good))["pmos"]["delvto"] == pytest.approx(4e-3)
+    bad = tmp_path / "bad.lib"
+    bad.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ModelError):
+        spread.kit_parameters(str(bad))
+
+
+def test_source_devices_of_the_core():
+    devices = spread.source_devices()
+    counts = {name: len(values) for name, values in devices.items()}
+    print("source devices:", counts)
+    assert counts == {"up_main": 8, "up_replica": 2, "dn_fixed_main": 8, "dn_trim_main": 8,
+                      "dn_fixed_replica": 2, "dn_trim_replica": 2}
+    assert devices["up_main"][0] == pytest.approx((15e-6, 1e-6))
+
+
+def test_deck_with_and_without_mismatch(tmp_path):
+    plain = tmp_path / "plain.sp"
+    plain.write_text("* run\n.lib /kit/models/cornerMOSlv.lib mos_tt\n.lib /kit/models/cornerRES.lib res_typ\n"
+                     ".temp 27\n")
+    sample = tmp_path / "sample.sp"
+    sample.write_text("* run\n.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".lib /kit/models/cornerRES.lib res_typ_mismatch\n.temp 27\n")
+    assert not spread.draws_mismatch(str(plain))
+    assert spread.draws_mismatch(str(sample))
+    assert spread.header_library(str(sample)) == spread.header_library(str(plain))
+    assert "mos_tt\n" in spread.header_library(str(sample))
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* run\n.temp 27\n")
+    with pytest.raises(ModelError):
+        spread.draws_mismatch(str(empty))
+
+
+def plain_deck(tmp_path):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/missing"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* run\n.lib {kit}/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    return str(deck)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                    reason="needs ngspice and the kit")
+def test_predicted_mismatch_sigma_at_typical(tmp_path):
+    sigma = spread.predicted_mismatch_sigma(plain_deck(tmp_path), 1.2)
+    print("predicted mismatch sigma:", sigma)
+    # about 1.1%, the UP sources near 0.5% and the DN cells near 0.9%
+    assert 0.009 < sigma < 0.013
