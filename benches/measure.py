@@ -165,6 +165,13 @@ def mismatch_percent(i_up, i_down):
     return 100 * (i_up - i_down) / icp
 
 
+def in_sigmas(value, sigma):
+    """A reading in units of a predicted sigma."""
+    if not (sigma > 0 and math.isfinite(sigma)) or not math.isfinite(value):
+        raise MeasureError(f"a reading of {value:g} against a sigma of {sigma:g}")
+    return value / sigma
+
+
 def worst_mismatch_percent(i_up, i_down):
     """Largest |Iup - Idn| / Icp over a sweep, in percent."""
     values = mismatch_percent(i_up, i_down)

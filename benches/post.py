@@ -6,7 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import measure  # noqa: E402
+from model import spread  # noqa: E402
+from model.spice import ModelError  # noqa: E402
 
 # 625 MHz lock transients, read in windows of eight whole cycles
 PERIOD = 1.6e-9
@@ -130,7 +133,14 @@ def lock_charge(folder):
 
 def charge(folder):
     net, drift, ratio = lock_charge(folder)
-    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
+    figures = {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
+
+    # a mismatch sample's reading against the model's sigma
+    run_deck = os.path.join(folder, "run.sp")
+    if spread.draws_mismatch(run_deck):
+        sigma, _ = spread.predicted_charge_sigma(run_deck, supply(), os.path.join(folder, "cells.spice"))
+        figures["signed_sigmas"] = measure.in_sigmas(net, sigma)
+    return figures
 
 
 def supply():
@@ -171,7 +181,11 @@ def mc(folder):
         raise measure.MeasureError("the sweep has no point at mid-rail")
     if up[middle] <= 0 or down[middle] >= 0:
         raise measure.MeasureError("a cell current flows the wrong way")
-    return {"mismatch_pct": float(measure.mismatch_percent(up[middle], down[middle]))}
+    value = float(measure.mismatch_percent(up[middle], down[middle]))
+
+    # the reading against the model's sigma
+    sigma = 100 * spread.predicted_mismatch_sigma(os.path.join(folder, "run.sp"), supply())
+    return {"mismatch_pct": value, "mismatch_sigmas": measure.in_sigmas(value, sigma)}
 
 
 def loop_curve(folder, loop):
@@ -304,7 +318,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = BENCHES[argv[1]](folder)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, ModelError) as error:
         print(f"post.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

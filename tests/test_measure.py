@@ -361,16 +361,28 @@ def test_match_figure_rejects_wrong_direction(tmp_path):
         post.match(str(tmp_path))
 
 
-def test_mc_figure_takes_mid_rail(tmp_path):
+def test_mc_figure_takes_mid_rail(tmp_path, monkeypatch):
     vout = np.linspace(0.42, 0.78, 13)
     up = np.full(13, 100e-6)
     up[6] = 103e-6
     down = np.full(13, -100e-6)
     write_table(tmp_path, "match_up.txt", ["v-sweep", "i(vhold)"], np.column_stack([vout, up]))
     write_table(tmp_path, "match_down.txt", ["v-sweep", "i(vhold)"], np.column_stack([vout, down]))
+    run_deck(tmp_path, "mos_tt_mismatch")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post.spread, "predicted_mismatch_sigma", lambda deck, vdd: 0.02)
     figures = post.mc(str(tmp_path))
     print("mc figures", figures)
     assert figures["mismatch_pct"] == pytest.approx(300 / 101.5, rel=1e-9)
+    assert figures["mismatch_sigmas"] == pytest.approx(300 / 101.5 / 2, rel=1e-9)
+
+
+def test_reading_in_sigmas_keeps_its_sign_and_refuses_a_bad_sigma():
+    assert measure.in_sigmas(-3.0, 1.5) == pytest.approx(-2.0)
+    assert measure.in_sigmas(3.0, 1.5) == pytest.approx(2.0)
+    for sigma in (0.0, -1.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.in_sigmas(1.0, sigma)
 
 
 def test_test_pin_error_worst_in_both_orders():
@@ -657,9 +669,18 @@ def test_stability_figures_from_injection_tables(tmp_path):
     assert figures["pm_dump_deg"] < figures["pm_replica_deg"]
 
 
+def run_deck(folder, section="mos_tt"):
+    """The lines of a run's deck that name its corner, plain or with mismatch."""
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(f"* run\n.lib /kit/models/cornerMOSlv.lib {section}\n.temp 27\n")
+    return path
+
+
 def lock_table(folder, t, current, supply_current=0.0):
     write_table(folder, "lock.txt", ["time", "i(vlf)", "i(vdd)"],
                 np.column_stack([t, current, np.full_like(t, supply_current)]))
+    run_deck(folder)
 
 
 @pytest.mark.parametrize("current, signed_fc", [(-10e-6, -1.0), (20e-6, 2.0)])
@@ -713,6 +734,31 @@ def test_charge_tolerance_grows_with_the_reading(tmp_path):
     assert figures["signed_fc"] == pytest.approx(-20.1, abs=0.05)
     assert figures["net_fc"] == pytest.approx(20.1, abs=0.05)
     assert 0.1 < figures["drift_ratio"] < 1
+
+
+def test_charge_of_a_plain_run_has_no_reading_in_sigmas(tmp_path):
+    t, i = pulse_train(0.2e-9, 100e-12, -10e-6, cycles=20)
+    lock_table(tmp_path, t, i)
+    assert "signed_sigmas" not in post.charge(str(tmp_path))
+
+
+def test_charge_of_a_mismatch_sample_in_sigmas(tmp_path, monkeypatch):
+    t, i = pulse_train(0.2e-9, 100e-12, -10e-6, cycles=20)
+    lock_table(tmp_path, t, i)
+    run_deck(tmp_path, "mos_tt_mismatch")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post.spread, "predicted_charge_sigma", lambda deck, vdd, cells: (0.4e-15, {}))
+    figures = post.charge(str(tmp_path))
+    print("charge figures", figures)
+    assert figures["signed_sigmas"] == pytest.approx(-2.5, rel=2e-2)
+
+
+def test_charge_without_its_run_deck_fails(tmp_path):
+    t, i = pulse_train(0.2e-9, 100e-12, -10e-6, cycles=20)
+    lock_table(tmp_path, t, i)
+    os.remove(os.path.join(tmp_path, "run.sp"))
+    with pytest.raises(post.ModelError):
+        post.charge(str(tmp_path))
 
 
 def test_charge_figure_without_a_table_fails(tmp_path):
