@@ -116,7 +116,8 @@ def run(corner):
     phase = np.arange(blocks.SHAPE_BINS) / blocks.SHAPE_BINS / loop.UPDATE_RATE
     shapes = np.array([smooth(switching_points, column, voltages) for column in drive["shape"].T]).T
     edge = smooth(switching_points, drive["edge"], voltages)
-    spurs = np.array([loop.spur_dbc(loop.lock_ripple(phase, shapes[k], net[k], edge[k]))
+    impedance = blocks.loop_filter(corner)
+    spurs = np.array([loop.spur_dbc(loop.lock_ripple(phase, shapes[k], net[k], edge[k]), impedance=impedance)
                       for k in range(len(voltages))])
 
     rows = {
@@ -143,6 +144,7 @@ def run(corner):
         "buffer_offset_mv": float(np.max(np.abs(amps["buffer_offset"]))) * 1e3,
         "buffer_offset_lock_mv": float(np.max(np.abs(drive["dump_offset"]))) * 1e3,
         "steer_ff": float(np.mean(steer)) * 1e15,
+        "filter_ohm": abs(impedance),
         "on_time_difference_ps": float(np.max(np.abs(drive["t_up"] - drive["t_down"]))) * 1e12,
     }
     for name, value in figures.items():

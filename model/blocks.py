@@ -282,6 +282,16 @@ def drive(corner, points, vbn):
     return result
 
 
+def loop_filter(corner):
+    """Impedance of the kit's loop filter at the update rate and the corner."""
+    progress("loop filter")
+    (path,) = corner.run("filter", "filter", {}, ["filter.txt"])
+    impedance = measure.complex_column(measure.read_table(path), "v(cpout)")[0]
+    if not abs(impedance) > 0:
+        raise ModelError("the loop filter has no impedance")
+    return complex(impedance)
+
+
 # noise
 
 def noise(corner, vout, vbn, gates):

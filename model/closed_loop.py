@@ -1,9 +1,12 @@
 """Figures of the macro locked in a 625 MHz loop"""
 
+import glob
 import json
 import math
 import os
+import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -139,3 +142,134 @@ if __name__ == "__main__":
     except (ModelError, measure.MeasureError, OSError) as error:
         print(f"closed loop: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# record of every corner
+
+CONFIGURATION = "signoff/chargepump.toml"
+CORNERS = ("typical", "slow", "fast")
+
+# phase windows shown from the settling run, every this many windows
+COURSE_EVERY = 3
+
+
+def start(corner, out):
+    folder = os.path.join(out, corner)
+    command = ["signoff", "sim", CONFIGURATION, "closed_loop", "--corner", corner, "-j", "1", "--out", folder]
+    print(f"closed loop: {' '.join(command)}", flush=True)
+    log = open(os.path.join(out, f"{corner}.log"), "w")
+    return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log, folder
+
+
+def finish(process, log, started):
+    """Exit status, CPU minutes and wall minutes of one corner's run."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.close()
+    return process.returncode, (usage.ru_utime + usage.ru_stime) / 60, (time.time() - started) / 60
+
+
+def read_corner(folder, corner, status):
+    runs = glob.glob(os.path.join(folder, "spec", "closed_loop", f"{corner}*", "closed_loop.json"))
+    if status != 0 or len(runs) != 1:
+        raise ModelError(f"the closed-loop run at {corner} failed (exit {status}), see {folder}")
+    with open(runs[0]) as handle:
+        return json.load(handle)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ModelError(f"cannot read the commit: {error}") from error
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def write_record(path, results, revision):
+    """The record of every corner, failures included."""
+    lines = [
+        "Closed-loop record",
+        "==================",
+        "",
+        "This file is written by ``make closed-loop``. Do not edit it by hand.",
+        "",
+        "The macro is locked in a 625 MHz loop by ``benches/closed_loop.sp``, with",
+        "``cp_core`` from its extracted layout (capacitance only) and the other blocks",
+        "from their schematics. The reference, a VCO of 1 GHz/V modelled by its phase",
+        "and a phase-frequency detector with 200 ps of reset overlap drive ``up`` and",
+        "``dn`` with 30 ps edges through 100 ohm. The loop filter is 2 pF at ``cpout``",
+        "and 2 kohm in series with 20 pF, from the kit's ``rppd`` and ``cap_cmim``. The",
+        "run starts with the filter at mid-rail, where the VCO gives 625 MHz, settles",
+        "for 200 cycles at a 10 ps largest step and is then read over 32 cycles at",
+        "3 ps from its settled state.",
+        "",
+        f"Generated on commit {revision}.",
+        "",
+        "Results",
+        "-------",
+        "",
+        "The static phase offset is the VCO's mean lag behind the reference over the",
+        "last window of eight cycles (UP leading positive), and the drift is its",
+        "change from the window before. The spur is the sideband that the 625 MHz",
+        "tone of ``cpout`` in the last window puts on the VCO.",
+        "",
+    ]
+    rows = []
+    for corner, result, cpu, wall in results:
+        if isinstance(result, str):
+            rows.append([corner, "failed", "", "", "", "", f"{cpu:.1f}", f"{wall:.1f}"])
+            continue
+        rows.append([corner, f"{result['offset_ps']:.2f}", f"{result['drift_ps']:.3f}", f"{result['spur_dbc']:.1f}",
+                     f"{result['ripple_uv']:.0f}", f"{result['filter_charge_fc']:.4f}", f"{cpu:.1f}", f"{wall:.1f}"])
+    lines += table(["Corner", "Phase offset (ps)", "Drift (ps)", "Spur (dBc)", "Tone on cpout (uV)",
+                    "Filter charge a cycle (fC)", "CPU (min)", "Wall (min)"], rows)
+    failures = [(corner, result) for corner, result, _, _ in results if isinstance(result, str)]
+    if failures:
+        lines += ["", "Failures", "--------", ""]
+        lines += [f"- {corner}: {text}" for corner, text in failures]
+    lines += ["", "Settling", "--------", "",
+              "The VCO's mean lag in windows of eight cycles through the settling run, and",
+              "in the four windows of the fine run, in ps:", ""]
+    settled = [(corner, result) for corner, result, _, _ in results if not isinstance(result, str)]
+    if settled:
+        ends = settled[0][1]["settle_window_end_ns"]
+        picks = list(range(0, len(ends), COURSE_EVERY))
+        rows = [[f"{ends[k]:.1f} ns (settling)"] + [f"{result['settle_lag_ps'][k]:.3f}" for _, result in settled]
+                for k in picks]
+        rows += [[f"fine, window {k + 1} of 4"] + [f"{result['read_lag_ps'][k]:.3f}" for _, result in settled]
+                 for k in range(len(settled[0][1]["read_lag_ps"]))]
+        lines += table(["Window end"] + [corner for corner, _ in settled], rows)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def record(out, path):
+    os.makedirs(out, exist_ok=True)
+    revision = commit()
+    started = time.time()
+    runs = [(corner, *start(corner, out)) for corner in CORNERS]
+    results = []
+    for corner, process, log, folder in runs:
+        status, cpu, wall = finish(process, log, started)
+        try:
+            result = read_corner(folder, corner, status)
+            print(f"closed loop: {corner} offset {result['offset_ps']:.2f} ps, spur {result['spur_dbc']:.1f} dBc, "
+                  f"{cpu:.1f} CPU-min", flush=True)
+        except (ModelError, OSError, ValueError) as error:
+            result = str(error)
+            print(f"closed loop: {error}", flush=True)
+        results.append((corner, result, cpu, wall))
+    write_record(path, results, revision)
+    print(f"closed loop: record written to {path}")
+    return all(not isinstance(result, str) for _, result, _, _ in results)

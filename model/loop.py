@@ -74,6 +74,12 @@ def voltage_spur_dbc(voltage, frequency=UPDATE_RATE, vco_gain=VCO_GAIN):
     return 20 * math.log10(deviation / 2)
 
 
-def spur_dbc(ripple, frequency=UPDATE_RATE, vco_gain=VCO_GAIN):
-    """Sideband of the VCO from a current tone of amplitude ripple into the loop filter."""
-    return voltage_spur_dbc(ripple * abs(filter_impedance(frequency)), frequency, vco_gain)
+def spur_dbc(ripple, frequency=UPDATE_RATE, vco_gain=VCO_GAIN, impedance=None):
+    """Sideband of the VCO from a current tone of amplitude ripple into the loop filter.
+
+    The filter's impedance at the tone is the nominal one unless a simulated
+    one is given.
+    """
+    if impedance is None:
+        impedance = filter_impedance(frequency)
+    return voltage_spur_dbc(ripple * abs(impedance), frequency, vco_gain)

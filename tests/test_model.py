@@ -563,3 +563,32 @@ def test_predicted_mismatch_sigma_at_typical(tmp_path):
     print("predicted mismatch sigma:", sigma)
     # about 1.1%, the UP sources near 0.5% and the DN cells near 0.9%
     assert 0.009 < sigma < 0.013
+
+
+def test_loop_filter_reads_its_impedance(tmp_path):
+    path = tmp_path / "filter.txt"
+    path.write_text("frequency v(cpout) v(cpout)\n6.25e8 3.0 -120.0\n")
+    assert blocks.loop_filter(TableCorner([str(path)])) == pytest.approx(3.0 - 120.0j)
+    path.write_text("frequency v(cpout) v(cpout)\n6.25e8 0 0\n")
+    with pytest.raises(ModelError):
+        blocks.loop_filter(TableCorner([str(path)]))
+
+
+def test_spur_follows_the_given_impedance():
+    nominal = loop.spur_dbc(1e-6)
+    doubled = loop.spur_dbc(1e-6, impedance=2 * loop.filter_impedance(loop.UPDATE_RATE))
+    assert doubled - nominal == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_record_lists_a_failed_corner(tmp_path):
+    settle, lock = lock_tables(2.0, 1e-4)
+    values, course = closed_loop.figures(settle, lock, 1.2, 0.6)
+    path = tmp_path / "record.rst"
+    closed_loop.write_record(str(path), [("typical", dict(values, **course), 9.5, 10.0),
+                                         ("slow", "the closed-loop run at slow failed (exit 1)", 0.2, 0.3)], "abc1234")
+    text = path.read_text()
+    print(text)
+    assert "abc1234" in text
+    assert "     - failed" in text
+    assert "- slow: the closed-loop run at slow failed" in text
+    assert "     - 2.00" in text
