@@ -42,6 +42,17 @@ rsel sel_s test_sel 100
 vpre pre_s 0 0
 rpre pre_s pre 100
 
+* trim code through 100 ohm
+.param trim_code=8
+vtrim3 trim3_s 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+rtrim3 trim3_s trim3 100
+vtrim2 trim2_s 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+rtrim2 trim2_s trim2 100
+vtrim1 trim1_s 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+rtrim1 trim1_s trim1 100
+vtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+rtrim0 trim0_s trim0 100
+
 * VCO phase, as its lag behind the reference in ps
 * d(lag)/dt = -kvco (v(cpout) - vctrl0) / fref, integrated on 1 pF. The 1 Tohm
 * only gives the node a DC path, and its time constant is 1 s.
@@ -65,7 +76,7 @@ bdn dn_s 0 v={vdd}*ramp(v(vco_ps)/{edge_ps})*(1 - ramp((min(v(ref_ps), v(vco_ps)
 rdn dn_s dn 100
 
 * macro, its output current measured
-xdut vdd 0 iref up dn up_en dn_en up_frc dn_frc test_sel pre pump atest cp_top
+xdut vdd 0 iref up dn up_en dn_en up_frc dn_frc test_sel pre trim3 trim2 trim1 trim0 pump atest cp_top
 vpump pump cpout 0
 
 * loop filter, 2 pF at cpout and 2 kohm in series with 20 pF
