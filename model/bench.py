@@ -19,6 +19,11 @@ MATCH_INTERVALS = 12
 AMPLIFIER_POINTS = 5
 SWITCHING_POINTS = 3
 
+# codes of the reference-current trim, 8 the nominal one
+TRIM_CODES = range(16)
+# outputs about mid-rail at which the cells run at each code, the middle one read
+TRIM_SPAN = np.array([-0.05, 0.0, 0.05])
+
 
 def environment(name):
     value = os.environ.get(name, "")
@@ -89,10 +94,12 @@ def run(corner):
     drive = blocks.drive(corner, switching_points, vbn_at(switching_points))
     i_up_points = np.interp(switching_points, voltages, cells["i_up"])
     i_down_points = np.interp(switching_points, voltages, cells["i_down"])
-    residual_points = charge.switching_residual(drive["block_charge"], i_up_points, i_down_points,
-                                                drive["t_up"], drive["t_down"], drive["dump_offset"] * steer)
-    t_up = smooth(switching_points, drive["t_up"], voltages)
-    t_down = smooth(switching_points, drive["t_down"], voltages)
+    block_charge, t_up_points, t_down_points = charge.zero_phase(drive["lock_charge"], drive["lead"], i_up_points,
+                                                                 i_down_points, drive["t_up"], drive["t_down"])
+    residual_points = charge.switching_residual(block_charge, i_up_points, i_down_points,
+                                                t_up_points, t_down_points, drive["dump_offset"] * steer)
+    t_up = smooth(switching_points, t_up_points, voltages)
+    t_down = smooth(switching_points, t_down_points, voltages)
     residual = smooth(switching_points, residual_points, voltages)
     steer_capacitance = smooth(switching_points, steer, voltages)
     buffer_offset = smooth(switching_points, drive["dump_offset"], voltages)
@@ -111,14 +118,27 @@ def run(corner):
 
     # loop
     offset_time = loop.phase_offset(net, icp)
-    # The output current's shape is carried across the range phase by phase,
-    # and the loop's correction of the net charge at each output is added to it.
+    # The output current's shape in lock is carried across the range phase by
+    # phase, with the charge that the bench's lead left, which the loop cancels.
     phase = np.arange(blocks.SHAPE_BINS) / blocks.SHAPE_BINS / loop.UPDATE_RATE
     shapes = np.array([smooth(switching_points, column, voltages) for column in drive["shape"].T]).T
     edge = smooth(switching_points, drive["edge"], voltages)
+    left = smooth(switching_points, drive["lock_charge"], voltages)
     impedance = blocks.loop_filter(corner)
-    spurs = np.array([loop.spur_dbc(loop.lock_ripple(phase, shapes[k], net[k], edge[k]), impedance=impedance)
+    spurs = np.array([loop.spur_dbc(loop.lock_ripple(phase, shapes[k], left[k], edge[k]), impedance=impedance)
                       for k in range(len(voltages))])
+
+    # cell current and mismatch at mid-rail at every trim code
+    trim = {}
+    for code in TRIM_CODES:
+        coded = blocks.cells(corner, middle + TRIM_SPAN, trim_code=code,
+                             vbn_near=float(np.interp(middle, voltages, cells["vbn"])))
+        rep_code = mismatch.input_error(np.interp(middle, amplifier_points, amps["offset"]), coded["vbn"][1], middle,
+                                        np.interp(middle, amplifier_points, amps["gain"]))
+        fraction = mismatch.mismatch(coded["error_up"][1], coded["error_down"][1], coded["g_up"][1],
+                                     coded["g_down"][1], rep_code, coded["unit"][1])
+        trim[f"trim{code:02d}_current_ua"] = float((coded["i_up"][1] + coded["i_down"][1]) / 2) * 1e6
+        trim[f"trim{code:02d}_mismatch_pct"] = 100 * float(fraction)
 
     rows = {
         "vout_v": voltages, "transistor_pct": transistor_pct, "model_pct": model_pct,
@@ -135,6 +155,8 @@ def run(corner):
         "net_charge_fc": float(np.max(np.abs(net))) * 1e15,
         "phase_offset_ps": float(np.max(np.abs(offset_time))) * 1e12,
         "spur_dbc": float(np.max(spurs)),
+        "phase_offset_mid_ps": float(np.interp(vdd / 2, voltages, offset_time)) * 1e12,
+        "spur_mid_dbc": float(np.interp(vdd / 2, voltages, spurs)),
         "leak_na": abs(leakage.worst(leak)) * 1e9,
         "noise_pa_rthz": noise.total(powers) * 1e12,
         "noise_cells_pa_rthz": noise.density(powers["cells"]) * 1e12,
@@ -145,8 +167,9 @@ def run(corner):
         "buffer_offset_lock_mv": float(np.max(np.abs(drive["dump_offset"]))) * 1e3,
         "steer_ff": float(np.mean(steer)) * 1e15,
         "filter_ohm": abs(impedance),
-        "on_time_difference_ps": float(np.max(np.abs(drive["t_up"] - drive["t_down"]))) * 1e12,
+        "on_time_difference_ps": float(np.max(np.abs(t_up_points - t_down_points))) * 1e12,
     }
+    figures.update(trim)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"figure {name} is {value}")

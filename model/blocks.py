@@ -18,6 +18,7 @@ RANGE_MARGIN = 0.42
 # replica DN trim gate, searched across most of the supply
 VBN_MARGIN = 0.1
 VBN_STEP = 0.02
+VBN_WINDOW = 0.16
 
 # replica amplifier input, a coarse search and then a fine one about the crossings
 # The coarse search spans 100 mV either way, so that an amplifier with a large
@@ -59,9 +60,11 @@ class Corner:
         self.folder = folder
         self.init = spice.spiceinit(header)
 
-    def run(self, name, deck, params, outputs, extra=""):
-        text = spice.compose(spice.template(deck), self.header, self.netlist,
-                             dict(vdd=self.vdd, **params), extra)
+    def run(self, name, deck, params, outputs, extra="", trim_code=None):
+        text = spice.template(deck)
+        if trim_code is not None:
+            text = spice.with_trim_code(text, trim_code)
+        text = spice.compose(text, self.header, self.netlist, dict(vdd=self.vdd, **params), extra)
         return spice.run(self.folder, name, text, self.init, outputs)
 
 
@@ -114,18 +117,26 @@ def crossing(x, y, level):
 
 # cells against the replica
 
-def cells(corner, voltages):
-    """Main and replica currents about the replica's balance, UP run and DN run."""
+def cells(corner, voltages, trim_code=None, vbn_near=None):
+    """Main and replica currents about the replica's balance, UP run and DN run.
+
+    The trim gate is searched across most of the supply, or only within
+    VBN_WINDOW of vbn_near where the balance is known to lie.
+    """
     vdd = corner.vdd
-    vbn = np.arange(VBN_MARGIN, vdd - VBN_MARGIN + VBN_STEP / 2, VBN_STEP)
+    if vbn_near is None:
+        vbn = np.arange(VBN_MARGIN, vdd - VBN_MARGIN + VBN_STEP / 2, VBN_STEP)
+    else:
+        vbn = vbn_near + np.arange(-VBN_WINDOW, VBN_WINDOW + VBN_STEP / 2, VBN_STEP)
     low, high, step = sweep(voltages)
     vbn_low, vbn_high, vbn_step = sweep(vbn)
-    progress(f"cells against replica, {len(voltages)} outputs by {len(vbn)} trim gates")
+    code = "" if trim_code is None else f", trim code {trim_code}"
+    progress(f"cells against replica, {len(voltages)} outputs by {len(vbn)} trim gates{code}")
     gates_path, up_path, down_path = corner.run(
-        "cells", "core",
+        "cells" if trim_code is None else f"cells_code{trim_code}", "core",
         dict(vout=voltages[len(voltages) // 2], vbn=vbn[len(vbn) // 3], vout_low=low, vout_high=high,
              vout_step=step, vbn_low=vbn_low, vbn_high=vbn_high, vbn_step=vbn_step),
-        ["core_gates.txt", "core_up.txt", "core_down.txt"])
+        ["core_gates.txt", "core_up.txt", "core_down.txt"], trim_code=trim_code)
     gates = measure.read_table(gates_path)
     gate_values = {name: float(measure.column(gates, f"v({name})")[0]) for name in ("vbp", "vcp", "vcn", "vbn0")}
 
@@ -250,33 +261,55 @@ def steering(corner, points, vbn):
     return np.array(values)
 
 
+def read_lead(path):
+    """The lead of one pulse, in s, that the driver bench applied (UP leading positive)."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+        return float(fields[-1])
+    except (OSError, ValueError, IndexError) as error:
+        raise ModelError(f"{path} gives no lead: {error}") from error
+
+
 def drive(corner, points, vbn):
-    """On-times of both switch pairs, the charge a cycle into a held output and the dump buffer's offset."""
-    result = {name: np.zeros(len(points)) for name in ("t_up", "t_down", "block_charge", "dump_offset", "edge")}
+    """The drivers pulsing the cells in lock into a held output.
+
+    The bench leads one pulse by the net charge of its coarse run over
+    100 uA, as a locked loop does. This gives the on-times of both switch
+    pairs, the charge a cycle that is left, the lead, the dump buffer's
+    offset, the output current over a cycle and the time of the leading
+    switch edge.
+    """
+    names = ("t_up", "t_down", "lock_charge", "lead", "dump_offset", "edge")
+    result = {name: np.zeros(len(points)) for name in names}
     result["shape"] = np.zeros((len(points), SHAPE_BINS))
     for k, vout in enumerate(points):
         progress(f"drivers pulsing the cells at {vout:.3f} V")
-        (path,) = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]), ["drive.txt"])
+        path, lead_path = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]),
+                                     ["drive.txt", "drive_lead.txt"])
+        lead = read_lead(lead_path)
         data = measure.read_table(path)
         t = measure.column(data, "time")
         up = measure.column(data, "v(sw_up)") - measure.column(data, "v(sw_upb)")
         down = measure.column(data, "v(sw_dn)") - measure.column(data, "v(sw_dnb)")
         window = t[-1] - CYCLES * PERIOD
+        result["lead"][k] = lead
         result["t_up"][k] = charge.on_time(t, up, window - PERIOD, CYCLES)
         result["t_down"][k] = charge.on_time(t, down, window - PERIOD, CYCLES)
         try:
             earlier, later = measure.window_charges(t, measure.column(data, "i(vout)"), PERIOD, CYCLES)
             tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
-            result["block_charge"][k] = measure.require_settled(earlier, later, tolerance,
-                                                                f"the held output's charge at {vout:.3f} V")
+            result["lock_charge"][k] = measure.require_settled(earlier, later, tolerance,
+                                                               f"the held output's charge at {vout:.3f} V")
             # The buffer cannot follow the steps on dump, so its offset in lock is a cycle's mean.
             result["dump_offset"][k] = measure.average(
                 t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"), window, t[-1])
 
-            # output current over a cycle of the last window, and its leading switch edges
+            # output current over a cycle of the last window, and its leading switch edge
             phase, result["shape"][k] = charge.folded_shape(t, measure.column(data, "i(vout)"), window, PERIOD,
                                                             CYCLES, SHAPE_BINS)
-            result["edge"][k] = (charge.rise_time(t, up, window) + charge.rise_time(t, down, window)) / 2 - window
+            rises = (charge.rise_time(t, up, window), charge.rise_time(t, down, window))
+            result["edge"][k] = min(rises) - window
         except measure.MeasureError as error:
             raise ModelError(f"driver bench at {vout:.3f} V: {error}") from error
     return result

@@ -42,6 +42,16 @@ def bare_top(path=os.path.join(ROOT, "circuits", "cp_top.spice")):
     return text
 
 
+def with_trim_code(text, code):
+    """A deck's text with its trim code set, in place of the code it drives by default."""
+    if not 0 <= code <= 15 or int(code) != code:
+        raise ModelError(f"trim code {code} is not one of 0 to 15")
+    text, found = re.subn(r"^\.param trim_code=\d+\s*$", f".param trim_code={int(code)}", text, flags=re.MULTILINE)
+    if found != 1:
+        raise ModelError("the deck does not set its trim code once")
+    return text
+
+
 def compose(text, header, netlist, params=None, extra=""):
     """A deck with the corner's header and cells after its title line."""
     title, _, body = text.partition("\n")

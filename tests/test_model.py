@@ -102,7 +102,7 @@ class TableCorner:
     def __init__(self, paths):
         self.paths = paths
 
-    def run(self, name, deck, params, outputs):
+    def run(self, name, deck, params, outputs, trim_code=None):
         return self.paths
 
 
@@ -181,14 +181,18 @@ def write_drive_table(folder, charge_of_time, up_width=210e-12, down_width=200e-
         handle.write("time i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)\n")
         for row in zip(t, current, np.full_like(t, 0.601), np.full_like(t, 0.6), up, -up * 0, down, -down * 0):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return [path]
+    lead = os.path.join(folder, "drive_lead.txt")
+    with open(lead, "w") as handle:
+        handle.write("-1.5e-11\n")
+    return [path, lead]
 
 
 def test_drive_reads_the_settled_end(tmp_path):
     paths = write_drive_table(str(tmp_path), lambda t: -1.5e-15 + 0.5e-15 * np.exp(-t / 5e-9))
     result = blocks.drive(TableCorner(paths), [0.6], [0.35])
     print("driver figures:", result)
-    assert result["block_charge"][0] == pytest.approx(-1.5e-15, abs=0.01e-15)
+    assert result["lock_charge"][0] == pytest.approx(-1.5e-15, abs=0.01e-15)
+    assert result["lead"][0] == pytest.approx(-15e-12)
     assert result["t_up"][0] == pytest.approx(210e-12, abs=1.5e-12)
     assert result["t_down"][0] == pytest.approx(200e-12, abs=1.5e-12)
     assert result["dump_offset"][0] == pytest.approx(1e-3, rel=1e-6)
@@ -232,6 +236,24 @@ def test_on_time_fails_without_pulses():
     t = np.arange(0, 8e-9, 1e-12)
     with pytest.raises(ModelError):
         charge.on_time(t, -np.ones_like(t), 2.8e-9, 3)
+
+
+@pytest.mark.parametrize("lead, charge_fc, t_up, t_down", [(10e-12, -1.0, 200e-12, 210e-12),
+                                                           (-10e-12, 1.0, 210e-12, 200e-12)])
+def test_zero_phase_takes_the_lead_back(lead, charge_fc, t_up, t_down):
+    # the leading pulse carried 100 uA for 10 ps more than at zero phase error
+    net, up, down = charge.zero_phase(0.0, lead, 100e-6, 100e-6, 210e-12, 210e-12)
+    print("zero phase:", net, up, down)
+    assert net == pytest.approx(charge_fc * 1e-15, rel=1e-9)
+    assert up == pytest.approx(t_up, rel=1e-9)
+    assert down == pytest.approx(t_down, rel=1e-9)
+
+
+def test_driver_lead_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "drive_lead.txt"
+    path.write_text("lead\n")
+    with pytest.raises(ModelError):
+        blocks.read_lead(str(path))
 
 
 def test_switching_residual_removes_the_static_charges():
@@ -348,6 +370,15 @@ def test_spur_is_zero_dbc_at_a_modulation_index_of_two():
 
 
 # simulations
+
+def test_trim_code_replaces_the_default_once():
+    text = "title\n.param trim_code=8\nvtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}\n"
+    assert ".param trim_code=13\n" in spice.with_trim_code(text, 13)
+    with pytest.raises(ModelError):
+        spice.with_trim_code(text, 16)
+    with pytest.raises(ModelError):
+        spice.with_trim_code("title\n", 3)
+
 
 def test_bare_top_drops_the_leaf_includes():
     text = spice.bare_top()

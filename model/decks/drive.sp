@@ -21,6 +21,7 @@ vup up_s 0 pulse(0 {vdd} 0.2n 30p 30p 170p 1.6n)
 rup up_s up 100
 vdn dn_s 0 pulse(0 {vdd} 0.2n 30p 30p 170p 1.6n)
 rdn dn_s dn 100
+.csparam pulse_level={vdd}
 
 * trim code through 100 ohm
 .param trim_code=8
@@ -69,14 +70,35 @@ option numdgt=9
 * The steps, lengths and trtol are those of the charge testbench, whose
 * comment holds their study. deck_file is set in .spiceinit by model/spice.py,
 * and the title line is a comment, so that the deck can include itself.
-save v(sw_up)
+save v(sw_up) i(vout)
 option trtol=1
 tran 10p 32n 0 10p
 wrnodev drive.ic
+
+* lead one pulse as a locked loop does
+* In lock the loop starts one pulse early by the net charge over the pump
+* current, and the charges of that pulse's edges move with it, so the fine run
+* is read with that lead. The coarse run's last eight cycles give it, with
+* 100 uA for the current, and the model corrects what charge is left.
+meas tran coarse_charge integ i(vout) from=19.2n to=32n
+let lead = -coarse_charge/8/100u
+let up_start = 0.2n
+let dn_start = 0.2n
+if lead > 0
+let up_start = 0.2n - lead
+else
+let dn_start = 0.2n + lead
+end
+let up_top = 370p - up_start
+let dn_top = 370p - dn_start
+echo $&lead > drive_lead.txt
+
 echo * drivers pulsing the cells from their settled state > drive_fine.sp
 echo .include drive.ic >> drive_fine.sp
 echo .include $deck_file >> drive_fine.sp
 source drive_fine.sp
+alter @vup[pulse] = [ 0 $&pulse_level $&up_start 30p 30p $&up_top 1.6n ]
+alter @vdn[pulse] = [ 0 $&pulse_level $&dn_start 30p 30p $&dn_top 1.6n ]
 save i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 option trtol=7
 tran 3p 25.8n 0 3p
