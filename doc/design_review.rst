@@ -257,6 +257,23 @@ with the extracted core and the other blocks as schematics.
      - The charge testbench holds the mean of ``cpout`` through 1 kohm to the
        filter's held node, as a locked loop does, and reads a settled window.
      - Row ``net_charge`` at every corner on the settled reading
+   * - 22
+     - A PLL closed around the macro (625 MHz, 1 GHz/V, the datasheet's loop
+       filter, core extracted) locked with a static phase offset of 6.9,
+       11.4 and 19.6 ps at slow, typical and fast, against the model's 8.3,
+       9.5 and 19.0 ps. Its reference spur was -71.6, -77.6 and -78.9 dBc
+       against the model's -80.0, -78.7 and -73.0 dBc. The model placed the
+       pump's charge as two lumps at the pulse edges, while the filter
+       current swings by several fC within 120 to 450 ps of the reference
+       edge.
+     - medium
+     - The model takes the output current's shape over a cycle from its
+       settled driver testbench, adds the charge with which the loop cancels
+       the net charge at the leading switch edge, and takes the spur from
+       the 625 MHz part of that current through the kit's loop filter at the
+       corner. A closed-loop testbench locks the macro at each corner.
+     - The closed-loop record (``make closed-loop``), compared with the
+       model in the datasheet
 
 Findings of the review of the settled-pump landing
 --------------------------------------------------
@@ -276,7 +293,7 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - Severity
      - Fix
      - Covered by
-   * - 22
+   * - 23
      - The pump testbench ran five transients in one ngspice process, three
        of them 72 cycles long at a 2 ps step. With three simulations sharing
        the machine, a point ran past signoff's 30-minute time-out, five rows
@@ -291,7 +308,7 @@ the output ramping in a filter without a DC path, not from the bias filters.
        the input-width fault reruns the row ``net_charge_between``, and CI
        on a clean clone took 29 minutes 40 seconds on 8 cores.
      - CI on a clean clone, with each configuration's time printed
-   * - 23
+   * - 24
      - The charge testbench stopped with an error when its last two windows
        differed by more than its tolerance, so the planted fault
        ``amp_input_width_halved`` gave no value at fast and the top of the
@@ -305,7 +322,7 @@ the output ramping in a filter without a DC path, not from the bias filters.
        of commit 4f24ac7).
      - Own rows ``pump_settled``, ``net_charge_settled`` and the other drift
        rows, the fault entry of ``amp_input_width_halved``
-   * - 24
+   * - 25
      - The start-up and recovery figures counted ``vbp``, ``vbn0`` and
        ``vbn`` only. The main DN trim gates ``vbnf`` settled 4.5 to 5.5 us
        after the supply ramp and 2.8 to 3.5 us after a rail hold, against
@@ -317,7 +334,7 @@ the output ramping in a filter without a DC path, not from the bias filters.
        speeds the filter while ``pre`` is high, and the replica zero is
        20 kohm with 7 pF.
      - Rows ``startup`` and ``recovery`` at every corner
-   * - 25
+   * - 26
      - At slow the five-stage skewed drivers take 80 to 100 ps an edge, so a
        longer pulse is stretched more. The settled gain near lock is 7.8%
        above the cell current at slow, 111.5 uA with 10 ps phase errors and
@@ -332,7 +349,7 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - Own rows ``pump_gain_error``, ``pump_fine_phase``,
        ``pump_short_overlap``, ``net_charge_random``, stretch row
        ``pump_narrow``
-   * - 26
+   * - 27
      - A PLL closed around the macro locks with about -1.1 fC a cycle at every
        corner, which uses more than half of the 2 fC limit before mismatch.
      - low
@@ -347,13 +364,13 @@ the output ramping in a filter without a DC path, not from the bias filters.
        Which devices inside the buffer set that offset at fast was not
        separated.
      - Row ``net_charge``
-   * - 27
+   * - 28
      - The design failures note held a left-over merge marker and a repeated
        sentence fragment.
      - low
      - The two sections are merged.
      - Reading of the note
-   * - 28
+   * - 29
      - The dump node's mean sits 4.07 mV above ``cpout`` at fast, and at
        0.218 fC per mV that hides +0.89 fC of the net charge. The switching
        term alone is -2.08 fC at fast, so a change that removes the buffer's
@@ -364,18 +381,18 @@ the output ramping in a filter without a DC path, not from the bias filters.
        the new drivers is near +0.3 to +0.4 fC there. A smaller buffer
        offset would now lower the net charge at fast, not raise it.
      - Row ``net_charge`` at fast
-   * - 29
+   * - 30
      - With its four switch gates driven by ideal complementary sources with
        10 ps edges, the core meets the pump rows (gain +0.9 to +2.2% above
        the cell current, 96.4 to 103.3 uA with 10 ps phase errors), so the
        drivers, not the core, set those rows.
      - high
-     - Sets the target of the driver attempts in finding 25: switch-gate
+     - Sets the target of the driver attempts in finding 26: switch-gate
        edges near 10 ps at slow, complementary outputs that cross at a set
        level.
      - Own rows ``pump_gain_error``, ``pump_fine_phase``,
        ``pump_short_overlap``
-   * - 30
+   * - 31
      - A supply step of 120 mV in 20 ns moves the dump node's mean by 22 mV
        while ``cpout`` moves by 2 mV, and the net charge per cycle goes from
        -1.14 to -5.3 fC at fast for more than 40 ns.
