@@ -17,7 +17,7 @@ Charge pump in a locked 625 MHz loop
 .csparam lag0_ps={lag0_ps}
 .param settle_cycles=200
 .param read_cycles=32
-.param fine_step_ps=3
+.param fine_step_ps=1.5
 .csparam settle_cycles={settle_cycles}
 .csparam read_cycles={read_cycles}
 .csparam period={period}
@@ -108,6 +108,8 @@ echo .include run.sp >> start.sp
 source start.sp
 
 * settle coarsely, recording the phase
+* trtol=1 as in the charge testbench, whose settling runs drifted to another
+* charge with the default of 7.
 let settle_stop = settle_cycles*period
 save v(lag) v(cpout)
 option trtol=1
@@ -117,6 +119,18 @@ wrnodev lock.ic
 remcirc
 
 * read finely from the settled state
+* The fine run is read at 1.5 ps. With the same settled state (200 cycles at
+* 10 ps, commit beade5f on the circuits of commit 3e67d3d, core extracted),
+* the last window of eight cycles read:
+*   step    fast offset    fast spur     slow offset    slow spur
+*   3 ps    -13.010 ps     -89.69 dBc    2.469 ps       -77.74 dBc
+*   2 ps    -12.970 ps     -89.82 dBc    2.348 ps       -77.76 dBc
+*   1.5 ps  -12.934 ps     -89.86 dBc    2.328 ps       -77.77 dBc
+*   1 ps    -12.904 ps     -89.89 dBc    2.320 ps       -77.77 dBc
+* so 1.5 ps reads within 0.03 ps and 0.03 dB of 1 ps. In the settling runs
+* the VCO's lag moved by less than 0.01 ps a window over the last 100 cycles
+* at typical and fast and wandered by 0.007 ps at slow, and in every fine run
+* the last two windows differ by less than 0.01 ps.
 echo * loop in lock from its settled state > lock.sp
 echo .include lock.ic >> lock.sp
 echo .include run.sp >> lock.sp
