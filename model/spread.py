@@ -380,7 +380,7 @@ def common_capacitances(run_deck, vdd, cells):
     with open(os.path.join(ROOT, "model", "decks", "common.sp")) as handle:
         deck = handle.read()
     title, _, body = deck.partition("\n")
-    body = f".include {cells}\n.param vdd={vdd}\n" + body
+    body = f".include {os.path.abspath(cells)}\n.param vdd={vdd}\n" + body
     tables = simulate(run_deck, body, ["common_both.txt", "common_up.txt", "common_down.txt"])
     try:
         both, up, down = (-measure.complex_column(table, "i(vdump)")[0] for table in tables)
