@@ -1191,3 +1191,68 @@ between -0.35 and +1.31 fC over the corners and the output range, and the
 +1.60 fC. The supply power at typical is 0.773 mW. These drivers and switches
 were adopted. With a 100 ps overlap the gain is still 140.7 uA at slow, so the
 stretch row ``pump_narrow`` stays missed.
+
+Model spur and offset against the closed loop
+---------------------------------------------
+
+The design review locked the macro in a 625 MHz loop and found the model's
+static phase offset up to 1.9 ps and its reference spur up to 8.4 dB away from
+the loop's. The testbench ``closed_loop`` now locks the macro at every corner
+(``make closed-loop``, core extracted), and the model must come within 1 ps
+and 2 dB of it at mid-rail, where the loop locks. The loop figures below come
+from that testbench with the deck of commit beade5f on the circuits of commit
+3e67d3d (settled for 200 cycles, read at 3 ps), and the model figures from
+``signoff sim signoff/chargepump.toml model`` at each corner (core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Closed loop
+     - First attempt
+     - Second attempt
+     - Third attempt
+   * - typical
+     - -1.71 ps, -82.5 dBc
+     - -2.26 ps, -96.5 dBc
+     - -2.15 ps, -81.9 dBc
+     - -2.18 ps, -81.4 dBc
+   * - slow
+     - 2.47 ps, -77.7 dBc
+     - 2.22 ps, -91.8 dBc
+     - 2.39 ps, -76.5 dBc
+     - 2.35 ps, -76.7 dBc
+   * - fast
+     - -13.01 ps, -89.7 dBc
+     - -13.82 ps, -85.1 dBc
+     - -13.39 ps, -99.7 dBc
+     - -13.87 ps, -89.8 dBc
+
+The first attempt is the model of commit 3e67d3d, which places the pump's
+charge as two lumps, one at each pulse edge, through the nominal filter. Its
+offsets already lie within 0.8 ps, because its net charge comes from a settled
+driver run, but its spurs are 14 dB low at typical and slow and 4.6 dB high at
+fast. The filter current swings by several fC around the switch edges, and
+two lumps cannot place that.
+
+The second attempt (commit e28d48e) takes the output current over one cycle of
+the settled driver run, adds the charge with which the loop cancels the net
+charge as a lump at the leading switch edge, and passes the 625 MHz part of
+that current through the kit's loop filter at the corner. The filter's
+impedance differs from the nominal one by +0.2 dB at typical, -0.6 dB at slow
+and +1.1 dB at fast, which alone explains the loop's own difference between
+its ``cpout`` tone and its filter current. Typical and slow then lie within
+1.3 dB, but at fast the block's own tone (0.91 uA) and the lump (0.89 uA)
+nearly cancel and leave 0.03 uA, where the loop leaves 0.14 uA. In the loop
+the leading pulse starts 13 ps early, and the charges of that pulse's edges,
+several fC, move with it, which a lump does not do.
+
+The third attempt (commit 4b52515) reads the driver testbench as a locked loop
+runs it: the coarse settling run's net charge over 100 uA gives the lead, the
+fine run starts one pulse early by that lead, and the model takes the current
+over a cycle from that run, with only the charge left over as a lump. The
+offset is the lead less the charge left over the cell current. Every corner
+now lies within 0.9 ps and 1.1 dB of the loop. The offset at fast keeps the
+least margin, 0.86 ps. The driver testbench holds ``vbn`` and ``cpout``,
+where the loop lets the replica loop and the filter move them, and which of
+the two sets that difference was not separated.

@@ -63,9 +63,9 @@ def write(out, results):
         values = " | ".join(f"{figures[key]:.4g}" for _, figures, _ in results)
         lines.append(f"| {words} | {unit} | {values} |")
     lines.append("")
-    lines.append(f"Phase offset and spur assume a loop filter of {loop.FILTER_C2 * 1e12:g} pF at cpout and "
-                 f"{loop.FILTER_R / 1e3:g} kohm in series with {loop.FILTER_C1 * 1e12:g} pF, a VCO gain of "
-                 f"{loop.VCO_GAIN / 1e9:g} GHz/V and updates at {loop.UPDATE_RATE / 1e6:g} MHz.")
+    lines.append(f"Phase offset and spur assume the kit's loop filter at each corner ({loop.FILTER_C2 * 1e12:g} pF "
+                 f"at cpout and {loop.FILTER_R / 1e3:g} kohm in series with {loop.FILTER_C1 * 1e12:g} pF), a VCO "
+                 f"gain of {loop.VCO_GAIN / 1e9:g} GHz/V and updates at {loop.UPDATE_RATE / 1e6:g} MHz.")
     text = "\n".join(lines) + "\n"
     with open(os.path.join(out, "records.txt"), "w") as handle:
         handle.write(text)
