@@ -272,7 +272,7 @@ def read_lead(path):
 
 
 def drive(corner, points, vbn):
-    """The drivers pulsing the cells in lock into a held output.
+    """The drivers pulsing the cells in lock into the loop filter, whose mean is held.
 
     The bench leads one pulse by the net charge of its coarse run over
     100 uA, as a locked loop does. This gives the on-times of both switch
@@ -300,13 +300,13 @@ def drive(corner, points, vbn):
             earlier, later = measure.window_charges(t, measure.column(data, "i(vout)"), PERIOD, CYCLES)
             tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
             result["lock_charge"][k] = measure.require_settled(earlier, later, tolerance,
-                                                               f"the held output's charge at {vout:.3f} V")
+                                                               f"the filter's charge at {vout:.3f} V")
             # The buffer cannot follow the steps on dump, so its offset in lock is a cycle's mean.
             result["dump_offset"][k] = measure.average(
                 t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"), window, t[-1])
 
             # output current over a cycle of the last window, and its leading switch edge
-            phase, result["shape"][k] = charge.folded_shape(t, measure.column(data, "i(vout)"), window, PERIOD,
+            phase, result["shape"][k] = charge.folded_shape(t, measure.column(data, "i(vpump)"), window, PERIOD,
                                                             CYCLES, SHAPE_BINS)
             rises = (charge.rise_time(t, up, window), charge.rise_time(t, down, window))
             result["edge"][k] = min(rises) - window

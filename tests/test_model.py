@@ -178,8 +178,9 @@ def write_drive_table(folder, charge_of_time, up_width=210e-12, down_width=200e-
     current = np.where(phase < 100e-12, charge_of_time(t) / 100e-12, 0.0)
     path = os.path.join(folder, "drive.txt")
     with open(path, "w") as handle:
-        handle.write("time i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)\n")
-        for row in zip(t, current, np.full_like(t, 0.601), np.full_like(t, 0.6), up, -up * 0, down, -down * 0):
+        handle.write("time i(vout) i(vpump) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)\n")
+        for row in zip(t, current, current, np.full_like(t, 0.601), np.full_like(t, 0.6), up, -up * 0, down,
+                       -down * 0):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     lead = os.path.join(folder, "drive_lead.txt")
     with open(lead, "w") as handle:

@@ -1,4 +1,4 @@
-* Switch drivers pulsing the cells into a held output
+* Switch drivers pulsing the cells into the loop filter
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -37,7 +37,8 @@ rtrim0 trim0_s trim0 100
 * bias, drivers and cells
 xbias iref pre trim3 trim2 trim1 trim0 vbp vcp vcn vbn0 ibias_dump ibias_rep vdd 0 cp_bias
 xdrive up dn up_en dn_en up_frc dn_frc sw_up sw_upb sw_dn sw_dnb vdd 0 cp_drive
-xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb cpout dump rep vdd 0 cp_core
+xcore vbp vcp vcn vbn0 vbnf vbn sw_up sw_upb sw_dn sw_dnb pump dump rep vdd 0 cp_core
+vpump pump cpout 0
 
 * bias input of the replica amplifier
 xload_rep ibias_rep ibias_rep 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -52,9 +53,17 @@ xpass vbn vdd vbn_pass 0 sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=
 xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
-* output and replica nodes held together
+* loop filter at cpout, its mean held through 1 kohm as a locked loop holds it
+* With cpout held by a source instead, the net charge at fast and mid-rail
+* read 0.13 fC more than in the closed loop, 0.9 ps of phase offset.
 vset hold 0 {vout}
-vout cpout hold 0
+xrlf cpout lf1 0 rppd w=2u l=15u
+xclf1 lf1 lfb cap_cmim w=115u l=115u
+xclf2 cpout lfb cap_cmim w=36u l=36u
+xrdc cpout lfb 0 rppd w=2u l=7.5u
+vout lfb hold 0
+
+* replica node held beside the output
 vrep rep hold 0
 
 .control
@@ -99,10 +108,10 @@ echo .include $deck_file >> drive_fine.sp
 source drive_fine.sp
 alter @vup[pulse] = [ 0 $&pulse_level $&up_start 30p 30p $&up_top 1.6n ]
 alter @vdn[pulse] = [ 0 $&pulse_level $&dn_start 30p 30p $&dn_top 1.6n ]
-save i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
+save i(vout) i(vpump) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 option trtol=7
 tran 3p 25.8n 0 3p
-wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
+wrdata drive.txt i(vout) i(vpump) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 remcirc
 end
 .endc
