@@ -220,17 +220,267 @@ Model of errors and noise
 -------------------------
 
 The Python package ``model`` computes the mismatch against output voltage,
-the net charge a cycle, the tri-state leakage and the output noise at 1 MHz
-from block simulations at the same corner, made by the ``model`` testbench.
-The mismatch is the main-to-replica ratio error of each polarity plus the
-replica amplifier's input error across the cells' output conductance. The net
-charge is the static mismatch over the on-time, the UP against DN on-time
-difference, the dump buffer's offset across both steering nodes, and the
-switching charge that a held output takes a cycle from the drivers and
-switches. The noise is the sum in power of the cells, the bias mirror through
-its filters and the replica amplifier through the vbn filter. Its worst
-difference from the extracted core's mismatch is 0.0028 percentage points at
-fast, against 0.5.
+the net charge a cycle, the static phase offset and reference spur, the
+tri-state leakage and the output noise at 1 MHz from block simulations at the
+same corner, made by the ``model`` testbench. The mismatch is the
+main-to-replica ratio error of each polarity plus the replica amplifier's
+input error across the cells' output conductance. The net charge is the
+static mismatch over the on-time, the UP against DN on-time difference, the
+dump buffer's offset across both steering nodes, and the switching charge that
+the loop filter takes a cycle from the drivers and switches. The noise is the
+sum in power of the cells, the bias mirror through its filters and the replica
+amplifier through the vbn filter. Its worst difference from the extracted
+core's mismatch is 0.0021 percentage points at fast, against 0.5 (the runs of
+commit e644ceb below).
+
+The driver testbench of the model pulses the cells into the datasheet's loop
+filter, whose mean is held through 1 kohm, and it is read as a locked loop
+runs it. Its coarse settling run gives the net charge, and the fine run starts
+one PFD pulse early by that charge over 100 uA, as the loop does in lock. The
+static phase offset is that lead less the charge still left over the cell
+current. The spur is taken from the 625 MHz part of the output current over
+one cycle of that run, with the charge left as a lump at the leading switch
+edge, through the impedance of the kit's loop filter at the corner, for a VCO
+of 1 GHz/V.
+
+Model against a locked loop
+---------------------------
+
+``make closed-loop`` locks the macro in a 625 MHz loop at each corner and
+writes its record to ``doc/closed_loop.rst``, failures included. The testbench
+``benches/closed_loop.sp`` holds the extracted core and the other blocks as
+schematics, a VCO of 1 GHz/V modelled by its phase, and a phase-frequency
+detector with 200 ps of reset overlap whose UP and DN pulses reach the macro
+with 30 ps edges through 100 ohm. Its loop filter is the one below, from the
+kit's ``rppd`` and ``cap_cmim``, and the trim code is 8. The loop locks with
+``cpout`` at mid-rail, where the VCO gives 625 MHz, so the model is read at
+mid-rail too. Each corner took about 10 CPU-minutes, and the phase moved by
+at most 0.01 ps between the last two windows of eight cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase offset, model
+     - Phase offset, closed loop
+     - Spur, model
+     - Spur, closed loop
+   * - typical
+     - -1.68 ps
+     - -1.63 ps
+     - -81.4 dBc
+     - -82.5 dBc
+   * - slow
+     - 2.55 ps
+     - 2.53 ps
+     - -76.8 dBc
+     - -77.8 dBc
+   * - fast
+     - -12.94 ps
+     - -12.54 ps
+     - -89.3 dBc
+     - -90.0 dBc
+
+A positive offset means that UP leads. The model figures come from
+``signoff sim signoff/chargepump.toml model --corner CORNER`` on commit
+e644ceb, and the closed-loop figures from ``make closed-loop`` on commit
+d44fe93 (same circuits, core extracted). Every corner lies within 0.4 ps and
+1.2 dB of the loop, against the aim of 1 ps and 2 dB. The model of commit
+3e67d3d placed the pump's charge as two lumps at the pulse edges and missed the
+spur by up to 14 dB, and the design failures note records how the model was
+brought to the loop.
+
+The offset at fast, -12.5 ps in the loop, is the net charge of about 1.3 fC
+that the dump buffer's systematic offset sets there (see Open items). The
+model's worst offset and spur over the whole output range at the same runs
+are 4.7 ps and -76.1 dBc at typical, 3.6 ps and -74.7 dBc at slow, and
+12.9 ps and -79.1 dBc at fast.
+
+Random mismatch and net charge
+------------------------------
+
+The model also predicts the spread of the two Monte Carlo rows at typical and
+mid-rail from the kit's one-sigma mismatch parameters
+(``sg13g2_moslv_mismatch.lib``: 3.9 mV um and 0.5% um for the NMOS threshold
+and mobility, 2.2 mV um and 0.33% um for the PMOS, and 4 nm and 2 nm for width
+and length), the devices' sizes and their gm/Id at their currents. The replica
+loop makes the replica UP and DN units equal, so the UP/DN mismatch is the
+error of each main cell against its replica unit. Every source device is drawn
+on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Sigma
+   * - UP sources, main and replica (gm/Id 11.7)
+     - 0.55%
+   * - DN fixed and trim sources, main and replica (gm/Id 13.5)
+     - 0.94%
+   * - UP/DN mismatch, both together
+     - 1.09%
+   * - Mismatch over a 200 ps on-time at 100 uA
+     - 0.22 fC
+   * - Dump buffer offset (2.25 mV) across both common nodes (65 fF and 77 fF)
+     - 0.32 fC
+   * - UP switch pair's threshold, 1.43 mV of common-node move on 65 fF
+     - 0.09 fC
+   * - DN switch pair's threshold, 1.63 mV of common-node move on 77 fF
+     - 0.13 fC
+   * - Net charge, all four together
+     - 0.415 fC
+
+The buffer's offset comes from its input pairs, fold sources and sinks,
+referred to the input over the sum of both input pairs' gm. The drivers'
+timing mismatch is left out. The clean-clone CI run of commit 4f24ac7 gave a
+sigma of 1.13% over the 50 samples of ``mismatch_random`` and 0.470 fC over the
+30 samples of ``net_charge_random``, 1.04 and 1.13 times the model's figures.
+In every sample, the post script of the ``mc`` and ``charge`` testbenches
+prints the reading over the model's sigma for that corner
+(``mc.mismatch_sigmas`` and ``charge.signed_sigmas``), and the own rows
+``mismatch_random_model`` and ``net_charge_random_model`` hold the sigma of
+those figures over the same samples between 1/1.2 and 1/0.8. The prediction
+reruns no sample, and it adds about 3 CPU-minutes to the row check (a small
+ngspice run of single devices in every sample, and one of the cells'
+common-node capacitance in every charge sample).
+
+Trim
+----
+
+The model testbench also runs the cells at mid-rail at each trim code and
+prints the cell current (the mean of UP and DN) and the UP/DN mismatch
+(``trimNN_current_ua`` and ``trimNN_mismatch_pct``). The runs of commit
+e644ceb gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Current, typical
+     - Current, slow
+     - Current, fast
+     - Mismatch, typical
+     - Mismatch, slow
+     - Mismatch, fast
+   * - 0
+     - 77.6 uA
+     - 77.0 uA
+     - 81.8 uA
+     - 0.034%
+     - 0.052%
+     - 0.011%
+   * - 1
+     - 80.6 uA
+     - 80.0 uA
+     - 84.8 uA
+     - 0.034%
+     - 0.051%
+     - 0.012%
+   * - 2
+     - 83.6 uA
+     - 83.0 uA
+     - 87.8 uA
+     - 0.034%
+     - 0.050%
+     - 0.012%
+   * - 3
+     - 86.7 uA
+     - 85.9 uA
+     - 90.8 uA
+     - 0.034%
+     - 0.049%
+     - 0.012%
+   * - 4
+     - 89.7 uA
+     - 88.9 uA
+     - 93.8 uA
+     - 0.034%
+     - 0.048%
+     - 0.012%
+   * - 5
+     - 92.7 uA
+     - 91.9 uA
+     - 96.8 uA
+     - 0.035%
+     - 0.048%
+     - 0.013%
+   * - 6
+     - 95.7 uA
+     - 94.9 uA
+     - 99.8 uA
+     - 0.035%
+     - 0.047%
+     - 0.013%
+   * - 7
+     - 98.7 uA
+     - 97.8 uA
+     - 102.8 uA
+     - 0.035%
+     - 0.047%
+     - 0.013%
+   * - 8
+     - 101.8 uA
+     - 100.8 uA
+     - 105.8 uA
+     - 0.035%
+     - 0.047%
+     - 0.013%
+   * - 9
+     - 104.8 uA
+     - 103.7 uA
+     - 108.8 uA
+     - 0.036%
+     - 0.047%
+     - 0.013%
+   * - 10
+     - 107.8 uA
+     - 106.7 uA
+     - 111.8 uA
+     - 0.036%
+     - 0.048%
+     - 0.013%
+   * - 11
+     - 110.8 uA
+     - 109.6 uA
+     - 114.7 uA
+     - 0.037%
+     - 0.050%
+     - 0.013%
+   * - 12
+     - 113.8 uA
+     - 112.5 uA
+     - 117.7 uA
+     - 0.037%
+     - 0.051%
+     - 0.013%
+   * - 13
+     - 116.8 uA
+     - 115.4 uA
+     - 120.7 uA
+     - 0.038%
+     - 0.053%
+     - 0.013%
+   * - 14
+     - 119.8 uA
+     - 118.3 uA
+     - 123.7 uA
+     - 0.039%
+     - 0.055%
+     - 0.014%
+   * - 15
+     - 122.8 uA
+     - 121.2 uA
+     - 126.7 uA
+     - 0.039%
+     - 0.058%
+     - 0.014%
+
+Each code step moves the current by about 3.0 uA, and the mismatch stays
+below 0.06% at every code, because the replica loop follows the DN cells to
+the UP current.
+
+Model records
+-------------
 
 ``make model-records`` runs the model over the whole output range in 5 mV
 steps at every corner. It was last run on commit aa1bfc3, before the dump node

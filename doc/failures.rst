@@ -1198,61 +1198,73 @@ Model spur and offset against the closed loop
 The design review locked the macro in a 625 MHz loop and found the model's
 static phase offset up to 1.9 ps and its reference spur up to 8.4 dB away from
 the loop's. The testbench ``closed_loop`` now locks the macro at every corner
-(``make closed-loop``, core extracted), and the model must come within 1 ps
-and 2 dB of it at mid-rail, where the loop locks. The loop figures below come
-from that testbench with the deck of commit beade5f on the circuits of commit
-3e67d3d (settled for 200 cycles, read at 3 ps), and the model figures from
-``signoff sim signoff/chargepump.toml model`` at each corner (core extracted).
+(core extracted), and the model must come within 1 ps and 2 dB of it at
+mid-rail, where the loop locks. The model figures come from ``signoff sim
+signoff/chargepump.toml model`` at each corner (core extracted), read at
+mid-rail.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Closed loop
-     - First attempt
-     - Second attempt
-     - Third attempt
-   * - typical
+   * - Run
+     - Typical
+     - Slow
+     - Fast
+   * - Closed loop, circuits of commit 3e67d3d, read at 3 ps
      - -1.71 ps, -82.5 dBc
-     - -2.26 ps, -96.5 dBc
-     - -2.15 ps, -81.9 dBc
-     - -2.18 ps, -81.4 dBc
-   * - slow
      - 2.47 ps, -77.7 dBc
-     - 2.22 ps, -91.8 dBc
-     - 2.39 ps, -76.5 dBc
-     - 2.35 ps, -76.7 dBc
-   * - fast
      - -13.01 ps, -89.7 dBc
+   * - Model of commit 3e67d3d
+     - -2.26 ps, -96.5 dBc
+     - 2.22 ps, -91.8 dBc
      - -13.82 ps, -85.1 dBc
+   * - Closed loop, commit d44fe93 (trim at code 8), read at 1.5 ps
+     - -1.63 ps, -82.5 dBc
+     - 2.53 ps, -77.8 dBc
+     - -12.54 ps, -90.0 dBc
+   * - First attempt, commit e28d48e
+     - -2.15 ps, -81.9 dBc
+     - 2.39 ps, -76.5 dBc
      - -13.39 ps, -99.7 dBc
+   * - Second attempt, commit 4b52515
+     - -2.18 ps, -81.4 dBc
+     - 2.35 ps, -76.7 dBc
      - -13.87 ps, -89.8 dBc
+   * - Third attempt, commit e644ceb
+     - -1.68 ps, -81.4 dBc
+     - 2.55 ps, -76.8 dBc
+     - -12.94 ps, -89.3 dBc
 
-The first attempt is the model of commit 3e67d3d, which places the pump's
-charge as two lumps, one at each pulse edge, through the nominal filter. Its
-offsets already lie within 0.8 ps, because its net charge comes from a settled
-driver run, but its spurs are 14 dB low at typical and slow and 4.6 dB high at
-fast. The filter current swings by several fC around the switch edges, and
-two lumps cannot place that.
+The model of commit 3e67d3d places the pump's charge as two lumps, one at each
+pulse edge, through the nominal filter. Its offsets lie within 0.8 ps of the
+loop on the same circuits, because its net charge comes from a settled driver
+run, but its spurs are 14 dB low at typical and slow and 4.6 dB high at fast.
+The filter current swings by several fC around the switch edges, and two
+lumps cannot place that.
 
-The second attempt (commit e28d48e) takes the output current over one cycle of
-the settled driver run, adds the charge with which the loop cancels the net
-charge as a lump at the leading switch edge, and passes the 625 MHz part of
-that current through the kit's loop filter at the corner. The filter's
-impedance differs from the nominal one by +0.2 dB at typical, -0.6 dB at slow
-and +1.1 dB at fast, which alone explains the loop's own difference between
-its ``cpout`` tone and its filter current. Typical and slow then lie within
-1.3 dB, but at fast the block's own tone (0.91 uA) and the lump (0.89 uA)
-nearly cancel and leave 0.03 uA, where the loop leaves 0.14 uA. In the loop
-the leading pulse starts 13 ps early, and the charges of that pulse's edges,
-several fC, move with it, which a lump does not do.
+The first attempt takes the output current over one cycle of the settled
+driver run, adds the charge with which the loop cancels the net charge as a
+lump at the leading switch edge, and passes the 625 MHz part of that current
+through the kit's loop filter at the corner. The filter's impedance differs
+from the nominal one by +0.2 dB at typical, -0.6 dB at slow and +1.1 dB at
+fast, which matches within 0.05 dB the difference between the loop's
+``cpout`` tone and its filter current through the nominal filter. Typical and slow then lie
+within 1.3 dB, but at fast the block's own tone (0.91 uA) and the lump
+(0.89 uA) nearly cancel and leave 0.03 uA, where the loop leaves 0.14 uA. In
+the loop the leading pulse starts 13 ps early, and the charges of that
+pulse's edges, several fC, move with it, which a lump does not do.
 
-The third attempt (commit 4b52515) reads the driver testbench as a locked loop
-runs it: the coarse settling run's net charge over 100 uA gives the lead, the
-fine run starts one pulse early by that lead, and the model takes the current
-over a cycle from that run, with only the charge left over as a lump. The
-offset is the lead less the charge left over the cell current. Every corner
-now lies within 0.9 ps and 1.1 dB of the loop. The offset at fast keeps the
-least margin, 0.86 ps. The driver testbench holds ``vbn`` and ``cpout``,
-where the loop lets the replica loop and the filter move them, and which of
-the two sets that difference was not separated.
+The second attempt reads the driver testbench as a locked loop runs it. The
+coarse settling run's net charge over 100 uA gives a lead, the fine run starts
+one pulse early by that lead, and the model takes the current over a cycle
+from that run, with only the charge left over as a lump. The offset is the
+lead less the charge left over the cell current. The spurs now lie within
+1.1 dB, but the offset at fast is 1.33 ps beyond the loop's, about 0.14 fC a
+cycle. The driver testbench held ``cpout`` with a source, and a copy of its
+fast, mid-rail run with the loop filter in place of the source moved the
+offset by 0.9 ps toward the loop.
+
+The third attempt pulses the cells into the datasheet's loop filter, whose
+mean is held through 1 kohm as in the charge testbench, and takes the output
+current into the filter. Every corner now lies within 0.4 ps and 1.2 dB of the
+loop, and the comparison stands in the datasheet.

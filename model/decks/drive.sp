@@ -54,8 +54,8 @@ xrvbn vbn_pass vbnf 0 rppd w=0.5u l=75u
 xcvbn vbnf 0 cap_cmim w=82u l=82u
 
 * loop filter at cpout, its mean held through 1 kohm as a locked loop holds it
-* With cpout held by a source instead, the net charge at fast and mid-rail
-* read 0.13 fC more than in the closed loop, 0.9 ps of phase offset.
+* With cpout held by a source instead, the phase offset at fast and mid-rail
+* read 0.9 ps further from the closed loop's.
 vset hold 0 {vout}
 xrlf cpout lf1 0 rppd w=2u l=15u
 xclf1 lf1 lfb cap_cmim w=115u l=115u
