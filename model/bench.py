@@ -130,14 +130,13 @@ def run(corner):
 
     # cell current and mismatch at mid-rail at every trim code
     trim = {}
-    for code in TRIM_CODES:
-        coded = blocks.cells(corner, middle + TRIM_SPAN, trim_code=code,
-                             vbn_near=float(np.interp(middle, voltages, cells["vbn"])))
-        rep_code = mismatch.input_error(np.interp(middle, amplifier_points, amps["offset"]), coded["vbn"][1], middle,
-                                        np.interp(middle, amplifier_points, amps["gain"]))
-        fraction = mismatch.mismatch(coded["error_up"][1], coded["error_down"][1], coded["g_up"][1],
-                                     coded["g_down"][1], rep_code, coded["unit"][1])
-        trim[f"trim{code:02d}_current_ua"] = float((coded["i_up"][1] + coded["i_down"][1]) / 2) * 1e6
+    coded = blocks.trim_cells(corner, middle + TRIM_SPAN, float(np.interp(middle, voltages, cells["vbn"])), TRIM_CODES)
+    for code, result in coded.items():
+        rep_code = mismatch.input_error(np.interp(middle, amplifier_points, amps["offset"]), result["vbn"][1],
+                                        middle, np.interp(middle, amplifier_points, amps["gain"]))
+        fraction = mismatch.mismatch(result["error_up"][1], result["error_down"][1], result["g_up"][1],
+                                     result["g_down"][1], rep_code, result["unit"][1])
+        trim[f"trim{code:02d}_current_ua"] = float((result["i_up"][1] + result["i_down"][1]) / 2) * 1e6
         trim[f"trim{code:02d}_mismatch_pct"] = 100 * float(fraction)
 
     rows = {

@@ -18,7 +18,7 @@ RANGE_MARGIN = 0.42
 # replica DN trim gate, searched across most of the supply
 VBN_MARGIN = 0.1
 VBN_STEP = 0.02
-VBN_WINDOW = 0.16
+VBN_WINDOW = 0.06
 
 # replica amplifier input, a coarse search and then a fine one about the crossings
 # The coarse search spans 100 mV either way, so that an amplifier with a large
@@ -60,10 +60,10 @@ class Corner:
         self.folder = folder
         self.init = spice.spiceinit(header)
 
-    def run(self, name, deck, params, outputs, extra="", trim_code=None):
+    def run(self, name, deck, params, outputs, extra="", control=None):
         text = spice.template(deck)
-        if trim_code is not None:
-            text = spice.with_trim_code(text, trim_code)
+        if control is not None:
+            text = spice.with_control(text, control)
         text = spice.compose(text, self.header, self.netlist, dict(vdd=self.vdd, **params), extra)
         return spice.run(self.folder, name, text, self.init, outputs)
 
@@ -117,29 +117,42 @@ def crossing(x, y, level):
 
 # cells against the replica
 
-def cells(corner, voltages, trim_code=None, vbn_near=None):
-    """Main and replica currents about the replica's balance, UP run and DN run.
-
-    The trim gate is searched across most of the supply, or only within
-    VBN_WINDOW of vbn_near where the balance is known to lie.
-    """
+def cells(corner, voltages):
+    """Main and replica currents about the replica's balance, UP run and DN run."""
     vdd = corner.vdd
-    if vbn_near is None:
-        vbn = np.arange(VBN_MARGIN, vdd - VBN_MARGIN + VBN_STEP / 2, VBN_STEP)
-    else:
-        vbn = vbn_near + np.arange(-VBN_WINDOW, VBN_WINDOW + VBN_STEP / 2, VBN_STEP)
+    vbn = np.arange(VBN_MARGIN, vdd - VBN_MARGIN + VBN_STEP / 2, VBN_STEP)
     low, high, step = sweep(voltages)
     vbn_low, vbn_high, vbn_step = sweep(vbn)
-    code = "" if trim_code is None else f", trim code {trim_code}"
-    progress(f"cells against replica, {len(voltages)} outputs by {len(vbn)} trim gates{code}")
+    progress(f"cells against replica, {len(voltages)} outputs by {len(vbn)} trim gates")
     gates_path, up_path, down_path = corner.run(
-        "cells" if trim_code is None else f"cells_code{trim_code}", "core",
+        "cells", "core",
         dict(vout=voltages[len(voltages) // 2], vbn=vbn[len(vbn) // 3], vout_low=low, vout_high=high,
              vout_step=step, vbn_low=vbn_low, vbn_high=vbn_high, vbn_step=vbn_step),
-        ["core_gates.txt", "core_up.txt", "core_down.txt"], trim_code=trim_code)
+        ["core_gates.txt", "core_up.txt", "core_down.txt"])
     gates = measure.read_table(gates_path)
-    gate_values = {name: float(measure.column(gates, f"v({name})")[0]) for name in ("vbp", "vcp", "vcn", "vbn0")}
+    result = balance(voltages, vbn, up_path, down_path)
+    result["gates"] = {name: float(measure.column(gates, f"v({name})")[0]) for name in ("vbp", "vcp", "vcn", "vbn0")}
+    return result
 
+
+def trim_cells(corner, voltages, vbn_near, codes):
+    """The cells at each trim code, in one run, with the trim gate searched within VBN_WINDOW of vbn_near."""
+    vbn = vbn_near + np.arange(-VBN_WINDOW, VBN_WINDOW + VBN_STEP / 2, VBN_STEP)
+    low, high, step = sweep(voltages)
+    vbn_low, vbn_high, vbn_step = sweep(vbn)
+    codes = list(codes)
+    progress(f"cells against replica at {len(codes)} trim codes")
+    outputs = [f"trim_{polarity}_{code}.txt" for code in codes for polarity in ("up", "down")]
+    paths = corner.run(
+        "trim", "core",
+        dict(vout=voltages[len(voltages) // 2], vbn=vbn[len(vbn) // 3], vout_low=low, vout_high=high,
+             vout_step=step, vbn_low=vbn_low, vbn_high=vbn_high, vbn_step=vbn_step),
+        outputs, control=spice.trim_control(codes, corner.vdd))
+    return {code: balance(voltages, vbn, paths[2 * k], paths[2 * k + 1]) for k, code in enumerate(codes)}
+
+
+def balance(voltages, vbn, up_path, down_path):
+    """Ratio errors, conductances and currents where the replica balances, from the UP and DN sweeps."""
     runs = {}
     for polarity, path in (("up", up_path), ("down", down_path)):
         trim, data = grid(measure.read_table(path), "v-sweep", "v(vbn)", voltages, f"cells {polarity}")
@@ -164,19 +177,18 @@ def cells(corner, voltages, trim_code=None, vbn_near=None):
     for k, vout in enumerate(voltages):
         try:
             # The replica pulls rep down as vbn rises, so its balance is one falling zero.
-            balance = crossing(vbn, balance_up[:, k], 0.0)
-            balance_dn = crossing(vbn, balance_down[:, k], 0.0)
+            level = crossing(vbn, balance_up[:, k], 0.0)
+            level_dn = crossing(vbn, balance_down[:, k], 0.0)
         except ModelError as error:
             raise ModelError(f"the replica does not balance at {vout:.3f} V: {error}") from error
-        result["vbn"][k] = balance
-        result["error_up"][k] = np.interp(balance, vbn, ratio_up[:, k])
-        result["error_down"][k] = np.interp(balance_dn, vbn, ratio_down[:, k])
-        result["unit"][k] = np.interp(balance, vbn, replica_up[:, k])
-        result["g_up"][k] = np.interp(balance, vbn, slope_up[:, k])
-        result["g_down"][k] = np.interp(balance_dn, vbn, slope_down[:, k])
-        result["i_up"][k] = np.interp(balance, vbn, main_up[:, k])
-        result["i_down"][k] = np.interp(balance_dn, vbn, main_down[:, k])
-    result["gates"] = gate_values
+        result["vbn"][k] = level
+        result["error_up"][k] = np.interp(level, vbn, ratio_up[:, k])
+        result["error_down"][k] = np.interp(level_dn, vbn, ratio_down[:, k])
+        result["unit"][k] = np.interp(level, vbn, replica_up[:, k])
+        result["g_up"][k] = np.interp(level, vbn, slope_up[:, k])
+        result["g_down"][k] = np.interp(level_dn, vbn, slope_down[:, k])
+        result["i_up"][k] = np.interp(level, vbn, main_up[:, k])
+        result["i_down"][k] = np.interp(level_dn, vbn, main_down[:, k])
     return result
 
 

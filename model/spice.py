@@ -42,14 +42,33 @@ def bare_top(path=os.path.join(ROOT, "circuits", "cp_top.spice")):
     return text
 
 
-def with_trim_code(text, code):
-    """A deck's text with its trim code set, in place of the code it drives by default."""
-    if not 0 <= code <= 15 or int(code) != code:
-        raise ModelError(f"trim code {code} is not one of 0 to 15")
-    text, found = re.subn(r"^\.param trim_code=\d+\s*$", f".param trim_code={int(code)}", text, flags=re.MULTILINE)
-    if found != 1:
-        raise ModelError("the deck does not set its trim code once")
-    return text
+def with_control(text, control):
+    """A deck's circuit with another control section in place of its own."""
+    found = re.search(r"^\.control\s*$.*?^\.endc\s*$", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ModelError("the deck has no control section")
+    return text[:found.start()] + control.rstrip("\n") + "\n" + text[found.end():].lstrip("\n")
+
+
+def trim_control(codes, vdd):
+    """Control lines that sweep the cells with UP and then DN on, at each trim code in turn.
+
+    The trim and force sources are altered in place, because a reset of the
+    whole circuit at each code took most of the run.
+    """
+    if any(not 0 <= int(code) <= 15 for code in codes):
+        raise ModelError("trim codes run from 0 to 15")
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for code in codes:
+        lines += ["", f"* code {int(code)}"]
+        lines += [f"alter vtrim{bit} dc = {vdd * ((int(code) >> bit) & 1):.6g}" for bit in range(4)]
+        for up, down, polarity in ((vdd, 0, "up"), (0, vdd, "down")):
+            lines += [f"alter vupf dc = {up:.6g}", f"alter vdnf dc = {down:.6g}",
+                      "dc vset $&low $&high $&step vvbn $&vbn_low $&vbn_high $&vbn_step",
+                      f"wrdata trim_{polarity}_{int(code)}.txt v(vbn) i(vout) i(vdump) i(vrep) i(vcore_vdd) "
+                      "i(vcore_vss)"]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
 
 
 def compose(text, header, netlist, params=None, extra=""):

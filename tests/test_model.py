@@ -102,7 +102,7 @@ class TableCorner:
     def __init__(self, paths):
         self.paths = paths
 
-    def run(self, name, deck, params, outputs, trim_code=None):
+    def run(self, name, deck, params, outputs, control=None):
         return self.paths
 
 
@@ -372,13 +372,21 @@ def test_spur_is_zero_dbc_at_a_modulation_index_of_two():
 
 # simulations
 
-def test_trim_code_replaces_the_default_once():
-    text = "title\n.param trim_code=8\nvtrim0 trim0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}\n"
-    assert ".param trim_code=13\n" in spice.with_trim_code(text, 13)
+def test_trim_control_replaces_the_deck_control():
+    text = "title\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    replaced = spice.with_control(text, spice.trim_control([0, 13], 1.2))
+    print(replaced)
+    assert "\nop\n" not in replaced
+    # code 13 is binary 1101, UP forced before DN
+    code = replaced[replaced.index("* code 13"):]
+    assert [line.split()[-1] for line in code.splitlines()[1:5]] == ["1.2", "0", "1.2", "1.2"]
+    assert code.index("alter vupf dc = 1.2") < code.index("wrdata trim_up_13.txt") < code.index(
+        "alter vdnf dc = 1.2") < code.index("wrdata trim_down_13.txt")
+    assert replaced.endswith(".endc\n.end\n")
     with pytest.raises(ModelError):
-        spice.with_trim_code(text, 16)
+        spice.with_control("title\n.end\n", spice.trim_control([8], 1.2))
     with pytest.raises(ModelError):
-        spice.with_trim_code("title\n", 3)
+        spice.trim_control([16], 1.2)
 
 
 def test_bare_top_drops_the_leaf_includes():
