@@ -5,7 +5,6 @@ import json
 import math
 import os
 import subprocess
-import sys
 import time
 
 import numpy as np
@@ -25,11 +24,6 @@ LAG_TOLERANCE_PS = 0.1
 
 # bins of the output current's shape over one cycle
 SHAPE_BINS = 320
-
-
-def cycle_means(t, y, start, period, cycles):
-    """Mean of y over each of a run of whole cycles from start."""
-    return np.array([measure.average(t, y, start + k * period, start + (k + 1) * period) for k in range(cycles)])
 
 
 def window_means(t, y, period, cycles):
@@ -134,14 +128,6 @@ def main():
     if not folder:
         raise ModelError("SIGNOFF_DIR is not set")
     post(folder)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, measure.MeasureError, OSError) as error:
-        print(f"closed loop: {error}", file=sys.stderr)
-        sys.exit(1)
 
 
 # record of every corner
