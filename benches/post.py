@@ -137,13 +137,16 @@ def lock_charge(folder):
 
 def charge(folder):
     net, drift, ratio = lock_charge(folder)
-    figures = {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
+    return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
 
-    # a mismatch sample's reading against the model's sigma
+
+def charge_run(folder):
+    """The charge figures, and in a mismatch sample also its reading over the model's sigma."""
+    figures = charge(folder)
     run_deck = os.path.join(folder, "run.sp")
     if spread.draws_mismatch(run_deck):
         sigma, _ = spread.predicted_charge_sigma(run_deck, supply(), os.path.join(folder, "cells.spice"))
-        figures["signed_sigmas"] = measure.in_sigmas(net, sigma)
+        figures["signed_sigmas"] = measure.in_sigmas(figures["signed_fc"] * 1e-15, sigma)
     return figures
 
 
@@ -185,11 +188,15 @@ def mc(folder):
         raise measure.MeasureError("the sweep has no point at mid-rail")
     if up[middle] <= 0 or down[middle] >= 0:
         raise measure.MeasureError("a cell current flows the wrong way")
-    value = float(measure.mismatch_percent(up[middle], down[middle]))
+    return {"mismatch_pct": float(measure.mismatch_percent(up[middle], down[middle]))}
 
-    # the reading against the model's sigma
+
+def mc_run(folder):
+    """The mismatch sample's reading, and that reading over the model's sigma."""
+    figures = mc(folder)
     sigma = 100 * spread.predicted_mismatch_sigma(os.path.join(folder, "run.sp"), supply())
-    return {"mismatch_pct": value, "mismatch_sigmas": measure.in_sigmas(value, sigma)}
+    figures["mismatch_sigmas"] = measure.in_sigmas(figures["mismatch_pct"], sigma)
+    return figures
 
 
 def trim_currents(folder, name, sign):
@@ -329,7 +336,7 @@ def noise(folder):
 
 
 BENCHES = {
-    "pump": pump, "charge": charge, "power": power, "match": match, "mc": mc,
+    "pump": pump, "charge": charge_run, "power": power, "match": match, "mc": mc_run,
     "stability": stability, "leak": leak, "testpin": testpin, "startup": startup, "noise": noise,
     "recover": recover, "precharge": precharge, "trim_step": trim_step,
 }

@@ -231,7 +231,7 @@ the loop filter takes a cycle from the drivers and switches. The noise is the
 sum in power of the cells, the bias mirror through its filters and the replica
 amplifier through the vbn filter. Its worst difference from the extracted
 core's mismatch is 0.0021 percentage points at fast, against 0.5 (the runs of
-commit e644ceb below).
+commit be5b887 below).
 
 The driver testbench of the model pulses the cells into the datasheet's loop
 filter, whose mean is held through 1 kohm, and it is read as a locked loop
@@ -283,7 +283,7 @@ at most 0.01 ps between the last two windows of eight cycles.
 
 A positive offset means that UP leads. The model figures come from
 ``signoff sim signoff/chargepump.toml model --corner CORNER`` on commit
-e644ceb, and the closed-loop figures from ``make closed-loop`` on commit
+be5b887, and the closed-loop figures from ``make closed-loop`` on commit
 d44fe93 (same circuits, core extracted). Every corner lies within 0.4 ps and
 1.2 dB of the loop, against the aim of 1 ps and 2 dB. The model of commit
 3e67d3d placed the pump's charge as two lumps at the pulse edges and missed the
@@ -350,7 +350,7 @@ Trim
 The model testbench also runs the cells at mid-rail at each trim code and
 prints the cell current (the mean of UP and DN) and the UP/DN mismatch
 (``trimNN_current_ua`` and ``trimNN_mismatch_pct``). The runs of commit
-e644ceb gave:
+be5b887 gave:
 
 .. list-table::
    :header-rows: 1

@@ -371,10 +371,20 @@ def test_mc_figure_takes_mid_rail(tmp_path, monkeypatch):
     run_deck(tmp_path, "mos_tt_mismatch")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(post.spread, "predicted_mismatch_sigma", lambda deck, vdd: 0.02)
-    figures = post.mc(str(tmp_path))
+    figures = post.mc_run(str(tmp_path))
     print("mc figures", figures)
     assert figures["mismatch_pct"] == pytest.approx(300 / 101.5, rel=1e-9)
     assert figures["mismatch_sigmas"] == pytest.approx(300 / 101.5 / 2, rel=1e-9)
+
+
+def test_mc_sample_without_its_run_deck_fails(tmp_path, monkeypatch):
+    vout = np.linspace(0.42, 0.78, 13)
+    write_table(tmp_path, "match_up.txt", ["v-sweep", "i(vhold)"], np.column_stack([vout, np.full(13, 100e-6)]))
+    write_table(tmp_path, "match_down.txt", ["v-sweep", "i(vhold)"], np.column_stack([vout, np.full(13, -100e-6)]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.mc(str(tmp_path))["mismatch_pct"] == pytest.approx(0.0)
+    with pytest.raises(post.ModelError):
+        post.mc_run(str(tmp_path))
 
 
 def test_reading_in_sigmas_keeps_its_sign_and_refuses_a_bad_sigma():
@@ -739,7 +749,7 @@ def test_charge_tolerance_grows_with_the_reading(tmp_path):
 def test_charge_of_a_plain_run_has_no_reading_in_sigmas(tmp_path):
     t, i = pulse_train(0.2e-9, 100e-12, -10e-6, cycles=20)
     lock_table(tmp_path, t, i)
-    assert "signed_sigmas" not in post.charge(str(tmp_path))
+    assert "signed_sigmas" not in post.charge_run(str(tmp_path))
 
 
 def test_charge_of_a_mismatch_sample_in_sigmas(tmp_path, monkeypatch):
@@ -748,7 +758,7 @@ def test_charge_of_a_mismatch_sample_in_sigmas(tmp_path, monkeypatch):
     run_deck(tmp_path, "mos_tt_mismatch")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(post.spread, "predicted_charge_sigma", lambda deck, vdd, cells: (0.4e-15, {}))
-    figures = post.charge(str(tmp_path))
+    figures = post.charge_run(str(tmp_path))
     print("charge figures", figures)
     assert figures["signed_sigmas"] == pytest.approx(-2.5, rel=2e-2)
 
@@ -758,7 +768,7 @@ def test_charge_without_its_run_deck_fails(tmp_path):
     lock_table(tmp_path, t, i)
     os.remove(os.path.join(tmp_path, "run.sp"))
     with pytest.raises(post.ModelError):
-        post.charge(str(tmp_path))
+        post.charge_run(str(tmp_path))
 
 
 def test_charge_figure_without_a_table_fails(tmp_path):
