@@ -251,8 +251,9 @@ writes its record to ``doc/closed_loop.rst``, failures included. The testbench
 ``benches/closed_loop.sp`` holds the extracted core and the other blocks as
 schematics, a VCO of 1 GHz/V modelled by its phase, and a phase-frequency
 detector with 200 ps of reset overlap whose UP and DN pulses reach the macro
-with 30 ps edges through 100 ohm. Its loop filter is the one below, from the
-kit's ``rppd`` and ``cap_cmim``, and the trim code is 8. The loop locks with
+with 30 ps edges through 100 ohm. Its loop filter is 2 pF at ``cpout`` and
+2 kohm in series with 20 pF, from the kit's ``rppd`` and ``cap_cmim``, and the
+trim code is 8. The loop locks with
 ``cpout`` at mid-rail, where the VCO gives 625 MHz, so the model is read at
 mid-rail too. Each corner took about 10 CPU-minutes, and the phase moved by
 at most 0.01 ps between the last two windows of eight cycles.
@@ -290,8 +291,9 @@ d44fe93 (same circuits, core extracted). Every corner lies within 0.4 ps and
 spur by up to 14 dB, and the design failures note records how the model was
 brought to the loop.
 
-The offset at fast, -12.5 ps in the loop, is the net charge of about 1.3 fC
-that the dump buffer's systematic offset sets there (see Open items). The
+The offset at fast, -12.5 ps in the loop, comes from a net charge of about
+1.3 fC a cycle, which the dump buffer's systematic offset sets there for the
+most part (see Open items). The
 model's worst offset and spur over the whole output range at the same runs
 are 4.7 ps and -76.1 dBc at typical, 3.6 ps and -74.7 dBc at slow, and
 12.9 ps and -79.1 dBc at fast.
