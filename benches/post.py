@@ -6,7 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import measure  # noqa: E402
+from model import spread  # noqa: E402
+from model.spice import ModelError  # noqa: E402
 
 # 625 MHz lock transients, read in windows of eight whole cycles
 PERIOD = 1.6e-9
@@ -137,6 +140,16 @@ def charge(folder):
     return {"net_fc": abs(net) * 1e15, "signed_fc": net * 1e15, "drift_fc": drift * 1e15, "drift_ratio": ratio}
 
 
+def charge_run(folder):
+    """The charge figures, and in a mismatch sample also its reading over the model's sigma."""
+    figures = charge(folder)
+    run_deck = os.path.join(folder, "run.sp")
+    if spread.draws_mismatch(run_deck):
+        sigma, _ = spread.predicted_charge_sigma(run_deck, supply(), os.path.join(folder, "cells.spice"))
+        figures["signed_sigmas"] = measure.in_sigmas(figures["signed_fc"] * 1e-15, sigma)
+    return figures
+
+
 def supply():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -182,6 +195,14 @@ def offset(folder):
     """Worst |v(dump) - v(cpout)| over the output range, in mV."""
     data = table(folder, "offset.txt")
     return {"buffer_offset_mv": 1e3 * float(np.max(np.abs(measure.column(data, "offset"))))}
+
+
+def mc_run(folder):
+    """The mismatch sample's reading, and that reading over the model's sigma."""
+    figures = mc(folder)
+    sigma = 100 * spread.predicted_mismatch_sigma(os.path.join(folder, "run.sp"), supply())
+    figures["mismatch_sigmas"] = measure.in_sigmas(figures["mismatch_pct"], sigma)
+    return figures
 
 
 def trim_currents(folder, name, sign):
@@ -320,7 +341,7 @@ def noise(folder):
 
 
 BENCHES = {
-    "pump": pump, "charge": charge, "power": power, "match": match, "mc": mc,
+    "pump": pump, "charge": charge_run, "power": power, "match": match, "mc": mc_run,
     "stability": stability, "leak": leak, "testpin": testpin, "startup": startup, "noise": noise,
     "recover": recover, "precharge": precharge, "trim_step": trim_step, "offset": offset,
 }
@@ -333,7 +354,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = BENCHES[argv[1]](folder)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, ModelError) as error:
         print(f"post.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

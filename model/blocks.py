@@ -18,6 +18,7 @@ RANGE_MARGIN = 0.42
 # replica DN trim gate, searched across most of the supply
 VBN_MARGIN = 0.1
 VBN_STEP = 0.02
+VBN_WINDOW = 0.06
 
 # replica amplifier input, a coarse search and then a fine one about the crossings
 # The coarse search spans 100 mV either way, so that an amplifier with a large
@@ -34,6 +35,9 @@ PERIOD = 1.6e-9
 CYCLES = 8
 CHARGE_TOLERANCE = 0.02e-15
 CHARGE_TOLERANCE_SHARE = 0.01
+
+# phases of a cycle at which the output current's shape is kept, 5 ps apart
+SHAPE_BINS = 320
 
 AC_FREQUENCY = 10e6
 NOISE_FREQUENCY = 1e6
@@ -56,9 +60,11 @@ class Corner:
         self.folder = folder
         self.init = spice.spiceinit(header)
 
-    def run(self, name, deck, params, outputs, extra=""):
-        text = spice.compose(spice.template(deck), self.header, self.netlist,
-                             dict(vdd=self.vdd, **params), extra)
+    def run(self, name, deck, params, outputs, extra="", control=None):
+        text = spice.template(deck)
+        if control is not None:
+            text = spice.with_control(text, control)
+        text = spice.compose(text, self.header, self.netlist, dict(vdd=self.vdd, **params), extra)
         return spice.run(self.folder, name, text, self.init, outputs)
 
 
@@ -124,8 +130,29 @@ def cells(corner, voltages):
              vout_step=step, vbn_low=vbn_low, vbn_high=vbn_high, vbn_step=vbn_step),
         ["core_gates.txt", "core_up.txt", "core_down.txt"])
     gates = measure.read_table(gates_path)
-    gate_values = {name: float(measure.column(gates, f"v({name})")[0]) for name in ("vbp", "vcp", "vcn", "vbn0")}
+    result = balance(voltages, vbn, up_path, down_path)
+    result["gates"] = {name: float(measure.column(gates, f"v({name})")[0]) for name in ("vbp", "vcp", "vcn", "vbn0")}
+    return result
 
+
+def trim_cells(corner, voltages, vbn_near, codes):
+    """The cells at each trim code, in one run, with the trim gate searched within VBN_WINDOW of vbn_near."""
+    vbn = vbn_near + np.arange(-VBN_WINDOW, VBN_WINDOW + VBN_STEP / 2, VBN_STEP)
+    low, high, step = sweep(voltages)
+    vbn_low, vbn_high, vbn_step = sweep(vbn)
+    codes = list(codes)
+    progress(f"cells against replica at {len(codes)} trim codes")
+    outputs = [f"trim_{polarity}_{code}.txt" for code in codes for polarity in ("up", "down")]
+    paths = corner.run(
+        "trim", "core",
+        dict(vout=voltages[len(voltages) // 2], vbn=vbn[len(vbn) // 3], vout_low=low, vout_high=high,
+             vout_step=step, vbn_low=vbn_low, vbn_high=vbn_high, vbn_step=vbn_step),
+        outputs, control=spice.trim_control(codes, corner.vdd))
+    return {code: balance(voltages, vbn, paths[2 * k], paths[2 * k + 1]) for k, code in enumerate(codes)}
+
+
+def balance(voltages, vbn, up_path, down_path):
+    """Ratio errors, conductances and currents where the replica balances, from the UP and DN sweeps."""
     runs = {}
     for polarity, path in (("up", up_path), ("down", down_path)):
         trim, data = grid(measure.read_table(path), "v-sweep", "v(vbn)", voltages, f"cells {polarity}")
@@ -150,19 +177,18 @@ def cells(corner, voltages):
     for k, vout in enumerate(voltages):
         try:
             # The replica pulls rep down as vbn rises, so its balance is one falling zero.
-            balance = crossing(vbn, balance_up[:, k], 0.0)
-            balance_dn = crossing(vbn, balance_down[:, k], 0.0)
+            level = crossing(vbn, balance_up[:, k], 0.0)
+            level_dn = crossing(vbn, balance_down[:, k], 0.0)
         except ModelError as error:
             raise ModelError(f"the replica does not balance at {vout:.3f} V: {error}") from error
-        result["vbn"][k] = balance
-        result["error_up"][k] = np.interp(balance, vbn, ratio_up[:, k])
-        result["error_down"][k] = np.interp(balance_dn, vbn, ratio_down[:, k])
-        result["unit"][k] = np.interp(balance, vbn, replica_up[:, k])
-        result["g_up"][k] = np.interp(balance, vbn, slope_up[:, k])
-        result["g_down"][k] = np.interp(balance_dn, vbn, slope_down[:, k])
-        result["i_up"][k] = np.interp(balance, vbn, main_up[:, k])
-        result["i_down"][k] = np.interp(balance_dn, vbn, main_down[:, k])
-    result["gates"] = gate_values
+        result["vbn"][k] = level
+        result["error_up"][k] = np.interp(level, vbn, ratio_up[:, k])
+        result["error_down"][k] = np.interp(level_dn, vbn, ratio_down[:, k])
+        result["unit"][k] = np.interp(level, vbn, replica_up[:, k])
+        result["g_up"][k] = np.interp(level, vbn, slope_up[:, k])
+        result["g_down"][k] = np.interp(level_dn, vbn, slope_down[:, k])
+        result["i_up"][k] = np.interp(level, vbn, main_up[:, k])
+        result["i_down"][k] = np.interp(level_dn, vbn, main_down[:, k])
     return result
 
 
@@ -247,30 +273,68 @@ def steering(corner, points, vbn):
     return np.array(values)
 
 
+def read_lead(path):
+    """The lead of one pulse, in s, that the driver bench applied (UP leading positive)."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+        return float(fields[-1])
+    except (OSError, ValueError, IndexError) as error:
+        raise ModelError(f"{path} gives no lead: {error}") from error
+
+
 def drive(corner, points, vbn):
-    """On-times of both switch pairs, the charge a cycle into a held output and the dump buffer's offset."""
-    result = {name: np.zeros(len(points)) for name in ("t_up", "t_down", "block_charge", "dump_offset")}
+    """The drivers pulsing the cells in lock into the loop filter, whose mean is held.
+
+    The bench leads one pulse by the net charge of its coarse run over
+    100 uA, as a locked loop does. This gives the on-times of both switch
+    pairs, the charge a cycle that is left, the lead, the dump buffer's
+    offset, the output current over a cycle and the time of the leading
+    switch edge.
+    """
+    names = ("t_up", "t_down", "lock_charge", "lead", "dump_offset", "edge")
+    result = {name: np.zeros(len(points)) for name in names}
+    result["shape"] = np.zeros((len(points), SHAPE_BINS))
     for k, vout in enumerate(points):
         progress(f"drivers pulsing the cells at {vout:.3f} V")
-        (path,) = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]), ["drive.txt"])
+        path, lead_path = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]),
+                                     ["drive.txt", "drive_lead.txt"])
+        lead = read_lead(lead_path)
         data = measure.read_table(path)
         t = measure.column(data, "time")
         up = measure.column(data, "v(sw_up)") - measure.column(data, "v(sw_upb)")
         down = measure.column(data, "v(sw_dn)") - measure.column(data, "v(sw_dnb)")
         window = t[-1] - CYCLES * PERIOD
+        result["lead"][k] = lead
         result["t_up"][k] = charge.on_time(t, up, window - PERIOD, CYCLES)
         result["t_down"][k] = charge.on_time(t, down, window - PERIOD, CYCLES)
         try:
             earlier, later = measure.window_charges(t, measure.column(data, "i(vout)"), PERIOD, CYCLES)
             tolerance = CHARGE_TOLERANCE + CHARGE_TOLERANCE_SHARE * abs(later)
-            result["block_charge"][k] = measure.require_settled(earlier, later, tolerance,
-                                                                f"the held output's charge at {vout:.3f} V")
+            result["lock_charge"][k] = measure.require_settled(earlier, later, tolerance,
+                                                               f"the filter's charge at {vout:.3f} V")
             # The buffer cannot follow the steps on dump, so its offset in lock is a cycle's mean.
             result["dump_offset"][k] = measure.average(
                 t, measure.column(data, "v(dump)") - measure.column(data, "v(hold)"), window, t[-1])
+
+            # output current over a cycle of the last window, and its leading switch edge
+            phase, result["shape"][k] = charge.folded_shape(t, measure.column(data, "i(vpump)"), window, PERIOD,
+                                                            CYCLES, SHAPE_BINS)
+            rises = (charge.rise_time(t, up, window), charge.rise_time(t, down, window))
+            result["edge"][k] = min(rises) - window
         except measure.MeasureError as error:
             raise ModelError(f"driver bench at {vout:.3f} V: {error}") from error
     return result
+
+
+def loop_filter(corner):
+    """Impedance of the kit's loop filter at the update rate and the corner."""
+    progress("loop filter")
+    (path,) = corner.run("filter", "filter", {}, ["filter.txt"])
+    impedance = measure.complex_column(measure.read_table(path), "v(cpout)")[0]
+    if not abs(impedance) > 0:
+        raise ModelError("the loop filter has no impedance")
+    return complex(impedance)
 
 
 # noise

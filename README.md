@@ -251,6 +251,8 @@ Other targets run outside CI:
 | Target | Does |
 |---|---|
 | `make model-records` | the model over the whole output range in 5 mV steps at every corner, with the static phase offset and reference spur (about 4 minutes, results in the datasheet) |
+| `make closed-loop` | the whole macro locked in a 625 MHz loop at every corner, with the static phase offset and the spur (about 11 CPU-minutes a corner, record in `doc/closed_loop.rst`) |
+| `make crossings` | the shortest testbench of each block at crossings of process, supply, temperature and passives (record in `doc/crossings.rst`) |
 | `make seq-reset`, `make seq-flow` | the sequencer's reset test in Icarus, and its run through the stock OpenROAD flow (under a minute) |
 | `make datasheet-plots RUN=...`, `make datasheet-table RUN=... CORE_RUN=... RUN_LABEL=...` | the datasheet's plots and results table from the run folders of a sign-off run |
 
