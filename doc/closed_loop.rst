@@ -14,7 +14,7 @@ for 200 cycles at a 10 ps largest step and is then read over 32 cycles at
 1.5 ps from its settled state. The testbench's comment holds the study of
 that step.
 
-Generated on commit d44fe93.
+Generated on commit ef05ae1.
 
 Results
 -------
@@ -36,29 +36,29 @@ tone of ``cpout`` in the last window puts on the VCO.
      - CPU (min)
      - Wall (min)
    * - typical
-     - -1.63
-     - 0.010
-     - -82.5
+     - -1.69
+     - 0.009
+     - -82.6
      - 93
-     - -0.0008
+     - -0.0007
      - 10.7
      - 10.7
    * - slow
-     - 2.53
-     - 0.004
+     - 2.49
+     - 0.005
      - -77.8
-     - 162
+     - 161
+     - -0.0002
+     - 10.9
+     - 10.8
+   * - fast
+     - -12.94
+     - 0.004
+     - -89.8
+     - 40
      - -0.0002
      - 10.7
-     - 10.7
-   * - fast
-     - -12.54
-     - 0.003
-     - -90.0
-     - 39
-     - -0.0003
-     - 9.9
-     - 10.7
+     - 10.8
 
 Settling
 --------
@@ -74,54 +74,54 @@ in the four windows of the fine run, in ps:
      - slow
      - fast
    * - 12.8 ns (settling)
-     - -0.968
-     - 1.220
-     - -6.740
+     - -0.999
+     - 1.173
+     - -6.830
    * - 51.2 ns (settling)
-     - -1.605
-     - 2.732
-     - -13.553
+     - -1.686
+     - 2.701
+     - -14.083
    * - 89.6 ns (settling)
-     - -1.556
-     - 2.702
-     - -12.671
-   * - 128.0 ns (settling)
-     - -1.534
-     - 2.666
-     - -12.548
-   * - 166.4 ns (settling)
-     - -1.531
+     - -1.631
      - 2.659
-     - -12.537
+     - -13.056
+   * - 128.0 ns (settling)
+     - -1.620
+     - 2.623
+     - -12.942
+   * - 166.4 ns (settling)
+     - -1.613
+     - 2.620
+     - -12.927
    * - 204.8 ns (settling)
-     - -1.523
-     - 2.651
-     - -12.525
+     - -1.611
+     - 2.603
+     - -12.931
    * - 243.2 ns (settling)
-     - -1.522
-     - 2.649
-     - -12.528
+     - -1.610
+     - 2.598
+     - -12.922
    * - 281.6 ns (settling)
-     - -1.522
-     - 2.650
-     - -12.522
+     - -1.610
+     - 2.598
+     - -12.920
    * - 320.0 ns (settling)
-     - -1.522
-     - 2.646
-     - -12.525
+     - -1.610
+     - 2.598
+     - -12.921
    * - fine, window 1 of 4
-     - -1.575
-     - 2.583
-     - -12.537
+     - -1.653
+     - 2.539
+     - -12.933
    * - fine, window 2 of 4
-     - -1.642
-     - 2.513
-     - -12.545
+     - -1.709
+     - 2.471
+     - -12.939
    * - fine, window 3 of 4
-     - -1.636
-     - 2.530
-     - -12.545
+     - -1.704
+     - 2.486
+     - -12.939
    * - fine, window 4 of 4
-     - -1.626
-     - 2.534
-     - -12.542
+     - -1.695
+     - 2.491
+     - -12.935
