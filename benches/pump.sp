@@ -89,12 +89,13 @@ alterparam hold_down=0
 alterparam pump_en=1
 
 * settle each lock run coarsely
-* Each lock run settles for 48 cycles at a 20 ps largest step with trtol=1,
-* and its last node voltages (wrnodev) start a run of 16 cycles at 2 ps,
-* whose two windows of eight cycles are read. The phase-error charge settles
-* with the dump buffer's loop, whose response to the phase error's mean
-* current into the dump node rings down over some 40 cycles, so the change
-* between the windows does not fall steadily with the settling length.
+* Each lock run settles for 48 cycles at a 40 ps largest step with trtol=1
+* and the trapezoidal rule, and its last node voltages (wrnodev) start a run
+* of 16 cycles at 2 ps, whose two windows of eight cycles are read. The
+* phase-error charge settles with the dump buffer's loop, whose response to
+* the phase error's mean current into the dump node rings down over some 40
+* cycles, so the change between the windows does not fall steadily with the
+* settling length.
 * With default trtol (7) the settling runs ended away from the fine runs' own
 * state. 24 cycles at trtol=7 followed by 24 at trtol=1 read within 0.01 uA
 * of 48 cycles at trtol=1 at typical and fast, but the trtol=7 cycles took
@@ -115,22 +116,34 @@ alterparam pump_en=1
 * with 150 and 100 ps overlaps drifted by 0.07 to 0.12 of their tolerance.
 * After 48 cycles they drifted by 0.11 to 0.14 at typical, and the points
 * with 10 and 200 ps phase errors by 0.21 at fast.
+* The settling runs use the trapezoidal rule, whose smaller truncation error
+* saves about a quarter of the Newton iterations, and the reads keep gear.
+* Default point at typical, 48 settling cycles (signoff sim, commit 3e67d3d,
+* extracted core); iterations and CPU seconds of the UP-first settling run,
+* with two to eight simulations on 8 cores:
+*   settling        gain     gain error  asymmetry  drift   iterations  CPU
+*   gear, 20 ps     102.26   1.343%      1.254%     0.133   45505       122
+*   trap, 20 ps     102.26   1.341%      1.246%     0.134   35740        79
+*   trap, 40 ps     102.26   1.340%      1.251%     0.129   33367        72
+* Starting each lock run from the last state of the run before it (UP
+* first, both, DN first) settles no faster than from the operating point,
+* as the design failures note records.
 save v(up_s)
 reset
-option trtol=1
-tran 20p 76.8n 0 20p
+option trtol=1 method=trap
+tran 40p 76.8n 0 40p
 wrnodev pump_up.ic
 alterparam up_first=0
 if both_run > 0.5
   reset
-  option trtol=1
-  tran 20p 76.8n 0 20p
+  option trtol=1 method=trap
+  tran 40p 76.8n 0 40p
   wrnodev pump_zero.ic
 end
 alterparam dn_first=1
 reset
-option trtol=1
-tran 20p 76.8n 0 20p
+option trtol=1 method=trap
+tran 40p 76.8n 0 40p
 wrnodev pump_down.ic
 
 * read each lock run finely from its settled state
@@ -150,6 +163,7 @@ echo * pump gain, UP first, from its settled state > pump_up.sp
 echo .include pump_up.ic >> pump_up.sp
 echo .include run.sp >> pump_up.sp
 source pump_up.sp
+option method=gear
 save i(vhold) v(up_s) v(dn_s)
 tran 2p 25.6n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
@@ -159,6 +173,7 @@ if both_run > 0.5
   echo .include pump_zero.ic >> pump_zero.sp
   echo .include run.sp >> pump_zero.sp
   source pump_zero.sp
+  option method=gear
   alterparam up_first=0
   reset
   save i(vhold) v(up_s) v(dn_s)
@@ -170,6 +185,7 @@ echo * pump gain, DN first, from its settled state > pump_down.sp
 echo .include pump_down.ic >> pump_down.sp
 echo .include run.sp >> pump_down.sp
 source pump_down.sp
+option method=gear
 alterparam up_first=0
 alterparam dn_first=1
 reset
