@@ -70,12 +70,13 @@ set wr_vecnames
 option numdgt=9
 
 * settle in lock coarsely
-* The run settles for 20 cycles at a 10 ps largest step, and its last node
-* voltages (wrnodev) start a run of 16 cycles at 3 ps, whose two windows of
-* eight cycles are read. The settling run uses trtol=1 because with the
-* default of 7 it settled to another charge than the fine run. The reading
-* settles with the dump buffer's loop and, more slowly, with the ramp of cpout
-* that the net charge drives into the loop filter, which the buffer follows.
+* The run settles for 20 cycles at a 20 ps largest step with the
+* trapezoidal rule, and its last node voltages (wrnodev) start a run of 16
+* cycles at 3 ps with gear, whose two windows of eight cycles are read. The
+* settling run uses trtol=1 because with the default of 7 it settled to
+* another charge than the fine run. The reading settles with the dump
+* buffer's loop and, more slowly, with the ramp of cpout that the net charge
+* drives into the loop filter, which the buffer follows.
 * At fast and the top of the range, where the reading drifts most (signoff
 * sim, circuits of commit 610b093 with the core extracted, read at 2 ps; drift
 * is the change between the windows over its tolerance):
@@ -88,9 +89,23 @@ option numdgt=9
 * After 20 cycles, the bottom of the range at fast drifted by 0.20 of its
 * tolerance and the top at slow by 0.15, and at typical and mid-rail 12
 * cycles left 0.10.
+* The trapezoidal rule takes about 28% fewer Newton iterations a settling
+* cycle than gear. Gear at 10 ps against the trapezoidal rule at 20 ps, 20
+* cycles (signoff sim, extracted core, commit 3e67d3d for the first two
+* points and be8b8d9 for the others); CPU seconds of the settling run, with
+* two to eight simulations on 8 cores:
+*   point               settling      net charge    drift    CPU
+*   fast, top           gear, 10 ps    1.1645 fC    0.404    41
+*                       trap, 20 ps    1.1644 fC    0.403    30
+*   typical, mid-rail   gear, 10 ps    0.1637 fC    0.006    45
+*                       trap, 20 ps    0.1639 fC    0.0005   35
+*   fast, bottom        gear, 10 ps    1.1541 fC    0.188    49
+*                       trap, 20 ps    1.1538 fC    0.195    30
+*   slow, top           gear, 10 ps   -0.3693 fC    0.144    45
+*                       trap, 20 ps   -0.3693 fC    0.143    33
 save v(up_s)
-option trtol=1
-tran 10p 32n 0 10p
+option trtol=1 method=trap
+tran 20p 32n 0 20p
 wrnodev lock.ic
 
 * read in lock finely from the settled state
@@ -112,7 +127,7 @@ echo .include lock.ic >> lock.sp
 echo .include run.sp >> lock.sp
 source lock.sp
 save i(vlf) i(vdd)
-option trtol=7
+option trtol=7 method=gear
 tran 3p 25.8n 0 3p
 wrdata lock.txt i(vlf) i(vdd)
 remcirc

@@ -66,19 +66,20 @@ set wr_vecnames
 option numdgt=9
 
 * settle coarsely, then read finely from the settled state
-* The steps, lengths and trtol are those of the charge testbench, whose
-* comment holds their study. deck_file is set in .spiceinit by model/spice.py,
-* and the title line is a comment, so that the deck can include itself.
+* The steps, lengths, trtol and integration methods are those of the charge
+* testbench, whose comment holds their study. deck_file is set in .spiceinit
+* by model/spice.py, and the title line is a comment, so that the deck can
+* include itself.
 save v(sw_up)
-option trtol=1
-tran 10p 32n 0 10p
+option trtol=1 method=trap
+tran 20p 32n 0 20p
 wrnodev drive.ic
 echo * drivers pulsing the cells from their settled state > drive_fine.sp
 echo .include drive.ic >> drive_fine.sp
 echo .include $deck_file >> drive_fine.sp
 source drive_fine.sp
 save i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
-option trtol=7
+option trtol=7 method=gear
 tran 3p 25.8n 0 3p
 wrdata drive.txt i(vout) v(dump) v(hold) v(sw_up) v(sw_upb) v(sw_dn) v(sw_dnb)
 remcirc
