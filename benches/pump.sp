@@ -118,13 +118,17 @@ alterparam pump_en=1
 * with 10 and 200 ps phase errors by 0.21 at fast.
 * The settling runs use the trapezoidal rule, whose smaller truncation error
 * saves about a quarter of the Newton iterations, and the reads keep gear.
-* Default point at typical, 48 settling cycles (signoff sim, commit 3e67d3d,
-* extracted core); iterations and CPU seconds of the UP-first settling run,
-* with two to eight simulations on 8 cores:
-*   settling        gain     gain error  asymmetry  drift   iterations  CPU
-*   gear, 20 ps     102.26   1.343%      1.254%     0.133   45505       122
-*   trap, 20 ps     102.26   1.341%      1.246%     0.134   35740        79
-*   trap, 40 ps     102.26   1.340%      1.251%     0.129   33367        72
+* Default point, 48 settling cycles (signoff sim, extracted core, commit
+* 3e67d3d at typical and be8b8d9 at slow and fast); CPU seconds of the
+* settling runs, with two to eight simulations on 8 cores:
+*   corner    settling       gain     gain error  asymmetry  drift   CPU
+*   typical   gear, 20 ps    102.26   1.343%      1.254%     0.133   325
+*             trap, 20 ps    102.26   1.341%      1.246%     0.134   229
+*             trap, 40 ps    102.26   1.340%      1.251%     0.129   200
+*   slow      gear, 20 ps    102.01   1.229%      0.252%     0.179   295
+*             trap, 40 ps    102.01   1.233%      0.234%     0.172   224
+*   fast      gear, 20 ps    107.31   1.462%      1.081%     0.207   287
+*             trap, 40 ps    107.31   1.455%      1.073%     0.190   215
 * Starting each lock run from the last state of the run before it (UP
 * first, both, DN first) settles no faster than from the operating point,
 * as the design failures note records.
