@@ -16,6 +16,7 @@ CYCLES = 8
 # windows, and to a held cell current between the two halves of its run
 SETTLED_SHARE = 0.002
 HELD_SHARE = 1e-3
+HELD_TABLES = ("pump_held_up.txt", "pump_held_down.txt")
 
 # Charge bench: the last two windows of CHARGE_CYCLES cycles may differ by
 # 0.02 fC (1% of the 2 fC limit) plus 1% of the reading. The share keeps a
@@ -91,7 +92,7 @@ def held_current(folder, name):
 
 
 def pump(folder):
-    """Pump gain near lock from the runs with UP first and DN first, and from both together where it was run."""
+    """Pump gain near lock from the runs with UP first and DN first, and from both together and the held cells where they were run."""
     level = supply() / 2
     up = pump_run(folder, "pump_up.txt", level)
     down = pump_run(folder, "pump_down.txt", level)
@@ -100,15 +101,20 @@ def pump(folder):
     charge, drift, ratio = phase_charge(up, down)
     gain = charge / (up[1] - down[1])
 
-    # DC cell currents, UP into the held output and DN out of it
-    i_up, held_up_ratio = held_current(folder, "pump_held_up.txt")
-    i_down, held_down_ratio = held_current(folder, "pump_held_down.txt")
-    if not (i_up > 0 and i_down < 0):
-        raise measure.MeasureError(f"held currents {i_up:g} and {i_down:g} A do not flow UP in and DN out")
-    dc = (i_up - i_down) / 2
-    figures = {"icp_ua": gain * 1e6, "idc_ua": dc * 1e6, "gain_error_pct": 100 * (gain - dc) / dc,
-               "charge_fc": charge * 1e15, "charge_drift_fc": drift * 1e15}
+    figures = {"icp_ua": gain * 1e6, "charge_fc": charge * 1e15, "charge_drift_fc": drift * 1e15}
     ratios = [ratio]
+
+    # DC cell currents, UP into the held output and DN out of it, where they were run
+    held = [os.path.exists(os.path.join(folder, name)) for name in HELD_TABLES]
+    if any(held):
+        i_up, held_up_ratio = held_current(folder, HELD_TABLES[0])
+        i_down, held_down_ratio = held_current(folder, HELD_TABLES[1])
+        if not (i_up > 0 and i_down < 0):
+            raise measure.MeasureError(f"held currents {i_up:g} and {i_down:g} A do not flow UP in and DN out")
+        dc = (i_up - i_down) / 2
+        figures["idc_ua"] = dc * 1e6
+        figures["gain_error_pct"] = 100 * (gain - dc) / dc
+        figures["held_drift_ratio"] = max(held_up_ratio, held_down_ratio)
 
     # UP and DN gains about zero phase error
     if os.path.exists(os.path.join(folder, "pump_zero.txt")):
@@ -119,7 +125,6 @@ def pump(folder):
         _, gain_up, gain_down = measure.pump_gains(charges, (up[1], zero[1], down[1]))
         figures["asym_pct"] = measure.asymmetry_percent(gain_up, gain_down)
     figures["drift_ratio"] = max(ratios)
-    figures["held_drift_ratio"] = max(held_up_ratio, held_down_ratio)
     return figures
 
 

@@ -64,6 +64,12 @@ rpad atest 0 10meg
 .param both_run={phase_ps == 25 && width_ps == 200 && trim_code == 8 ? 1 : 0}
 .csparam both_run={both_run}
 
+* The held runs only serve the gain error against the DC cell current and
+* the settling of the held currents, which are judged with 25 ps phase
+* errors on 200 ps pulses alone.
+.param held_run={phase_ps == 25 && width_ps == 200 ? 1 : 0}
+.csparam held_run={held_run}
+
 .control
 * A fine circuit sourced below runs this block again, so it does nothing there.
 if $?pump_settling_done
@@ -74,19 +80,21 @@ set wr_vecnames
 option numdgt=9
 
 * hold each cell on, PFD disabled, for its DC current
-save i(vhold)
-alterparam pump_en=0
-alterparam hold_up=1
-reset
-tran 10p 2n 0 10p
-wrdata pump_held_up.txt i(vhold)
-alterparam hold_up=0
-alterparam hold_down=1
-reset
-tran 10p 2n 0 10p
-wrdata pump_held_down.txt i(vhold)
-alterparam hold_down=0
-alterparam pump_en=1
+if held_run > 0.5
+  save i(vhold)
+  alterparam pump_en=0
+  alterparam hold_up=1
+  reset
+  tran 10p 2n 0 10p
+  wrdata pump_held_up.txt i(vhold)
+  alterparam hold_up=0
+  alterparam hold_down=1
+  reset
+  tran 10p 2n 0 10p
+  wrdata pump_held_down.txt i(vhold)
+  alterparam hold_down=0
+  alterparam pump_en=1
+end
 
 * settle each lock run coarsely
 * Each lock run settles for 48 cycles at a 40 ps largest step with trtol=1

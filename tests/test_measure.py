@@ -234,6 +234,19 @@ def test_pump_without_the_run_of_equal_pulses_has_no_asymmetry(tmp_path, monkeyp
     assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
 
 
+def test_pump_without_the_held_runs_has_no_gain_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_pump_tables(tmp_path, 104e-6, 96e-6, 200e-12, both=False)
+    for name in post.HELD_TABLES:
+        os.remove(os.path.join(tmp_path, name))
+    figures = post.pump(str(tmp_path))
+    print("pump figures", figures)
+    for name in ("idc_ua", "gain_error_pct", "held_drift_ratio"):
+        assert name not in figures
+    assert figures["icp_ua"] == pytest.approx(100, rel=3e-3)
+    assert figures["drift_ratio"] < 1
+
+
 def test_pump_drift_ratio_of_the_phase_error_charge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
