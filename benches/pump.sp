@@ -137,6 +137,10 @@ end
 *             trap, 40 ps    102.01   1.233%      0.234%     0.172   224
 *   fast      gear, 20 ps    107.31   1.462%      1.081%     0.207   287
 *             trap, 40 ps    107.31   1.455%      1.073%     0.190   215
+* At fast, the points with 10 and 200 ps phase errors read 107.52 and
+* 106.14 uA both ways, with drift ratios of 0.192 and 0.192 with gear and
+* 0.187 and 0.192 with the trapezoidal rule, and the 150 ps overlap at slow
+* read 107.79 uA with 0.141 (trapezoidal rule, commit be8b8d9).
 * Starting each lock run from the last state of the run before it (UP
 * first, both, DN first) settles no faster than from the operating point,
 * as the design failures note records.
