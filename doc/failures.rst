@@ -1215,3 +1215,87 @@ that set vcn and vcp mirror the pin current before the trim, so the
 cascodes are biased before any trimmed current flows. Code 8 gives
 101.8 uA at typical, 100.8 at slow and 105.8 at fast, 0.5% less at 1.08 V than
 at 1.2 V, and steps of 2.83 to 2.98%.
+
+CI time with the trim rows
+--------------------------
+
+The rows of the trim add about 30 CPU-minutes of simulation, and the
+clean-clone CI of commit 4f24ac7 already took 29 minutes 40 seconds of its
+30-minute aim, so the lock testbenches had to lose about 40 CPU-minutes
+without a shorter read, a looser tolerance or fewer samples. ngspice's counts
+(``rusage``, commit 3e67d3d, typical) show where a run's time goes. The
+operating point that starts a read from its settled state (``.ic``) takes
+0.04 seconds and the first operating point of a run 3 seconds, so solving
+operating points again costs almost nothing. A settling cycle takes about
+950 Newton iterations with gear at ``trtol=1``, a pump read cycle at 2 ps
+about 1900 and a charge read cycle at 3 ps about 1330. Two attempts were
+dropped:
+
+#. Chaining the pump's lock runs. The run with both pulses equal started
+   from the last state of the UP-first read and was read at 2 ps from
+   there on (typical, default point, extracted core). Its charge per cycle
+   rose from 0.231 to 0.316 fC over seven cycles and fell to 0.219 fC
+   after 24, against 0.2135 fC after 48 cycles from the operating point.
+   The run with DN first, chained in turn, moved the same way. The worst
+   drift ratio was 0.52, 11.1 and 2.66 with 0, 8 and 16 cycles before the
+   windows (0.52 only because the first windows fall before the charge
+   turns), and with 16 the gain read 102.14 uA and the asymmetry 1.02%,
+   against 102.26 uA and 1.25% from the operating point. A change of phase
+   error starts the same slow response of the dump buffer's loop as the
+   start from the operating point does. Started together from the operating
+   point, the runs also share the rest of their settling, which cancels in
+   the phase-error charge.
+#. 32 or 40 settling cycles in place of 48, with the trapezoidal rule
+   described below. After 32 cycles the gain read
+   100.61 uA and the asymmetry 1.72%, while the worst drift ratio was only
+   0.53, because the run with both pulses equal was still near 0.289 fC
+   and had not yet turned down. After 40 cycles the ratio was 11.6. A small
+   drift between the windows does not show that a reading has reached its
+   end, so the pump keeps 48 cycles.
+
+The power could not come from the charge testbench's run at mid-rail
+either. The locked row ``power`` reads ``power.power_mw``, so its own
+testbench must run, and signoff passes no results from one testbench to
+another. That run costs about 1.4 CPU-minutes.
+
+The settling runs now use the trapezoidal rule, the pump's at a 40 ps
+largest step and the charge testbench's and the model's driver testbench's
+at 20 ps, and every read keeps gear at its own step. The trapezoidal rule's
+smaller truncation error lets a settling cycle take about a quarter fewer
+Newton iterations (27% in the pump, 28% in the charge testbench), and the
+readings agree with those settled by gear well inside their tolerances
+(``signoff sim``, extracted core, commit be8b8d9 unless marked; gain,
+asymmetry and worst drift ratio for the pump, net charge and drift ratio
+for the charge testbench):
+
+================================  ============================  ============================
+Point                             Gear                          Trapezoidal rule
+================================  ============================  ============================
+Pump, typical (3e67d3d)           102.26 uA, 1.254%, 0.133      102.26 uA, 1.251%, 0.129
+Pump, slow                        102.01 uA, 0.252%, 0.179      102.01 uA, 0.234%, 0.172
+Pump, fast                        107.31 uA, 1.081%, 0.207      107.31 uA, 1.073%, 0.190
+Pump, fast, 10 ps                 107.52 uA, 0.192              107.52 uA, 0.187
+Pump, fast, 200 ps                106.14 uA, 0.192              106.14 uA, 0.192
+Charge, fast, top (3e67d3d)       1.1645 fC, 0.404              1.1644 fC, 0.403
+Charge, fast, bottom              1.1541 fC, 0.188              1.1538 fC, 0.195
+Charge, slow, top                 -0.3693 fC, 0.144             -0.3693 fC, 0.143
+Charge, typical, mid-rail         0.1529 fC, 0.002              0.1531 fC, 0.002
+Two mismatch samples, mid-rail    -0.7535 and -0.5587 fC        -0.7532 and -0.5585 fC
+Model, fast, largest net charge   1.4161 fC                     1.4162 fC
+================================  ============================  ============================
+
+At slow and fast the pump's default point took 8.5 and 8.0 minutes with gear
+and 7.4 and 7.1 minutes with the trapezoidal rule, and the points with 10
+and 200 ps phase errors at fast 5.3 and 6.2 against 4.7 and 5.4 minutes. A
+charge run took 1.5 to 1.75 minutes against 1.3 to 1.5, and the model at
+fast 4.2 against 3.8 minutes (two to eight simulations on 8 cores). The pump
+also runs its held cells only with 25 ps phase errors on 200 ps pulses,
+where the gain error and the held currents' settling are judged, which saves
+two runs of 2 ns and their operating points at the twelve other points. With
+the trim rows, the pump testbench's 17 points and the charge and power
+testbenches' 52 runs come to an estimated 90 and 73 CPU-minutes, against 105
+and 83 with the gear settling, and the model about 1 CPU-minute less over
+its three corners. That is about 26 CPU-minutes less, short of the 40 that
+the trim rows ask for. The rest must come from a dump buffer whose loop
+settles in fewer cycles, because the pump's settling length is set by that
+loop's response to the phase error.
