@@ -1284,6 +1284,11 @@ Two mismatch samples, mid-rail    -0.7535 and -0.5587 fC        -0.7532 and -0.5
 Model, fast, largest net charge   1.4161 fC                     1.4162 fC
 ================================  ============================  ============================
 
+A 40 ps largest step in the charge testbench's settling, with the
+trapezoidal rule, read 1.1368 fC against 1.1367 fC at 20 ps (fast, top of
+the range, commit be8b8d9) and did not shorten the run measurably, so the
+charge testbench keeps 20 ps.
+
 At slow and fast the pump's default point took 8.5 and 8.0 minutes with gear
 and 7.4 and 7.1 minutes with the trapezoidal rule, and the points with 10
 and 200 ps phase errors at fast 5.3 and 6.2 against 4.7 and 5.4 minutes. A
