@@ -133,6 +133,8 @@ end
 *   typical   gear, 20 ps    102.26   1.343%      1.254%     0.133   325
 *             trap, 20 ps    102.26   1.341%      1.246%     0.134   229
 *             trap, 40 ps    102.26   1.340%      1.251%     0.129   200
+*   typical   gear, 20 ps    103.12   1.348%      1.280%     0.140
+*   (be8b8d9) trap, 40 ps    103.12   1.345%      1.269%     0.123
 *   slow      gear, 20 ps    102.01   1.229%      0.252%     0.179   295
 *             trap, 40 ps    102.01   1.233%      0.234%     0.172   224
 *   fast      gear, 20 ps    107.31   1.462%      1.081%     0.207   287

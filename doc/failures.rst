@@ -1272,6 +1272,7 @@ for the charge testbench):
 Point                             Gear                          Trapezoidal rule
 ================================  ============================  ============================
 Pump, typical (3e67d3d)           102.26 uA, 1.254%, 0.133      102.26 uA, 1.251%, 0.129
+Pump, typical                     103.12 uA, 1.280%, 0.140      103.12 uA, 1.269%, 0.123
 Pump, slow                        102.01 uA, 0.252%, 0.179      102.01 uA, 0.234%, 0.172
 Pump, fast                        107.31 uA, 1.081%, 0.207      107.31 uA, 1.073%, 0.190
 Pump, fast, 10 ps                 107.52 uA, 0.192              107.52 uA, 0.187
