@@ -1212,9 +1212,106 @@ the trim added, extracted core):
 
 The front end now has low-voltage cascodes on both sides, and the two legs
 that set vcn and vcp mirror the pin current before the trim, so the
-cascodes are biased before any trimmed current flows. Code 8 gives
+cascodes are biased before any trimmed current flows. Code 8 gave
 101.8 uA at typical, 100.8 at slow and 105.8 at fast, 0.5% less at 1.08 V than
 at 1.2 V, and steps of 2.83 to 2.98%.
+
+That first cascoded front end still read 0.5 to 2.4% above the currents
+before the trim (100.9, 100.2 and 103.7 uA at typical, slow and fast), and
+1.3% at typical would have left the pump gain near lock above the 103 uA of
+its centred row. Ammeters in a scratch copy of the bias showed the cause:
+the input diode sits at only 0.26 V at fast, so its cascode, whose gate is
+the shared vcn, has about 50 mV across it and leaves the input's drain 74 mV
+below the outputs'. A separate, lower cascode gate for the front end pushed
+both drains toward triode and gave 2 to 11% errors, so it was dropped. The
+fingers are now 0.5u/10u, which raises the diode to 0.33 V at fast, the two
+legs of vcn and vcp use the same fingers, so that they still carry 2.4 uA,
+and the input fingers are 2% wider to centre code 8. Code 8 gives 100.5 uA
+at typical, 99.1 at slow and 103.2 at fast, with steps of 2.68 to 2.97%
+(trim step testbench, circuit of commit d1b8a86). With
+legs left at the shorter fingers, the higher diode voltage raised the legs'
+current, moved vcn and vcp, and put 109.7 uA at code 8 at fast, because the
+cells' sources sit close to triode under their cascodes. The start-up at slow,
+which the front end had moved from 4.54 to 4.71 us, reads 4.72 us. Every bias
+node settles 0.15 to 0.35 us later than before, and which part of the front
+end sets that was not separated.
+
+Model spur and offset against the closed loop
+---------------------------------------------
+
+The design review locked the macro in a 625 MHz loop and found the model's
+static phase offset up to 1.9 ps and its reference spur up to 8.4 dB away from
+the loop's. The testbench ``closed_loop`` now locks the macro at every corner
+(core extracted), and the model must come within 1 ps and 2 dB of it at
+mid-rail, where the loop locks. The model figures come from ``signoff sim
+signoff/chargepump.toml model`` at each corner (core extracted), read at
+mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Typical
+     - Slow
+     - Fast
+   * - Closed loop, circuits of commit 3e67d3d, read at 3 ps
+     - -1.71 ps, -82.5 dBc
+     - 2.47 ps, -77.7 dBc
+     - -13.01 ps, -89.7 dBc
+   * - Model of commit 3e67d3d
+     - -2.26 ps, -96.5 dBc
+     - 2.22 ps, -91.8 dBc
+     - -13.82 ps, -85.1 dBc
+   * - Closed loop, commit d44fe93 (trim at code 8), read at 1.5 ps
+     - -1.63 ps, -82.5 dBc
+     - 2.53 ps, -77.8 dBc
+     - -12.54 ps, -90.0 dBc
+   * - First attempt, commit e28d48e
+     - -2.15 ps, -81.9 dBc
+     - 2.39 ps, -76.5 dBc
+     - -13.39 ps, -99.7 dBc
+   * - Second attempt, commit 4b52515
+     - -2.18 ps, -81.4 dBc
+     - 2.35 ps, -76.7 dBc
+     - -13.87 ps, -89.8 dBc
+   * - Third attempt, commit e644ceb
+     - -1.68 ps, -81.4 dBc
+     - 2.55 ps, -76.8 dBc
+     - -12.94 ps, -89.3 dBc
+
+The model of commit 3e67d3d places the pump's charge as two lumps, one at each
+pulse edge, through the nominal filter. Its offsets lie within 0.8 ps of the
+loop on the same circuits, because its net charge comes from a settled driver
+run, but its spurs are 14 dB low at typical and slow and 4.6 dB high at fast.
+The filter current swings by several fC around the switch edges, and two
+lumps cannot place that.
+
+The first attempt takes the output current over one cycle of the settled
+driver run, adds the charge with which the loop cancels the net charge as a
+lump at the leading switch edge, and passes the 625 MHz part of that current
+through the kit's loop filter at the corner. The filter's impedance differs
+from the nominal one by +0.2 dB at typical, -0.6 dB at slow and +1.1 dB at
+fast, which matches within 0.05 dB the difference between the loop's
+``cpout`` tone and its filter current through the nominal filter. Typical and slow then lie
+within 1.3 dB, but at fast the block's own tone (0.91 uA) and the lump
+(0.89 uA) nearly cancel and leave 0.03 uA, where the loop leaves 0.14 uA. In
+the loop the leading pulse starts 13 ps early, and the charges of that
+pulse's edges, several fC, move with it, which a lump does not do.
+
+The second attempt reads the driver testbench as a locked loop runs it. The
+coarse settling run's net charge over 100 uA gives a lead, the fine run starts
+one pulse early by that lead, and the model takes the current over a cycle
+from that run, with only the charge left over as a lump. The offset is the
+lead less the charge left over the cell current. The spurs now lie within
+1.1 dB, but the offset at fast is 1.33 ps beyond the loop's, about 0.14 fC a
+cycle. The driver testbench held ``cpout`` with a source, and a copy of its
+fast, mid-rail run with the loop filter in place of the source moved the
+offset by 0.9 ps toward the loop.
+
+The third attempt pulses the cells into the datasheet's loop filter, whose
+mean is held through 1 kohm as in the charge testbench, and takes the output
+current into the filter. Every corner now lies within 0.4 ps and 1.2 dB of the
+loop, and the comparison stands in the datasheet.
 
 CI time with the trim rows
 --------------------------
