@@ -1363,7 +1363,8 @@ Newton iterations (27% in the pump, 28% in the charge testbench), and the
 readings agree with those settled by gear well inside their tolerances
 (``signoff sim``, extracted core, commit be8b8d9 unless marked; gain,
 asymmetry and worst drift ratio for the pump, net charge and drift ratio
-for the charge testbench):
+for the charge testbench, largest net charge and static phase offset for
+the model):
 
 ================================  ============================  ============================
 Point                             Gear                          Trapezoidal rule
@@ -1379,7 +1380,7 @@ Charge, fast, bottom              1.1541 fC, 0.188              1.1538 fC, 0.195
 Charge, slow, top                 -0.3693 fC, 0.144             -0.3693 fC, 0.143
 Charge, typical, mid-rail         0.1529 fC, 0.002              0.1531 fC, 0.002
 Two mismatch samples, mid-rail    -0.7535 and -0.5587 fC        -0.7532 and -0.5585 fC
-Model, fast, largest net charge   1.4161 fC                     1.4162 fC
+Model, fast (617f78c)             1.3759 fC, 13.329 ps          1.3769 fC, 13.339 ps
 ================================  ============================  ============================
 
 A 40 ps largest step in the charge testbench's settling, with the
@@ -1391,14 +1392,13 @@ At slow and fast the pump's default point took 8.5 and 8.0 minutes with gear
 and 7.4 and 7.1 minutes with the trapezoidal rule, and the points with 10
 and 200 ps phase errors at fast 5.3 and 6.2 against 4.7 and 5.4 minutes. A
 charge run took 1.5 to 1.75 minutes against 1.3 to 1.5, and the model at
-fast 4.2 against 3.8 minutes (two to eight simulations on 8 cores). The pump
+fast 4.7 minutes both ways (two to eight simulations on 8 cores). The pump
 also runs its held cells only with 25 ps phase errors on 200 ps pulses,
 where the gain error and the held currents' settling are judged, which saves
 two runs of 2 ns and their operating points at the twelve other points. With
 the trim rows, the pump testbench's 17 points and the charge and power
 testbenches' 52 runs come to an estimated 90 and 73 CPU-minutes, against 105
-and 83 with the gear settling, and the model about 1 CPU-minute less over
-its three corners. That is about 26 CPU-minutes less, short of the 40 that
-the trim rows ask for. The rest must come from a dump buffer whose loop
-settles in fewer cycles, because the pump's settling length is set by that
-loop's response to the phase error.
+and 83 with the gear settling. That is about 25 CPU-minutes less, short of
+the 40 that the trim rows ask for. The rest must come from a dump buffer
+whose loop settles in fewer cycles, because the pump's settling length is
+set by that loop's response to the phase error.
