@@ -64,6 +64,12 @@ rpad atest 0 10meg
 .param both_run={phase_ps == 25 && width_ps == 200 && trim_code == 8 ? 1 : 0}
 .csparam both_run={both_run}
 
+* The held runs only serve the gain error against the DC cell current and
+* the settling of the held currents, which are judged with 25 ps phase
+* errors on 200 ps pulses alone.
+.param held_run={phase_ps == 25 && width_ps == 200 ? 1 : 0}
+.csparam held_run={held_run}
+
 .control
 * A fine circuit sourced below runs this block again, so it does nothing there.
 if $?pump_settling_done
@@ -74,27 +80,30 @@ set wr_vecnames
 option numdgt=9
 
 * hold each cell on, PFD disabled, for its DC current
-save i(vhold)
-alterparam pump_en=0
-alterparam hold_up=1
-reset
-tran 10p 2n 0 10p
-wrdata pump_held_up.txt i(vhold)
-alterparam hold_up=0
-alterparam hold_down=1
-reset
-tran 10p 2n 0 10p
-wrdata pump_held_down.txt i(vhold)
-alterparam hold_down=0
-alterparam pump_en=1
+if held_run > 0.5
+  save i(vhold)
+  alterparam pump_en=0
+  alterparam hold_up=1
+  reset
+  tran 10p 2n 0 10p
+  wrdata pump_held_up.txt i(vhold)
+  alterparam hold_up=0
+  alterparam hold_down=1
+  reset
+  tran 10p 2n 0 10p
+  wrdata pump_held_down.txt i(vhold)
+  alterparam hold_down=0
+  alterparam pump_en=1
+end
 
 * settle each lock run coarsely
-* Each lock run settles for 48 cycles at a 20 ps largest step with trtol=1,
-* and its last node voltages (wrnodev) start a run of 16 cycles at 2 ps,
-* whose two windows of eight cycles are read. The phase-error charge settles
-* with the dump buffer's loop, whose response to the phase error's mean
-* current into the dump node rings down over some 40 cycles, so the change
-* between the windows does not fall steadily with the settling length.
+* Each lock run settles for 48 cycles at a 40 ps largest step with trtol=1
+* and the trapezoidal rule, and its last node voltages (wrnodev) start a run
+* of 16 cycles at 2 ps, whose two windows of eight cycles are read. The
+* phase-error charge settles with the dump buffer's loop, whose response to
+* the phase error's mean current into the dump node rings down over some 40
+* cycles, so the change between the windows does not fall steadily with the
+* settling length.
 * With default trtol (7) the settling runs ended away from the fine runs' own
 * state. 24 cycles at trtol=7 followed by 24 at trtol=1 read within 0.01 uA
 * of 48 cycles at trtol=1 at typical and fast, but the trtol=7 cycles took
@@ -115,22 +124,44 @@ alterparam pump_en=1
 * with 150 and 100 ps overlaps drifted by 0.07 to 0.12 of their tolerance.
 * After 48 cycles they drifted by 0.11 to 0.14 at typical, and the points
 * with 10 and 200 ps phase errors by 0.21 at fast.
+* The settling runs use the trapezoidal rule, whose smaller truncation error
+* saves about a quarter of the Newton iterations, and the reads keep gear.
+* Default point, 48 settling cycles (signoff sim, extracted core, commit
+* 3e67d3d at typical and be8b8d9 at slow and fast); CPU seconds of the
+* settling runs, with two to eight simulations on 8 cores:
+*   corner    settling       gain     gain error  asymmetry  drift   CPU
+*   typical   gear, 20 ps    102.26   1.343%      1.254%     0.133   325
+*             trap, 20 ps    102.26   1.341%      1.246%     0.134   229
+*             trap, 40 ps    102.26   1.340%      1.251%     0.129   200
+*   typical   gear, 20 ps    103.12   1.348%      1.280%     0.140
+*   (be8b8d9) trap, 40 ps    103.12   1.345%      1.269%     0.123
+*   slow      gear, 20 ps    102.01   1.229%      0.252%     0.179   295
+*             trap, 40 ps    102.01   1.233%      0.234%     0.172   224
+*   fast      gear, 20 ps    107.31   1.462%      1.081%     0.207   287
+*             trap, 40 ps    107.31   1.455%      1.073%     0.190   215
+* At fast, the points with 10 and 200 ps phase errors read 107.52 and
+* 106.14 uA both ways, with drift ratios of 0.192 and 0.192 with gear and
+* 0.187 and 0.192 with the trapezoidal rule, and the 150 ps overlap at slow
+* read 107.79 uA with 0.141 (trapezoidal rule, commit be8b8d9).
+* Starting each lock run from the last state of the run before it (UP
+* first, both, DN first) settles no faster than from the operating point,
+* as the design failures note records.
 save v(up_s)
 reset
-option trtol=1
-tran 20p 76.8n 0 20p
+option trtol=1 method=trap
+tran 40p 76.8n 0 40p
 wrnodev pump_up.ic
 alterparam up_first=0
 if both_run > 0.5
   reset
-  option trtol=1
-  tran 20p 76.8n 0 20p
+  option trtol=1 method=trap
+  tran 40p 76.8n 0 40p
   wrnodev pump_zero.ic
 end
 alterparam dn_first=1
 reset
-option trtol=1
-tran 20p 76.8n 0 20p
+option trtol=1 method=trap
+tran 40p 76.8n 0 40p
 wrnodev pump_down.ic
 
 * read each lock run finely from its settled state
@@ -150,6 +181,7 @@ echo * pump gain, UP first, from its settled state > pump_up.sp
 echo .include pump_up.ic >> pump_up.sp
 echo .include run.sp >> pump_up.sp
 source pump_up.sp
+option method=gear
 save i(vhold) v(up_s) v(dn_s)
 tran 2p 25.6n 0 2p
 wrdata pump_up.txt i(vhold) v(up_s) v(dn_s)
@@ -159,6 +191,7 @@ if both_run > 0.5
   echo .include pump_zero.ic >> pump_zero.sp
   echo .include run.sp >> pump_zero.sp
   source pump_zero.sp
+  option method=gear
   alterparam up_first=0
   reset
   save i(vhold) v(up_s) v(dn_s)
@@ -170,6 +203,7 @@ echo * pump gain, DN first, from its settled state > pump_down.sp
 echo .include pump_down.ic >> pump_down.sp
 echo .include run.sp >> pump_down.sp
 source pump_down.sp
+option method=gear
 alterparam up_first=0
 alterparam dn_first=1
 reset
