@@ -164,8 +164,9 @@ which gate nothing and are listed in `signoff/pending`.
 The pump gain is the charge per cycle with UP first minus that with DN first,
 over twice the phase error, with both pulses 200 ps wide and a phase error of
 25 ps, as a locked loop sees it. Each run first settles for 48 cycles at a
-20 ps largest step (with ngspice's `trtol=1`), and its last node voltages
-start a run of 16 cycles at 2 ps, whose two windows of eight cycles are read.
+40 ps largest step with the trapezoidal rule (and ngspice's `trtol=1`), and
+its last node voltages start a run of 16 cycles at 2 ps with gear, whose two
+windows of eight cycles are read.
 The gain comes from the later window. The change of the phase-error charge
 between the two windows, over 0.2% of the charge, is printed as
 `pump.drift_ratio` and must stay at 1 or below (own rows `pump_settled`,
@@ -177,8 +178,9 @@ error. With a 100 ps overlap the drivers still shorten the dump-switch gate
 pulse at slow, so that stretch row is missed.
 
 The net charge is read with the mean of the loop filter held through 1 kohm
-as a locked loop holds it. The run settles for 20 cycles at 10 ps (with
-ngspice's `trtol=1`) and is then read over 16 cycles at 3 ps. The later of the
+as a locked loop holds it. The run settles for 20 cycles at 20 ps with the
+trapezoidal rule (and `trtol=1`) and is then read over 16 cycles at 3 ps with
+gear. The later of the
 two 8-cycle windows gives the net charge, and their difference over 0.02 fC
 plus 1% of the reading gives `charge.drift_ratio`, judged at 1 or below by the
 own rows `net_charge_settled`, `net_charge_random_settled` and
