@@ -717,9 +717,9 @@ at that edge.
 Planted faults
 --------------
 
-Each sign-off run applies four deliberate faults to a copy of the project and
-checks that a row catches each of them. All four were caught in the
-clean-clone run of commit 4f24ac7.
+Each sign-off run applies five deliberate faults to a copy of the project and
+checks that a row catches each of them. All five were caught in the
+clean-clone run of commit @CI@.
 
 .. list-table::
    :header-rows: 1
@@ -728,25 +728,28 @@ clean-clone run of commit 4f24ac7.
      - Caught by
    * - Replica amplifier inputs swapped (``cp_top``)
      - ``mismatch_range``
-   * - One device of the amplifier's NMOS input pair at half its width, which
-       moves the model's buffer offset and net charge (``cp_amp``)
-     - ``net_charge_between``
+   * - One device of the amplifier's NMOS input pair at half its width
+       (``cp_amp``)
+     - ``buffer_offset``
+   * - The gates of the trim's two largest bits crossed (``cp_bias``)
+     - ``trim_step``
    * - The Via2 between each source half and its cascode half drawn at the
        wrong end (``layout/cp_core.py``)
      - LVS of ``cp_core``
    * - State register without its asynchronous reset (``cp_seq``)
      - ``sequencer_reset``
 
-The fault on ``cp_amp`` is one that the model sees, because the model's net
-charge includes the dump buffer's offset. On commit aa1bfc3, before the
-amplifier was sized for offset, a patched copy at typical gave a dump buffer
-offset of 60 mV instead of 0.3 mV in the ``model`` testbench. The regenerated
-fault puts 46 mV into a follower at typical and mid-rail, and the charge
-testbench read 7.0 fC on a patched copy of commit 9df59ac at typical
-(``signoff sim``, extracted core). The fault is aimed at the row
-``net_charge_between``, whose six runs signoff repeats under the fault in
-less time than the nine of ``net_charge``; in the run of 4f24ac7 the patched
-copy read 2.09 to 9.82 fC at its points.
+The fault on ``cp_amp`` puts 46 mV into a follower at typical and mid-rail,
+and the dump buffer then holds the dump node away from ``cpout``, so the
+steering nodes carry charge into ``cpout`` at every switch. It is caught by
+the buffer's own offset over the output range, a DC sweep that signoff
+repeats under the fault in seconds: the patched copy read 63, 63 and 74 mV at
+typical, slow and fast against 7.7 mV (``signoff sim``, extracted core, on
+the circuits of commit 3878d27). The same fault read 2.09 to 9.82 fC of net
+charge at the points of ``net_charge_between`` in the CI run of commit
+4f24ac7. With the trim's bits crossed, the code steps by five fingers from 3
+to 4 and back by seven from 7 to 8, and ``trim_step`` read steps of -22.3 and
++16.0% at fast on a patched copy of commit b2ad538.
 
 Open items
 ----------
