@@ -8,9 +8,9 @@
 * included, follows the code. Once trimmed, every bias sits at its nominal
 * value whatever the reference error. A step is 1/33 of the nominal current.
 * Every finger is 0.5u/10u at 0.3 uA. Both sides have low-voltage cascodes,
-* which hold the ratio within 0.5% over the supply range. The input cascode
-* has little room, because the diode sits at only 0.33 to 0.44 V, and leaves
-* the outputs 1 to 2% high. The input fingers are 2% wider to centre code 8.
+* and code 8 moves by 0.6% from 1.2 to 1.08 V. The input cascode has little
+* room, because the diode sits at only 0.33 to 0.44 V, and leaves the outputs
+* 0.1 to 2% high. The input fingers are 2% wider to centre code 8.
 xin in_s iref vss vss sg13_lv_nmos w=16.83u l=10u ng=33 ad=3.274p as=3.274p pd=30.18u ps=30.18u
 xin_cas iref vcn in_s vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xdac_fix dac_s iref vss vss sg13_lv_nmos w=12.5u l=10u ng=25 ad=2.45p as=2.45p pd=22.8u ps=22.8u

@@ -156,7 +156,10 @@ Every current of the macro follows the reference on ``iref`` one for one, so
 an error of the reference moves the pump current by the same share. The
 static inputs ``trim3`` (MSB) to ``trim0`` scale the reference by
 (25 + code) / 33 in ``cp_bias`` before it reaches the reference diode, and
-every bias, the amplifiers' included, follows the code. With 10 uA on
+every bias, the amplifiers' included, follows the code. Once trimmed, every
+current of the macro is back at its nominal value whatever the reference
+error, so the amplifiers keep the bias at which their phase margins and
+offsets were signed off. With 10 uA on
 ``iref`` the pump current is nominally
 
     Icp = 100 uA x (Iref / 10 uA) x (25 + code) / 33
@@ -164,34 +167,35 @@ every bias, the amplifiers' included, follows the code. With 10 uA on
 so code 8 gives 100 uA and each step adds about 3% of it. Drive the trim
 inputs from static logic levels, for example fuses or a register.
 
-The table gives the nominal current of each code and the UP and DN cell
-currents that the testbench ``trim_step`` read at typical with 10 uA on
-``iref``, one cell forced on and ``cpout`` held at mid-rail (``signoff sim``
-on commit 3c43cd3, extracted core). The simulated currents sit 1.6 to 1.8 uA
-above the formula, and each step is 2.95 to 2.98% of the code-8 current. At
-code 8 the testbench ``trim`` below read 100.7 uA at slow and 105.8 uA at
-fast.
+The table gives the nominal current of each code and the UP cell current
+that the testbench ``trim_step`` read with 10 uA on ``iref``, the UP cells
+forced on and ``cpout`` held at mid-rail (clean-clone CI run of commit
+0e6670c, extracted core). Code 8 gives 100.5 uA at typical,
+99.1 uA at slow and 103.2 uA at fast, and each step is
+2.68 to 2.97% of the code-8 current. The DN cells follow the UP
+cells through the replica loop at every code, within 0.07% at codes 0 and 15
+(row ``trim_mismatch_range``).
 
-====  ======================  =====================  ================  ================
-Code  ``trim3`` to ``trim0``  Nominal at 10 uA (uA)  UP, typical (uA)  DN, typical (uA)
-====  ======================  =====================  ================  ================
-0     0000                    75.8                   77.59             77.57
-1     0001                    78.8                   80.62             80.60
-2     0010                    81.8                   83.65             83.62
-3     0011                    84.8                   86.68             86.65
-4     0100                    87.9                   89.70             89.67
-5     0101                    90.9                   92.72             92.69
-6     0110                    93.9                   95.74             95.71
-7     0111                    97.0                   98.76             98.72
-8     1000                    100.0                  101.77            101.73
-9     1001                    103.0                  104.78            104.75
-10    1010                    106.1                  107.80            107.76
-11    1011                    109.1                  110.81            110.77
-12    1100                    112.1                  113.82            113.77
-13    1101                    115.2                  116.83            116.78
-14    1110                    118.2                  119.83            119.79
-15    1111                    121.2                  122.84            122.79
-====  ======================  =====================  ================  ================
+====  ======================  =====================  =============  ==========  ==========
+Code  ``trim3`` to ``trim0``  Nominal at 10 uA (uA)  Typical (uA)   Slow (uA)   Fast (uA)
+====  ======================  =====================  =============  ==========  ==========
+0     0000                    75.8                   76.79          76.40       79.71
+1     0001                    78.8                   79.77          79.29       82.65
+2     0010                    81.8                   82.74          82.16       85.59
+3     0011                    84.8                   85.71          85.02       88.53
+4     0100                    87.9                   88.68          87.86       91.47
+5     0101                    90.9                   91.63          90.68       94.41
+6     0110                    93.9                   94.58          93.49       97.35
+7     0111                    97.0                   97.52          96.28       100.29
+8     1000                    100.0                  100.46         99.06       103.23
+9     1001                    103.0                  103.39         101.82      106.17
+10    1010                    106.1                  106.31         104.56      109.11
+11    1011                    109.1                  109.22         107.28      112.05
+12    1100                    112.1                  112.13         109.99      114.99
+13    1101                    115.2                  115.02         112.68      117.93
+14    1110                    118.2                  117.92         115.35      120.87
+15    1111                    121.2                  120.80         118.01      123.81
+====  ======================  =====================  =============  ==========  ==========
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -227,12 +231,11 @@ operating point of the UP test state, with ``atest`` on the resistor side of
 the kit's analog pad (``sg13g2_IOPadAnalog``, whose secondary protection drops
 about 60 mV at 100 uA) and the tester's source at vdd / 2 behind 2 ohm of
 contact, board, relay and cable. The reading therefore includes the pad's
-leakage, 6.3 nA at fast. Its rows hold the trimmed current within 2% of
+leakage, 6.3 nA at fast (commit 5f69437). Its rows hold the trimmed current within 2% of
 100 uA at every corner for references of 8.5, 10 and 11.5 uA
 (``trim_error``), and count the references that the trim cannot reach
-(``trim_reach``). The figures below come from ``signoff sim
-signoff/chargepump.toml trim`` on commit 5f69437, extracted core. Each run
-took 15 to 18 s with two running side by side.
+(``trim_reach``). The figures below come from the clean-clone CI run of
+commit 0e6670c, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -245,62 +248,63 @@ took 15 to 18 s with two running side by side.
      - Error
    * - typical
      - 8.5 uA
-     - 8, 12, 14, 13
-     - 13
-     - 99.59 uA
-     - -0.41%
+     - 8, 12, 13, 14
+     - 14
+     - 100.69 uA
+     - +0.69%
    * - typical
      - 10 uA
-     - 8, 4, 6, 7
-     - 7
-     - 98.74 uA
-     - -1.26%
+     - 4, 6, 7, 8
+     - 8
+     - 100.44 uA
+     - +0.44%
    * - typical
      - 11.5 uA
-     - 8, 4, 2, 3
-     - 3
-     - 99.45 uA
-     - -0.55%
+     - 2, 3, 4, 8
+     - 4
+     - 101.57 uA
+     - +1.57%
    * - slow
      - 8.5 uA
-     - 8, 12, 14, 13
-     - 14
-     - 100.92 uA
-     - +0.92%
-   * - slow
-     - 10 uA
-     - 8, 4, 6, 7
-     - 8
+     - 8, 12, 14, 15
+     - 15
      - 100.73 uA
      - +0.73%
    * - slow
+     - 10 uA
+     - 8, 9, 10, 12
+     - 8
+     - 99.00 uA
+     - -1.00%
+   * - slow
      - 11.5 uA
-     - 8, 4, 2, 3
-     - 3
-     - 98.48 uA
-     - -1.52%
+     - 2, 3, 4, 8
+     - 4
+     - 100.51 uA
+     - +0.51%
    * - fast
      - 8.5 uA
-     - 8, 12, 10, 11
-     - 12
-     - 100.39 uA
-     - +0.39%
+     - 8, 12, 13, 14
+     - 13
+     - 100.66 uA
+     - +0.66%
    * - fast
      - 10 uA
-     - 8, 4, 6, 7
-     - 6
-     - 99.79 uA
-     - -0.21%
+     - 4, 6, 7, 8
+     - 7
+     - 100.29 uA
+     - +0.29%
    * - fast
      - 11.5 uA
-     - 8, 4, 2, 1
-     - 2
-     - 100.80 uA
-     - +0.80%
+     - 2, 3, 4, 8
+     - 3
+     - 101.53 uA
+     - +1.53%
 
 The error can reach half a step, and a step is largest at the largest
-reference (3.4 uA at 11.5 uA and slow). Scaled from the typical code table, the trim reaches references from
-about 8.0 to 13.1 uA. Outside that range the testbench prints the error as it
+reference. At slow, 8.5 uA needs code 15, so the trim reaches a reference
+about 15% low there with little to spare. Scaled from the code table, the trim reaches references from about 8.3 to
+13.0 uA at typical, 8.5 to 13.1 uA at slow and 8.1 to 12.5 uA at fast. Outside that range the testbench prints the error as it
 is and the row ``trim_reach`` fails. At typical, 7.5 uA left code 15 at
 92.69 uA (-7.31%) and 13.5 uA left code 0 at 104.30 uA (+4.30%), and both
 counted as out of reach (``signoff sim`` with ``--at iref_ua=7.5,13.5`` on
@@ -310,8 +314,8 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 4f24ac7 with an empty HOME on 8 cores, whose row check on the macro
-took 28 minutes 22 seconds. It ran
+commit 0e6670c with an empty HOME on 8 cores, whose row check on the macro
+took 28 minutes 46 seconds. It ran
 ``signoff run`` on ``signoff/chargepump.toml`` and on ``signoff/cp_core.toml``.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
 resistors and capacitors) and fast (ff, 1.32 V, 105 C, best-case resistors and
@@ -427,36 +431,36 @@ at most 0.01 ps between the last two windows of eight cycles.
      - Spur, model
      - Spur, closed loop
    * - typical
-     - -1.68 ps
-     - -1.63 ps
-     - -81.4 dBc
-     - -82.5 dBc
+     - -1.75 ps
+     - -1.69 ps
+     - -81.3 dBc
+     - -82.6 dBc
    * - slow
-     - 2.55 ps
-     - 2.53 ps
+     - 2.56 ps
+     - 2.49 ps
      - -76.8 dBc
      - -77.8 dBc
    * - fast
+     - -13.34 ps
      - -12.94 ps
-     - -12.54 ps
      - -89.3 dBc
-     - -90.0 dBc
+     - -89.8 dBc
 
-A positive offset means that UP leads. The model figures come from
-``signoff sim signoff/chargepump.toml model --corner CORNER`` on commit
-be5b887, and the closed-loop figures from ``make closed-loop`` on commit
-d44fe93 (same circuits, core extracted). Every corner lies within 0.4 ps and
-1.2 dB of the loop, against the aim of 1 ps and 2 dB. The model of commit
+A positive offset means that UP leads. The model figures come from the
+``model`` testbench of the clean-clone CI run of commit 0e6670c, and the
+closed-loop figures from ``make closed-loop`` on commit ef05ae1 (same
+circuits, core extracted). Every corner lies within 0.4 ps and 1.3 dB of the
+loop, against the aim of 1 ps and 2 dB. The model of commit
 3e67d3d placed the pump's charge as two lumps at the pulse edges and missed the
 spur by up to 14 dB, and the design failures note records how the model was
 brought to the loop.
 
-The offset at fast, -12.5 ps in the loop, comes from a net charge of about
+The offset at fast, -12.9 ps in the loop, comes from a net charge of about
 1.3 fC a cycle, which the dump buffer's systematic offset sets there for the
 most part (see Open items). The
 model's worst offset and spur over the whole output range at the same runs
-are 4.7 ps and -76.1 dBc at typical, 3.6 ps and -74.7 dBc at slow, and
-12.9 ps and -79.1 dBc at fast.
+are 4.9 ps and -76.1 dBc at typical, 3.7 ps and -74.7 dBc at slow, and
+13.3 ps and -78.9 dBc at fast.
 
 Random mismatch and net charge
 ------------------------------
@@ -494,9 +498,9 @@ on its own.
 
 The buffer's offset comes from its input pairs, fold sources and sinks,
 referred to the input over the sum of both input pairs' gm. The drivers'
-timing mismatch is left out. The clean-clone CI run of commit 4f24ac7 gave a
-sigma of 1.13% over the 50 samples of ``mismatch_random`` and 0.470 fC over the
-30 samples of ``net_charge_random``, 1.04 and 1.13 times the model's figures.
+timing mismatch is left out. The clean-clone CI run of commit 0e6670c gave a
+sigma of 1.04% over the 50 samples of ``mismatch_random`` and 0.43 fC over the
+30 samples of ``net_charge_random``, 0.96 and 1.04 times the model's figures.
 In every sample, the post script of the ``mc`` and ``charge`` testbenches
 prints the reading over the model's sigma for that corner
 (``mc.mismatch_sigmas`` and ``charge.signed_sigmas``), and the own rows
@@ -511,8 +515,8 @@ Trim
 
 The model testbench also runs the cells at mid-rail at each trim code and
 prints the cell current (the mean of UP and DN) and the UP/DN mismatch
-(``trimNN_current_ua`` and ``trimNN_mismatch_pct``). The runs of commit
-be5b887 gave:
+(``trimNN_current_ua`` and ``trimNN_mismatch_pct``). The clean-clone CI run
+of commit 0e6670c gave:
 
 .. list-table::
    :header-rows: 1
@@ -525,120 +529,120 @@ be5b887 gave:
      - Mismatch, slow
      - Mismatch, fast
    * - 0
-     - 77.6 uA
-     - 77.0 uA
-     - 81.8 uA
+     - 76.8 uA
+     - 76.4 uA
+     - 79.7 uA
      - 0.034%
-     - 0.052%
+     - 0.054%
      - 0.011%
    * - 1
-     - 80.6 uA
-     - 80.0 uA
-     - 84.8 uA
+     - 79.8 uA
+     - 79.3 uA
+     - 82.6 uA
      - 0.034%
-     - 0.051%
-     - 0.012%
+     - 0.053%
+     - 0.011%
    * - 2
-     - 83.6 uA
-     - 83.0 uA
-     - 87.8 uA
+     - 82.7 uA
+     - 82.1 uA
+     - 85.6 uA
      - 0.034%
-     - 0.050%
+     - 0.052%
      - 0.012%
    * - 3
-     - 86.7 uA
-     - 85.9 uA
-     - 90.8 uA
+     - 85.7 uA
+     - 85.0 uA
+     - 88.5 uA
      - 0.034%
-     - 0.049%
+     - 0.051%
      - 0.012%
    * - 4
-     - 89.7 uA
-     - 88.9 uA
-     - 93.8 uA
-     - 0.034%
-     - 0.048%
+     - 88.7 uA
+     - 87.8 uA
+     - 91.5 uA
+     - 0.035%
+     - 0.051%
      - 0.012%
    * - 5
-     - 92.7 uA
-     - 91.9 uA
-     - 96.8 uA
+     - 91.6 uA
+     - 90.7 uA
+     - 94.4 uA
      - 0.035%
-     - 0.048%
-     - 0.013%
+     - 0.051%
+     - 0.012%
    * - 6
-     - 95.7 uA
-     - 94.9 uA
-     - 99.8 uA
+     - 94.6 uA
+     - 93.5 uA
+     - 97.3 uA
      - 0.035%
-     - 0.047%
-     - 0.013%
-   * - 7
-     - 98.7 uA
-     - 97.8 uA
-     - 102.8 uA
-     - 0.035%
-     - 0.047%
-     - 0.013%
-   * - 8
-     - 101.8 uA
-     - 100.8 uA
-     - 105.8 uA
-     - 0.035%
-     - 0.047%
-     - 0.013%
-   * - 9
-     - 104.8 uA
-     - 103.7 uA
-     - 108.8 uA
-     - 0.036%
-     - 0.047%
-     - 0.013%
-   * - 10
-     - 107.8 uA
-     - 106.7 uA
-     - 111.8 uA
-     - 0.036%
-     - 0.048%
-     - 0.013%
-   * - 11
-     - 110.8 uA
-     - 109.6 uA
-     - 114.7 uA
-     - 0.037%
      - 0.050%
-     - 0.013%
-   * - 12
-     - 113.8 uA
-     - 112.5 uA
-     - 117.7 uA
-     - 0.037%
+     - 0.012%
+   * - 7
+     - 97.5 uA
+     - 96.3 uA
+     - 100.3 uA
+     - 0.036%
      - 0.051%
      - 0.013%
-   * - 13
-     - 116.8 uA
-     - 115.4 uA
-     - 120.7 uA
-     - 0.038%
+   * - 8
+     - 100.4 uA
+     - 99.0 uA
+     - 103.2 uA
+     - 0.036%
+     - 0.051%
+     - 0.013%
+   * - 9
+     - 103.4 uA
+     - 101.8 uA
+     - 106.2 uA
+     - 0.037%
+     - 0.052%
+     - 0.013%
+   * - 10
+     - 106.3 uA
+     - 104.5 uA
+     - 109.1 uA
+     - 0.037%
      - 0.053%
      - 0.013%
-   * - 14
-     - 119.8 uA
-     - 118.3 uA
-     - 123.7 uA
-     - 0.039%
+   * - 11
+     - 109.2 uA
+     - 107.3 uA
+     - 112.0 uA
+     - 0.038%
      - 0.055%
+     - 0.013%
+   * - 12
+     - 112.1 uA
+     - 110.0 uA
+     - 115.0 uA
+     - 0.039%
+     - 0.057%
+     - 0.013%
+   * - 13
+     - 115.0 uA
+     - 112.6 uA
+     - 117.9 uA
+     - 0.040%
+     - 0.059%
+     - 0.013%
+   * - 14
+     - 117.9 uA
+     - 115.3 uA
+     - 120.9 uA
+     - 0.041%
+     - 0.062%
      - 0.014%
    * - 15
-     - 122.8 uA
-     - 121.2 uA
-     - 126.7 uA
-     - 0.039%
-     - 0.058%
+     - 120.8 uA
+     - 118.0 uA
+     - 123.8 uA
+     - 0.042%
+     - 0.065%
      - 0.014%
 
 Each code step moves the current by about 3.0 uA, and the mismatch stays
-below 0.06% at every code, because the replica loop follows the DN cells to
+below 0.07% at every code, because the replica loop follows the DN cells to
 the UP current.
 
 Model records
@@ -719,7 +723,7 @@ Planted faults
 
 Each sign-off run applies five deliberate faults to a copy of the project and
 checks that a row catches each of them. All five were caught in the
-clean-clone run of commit @CI@.
+clean-clone run of commit 0e6670c.
 
 .. list-table::
    :header-rows: 1
@@ -743,13 +747,13 @@ The fault on ``cp_amp`` puts 46 mV into a follower at typical and mid-rail,
 and the dump buffer then holds the dump node away from ``cpout``, so the
 steering nodes carry charge into ``cpout`` at every switch. It is caught by
 the buffer's own offset over the output range, a DC sweep that signoff
-repeats under the fault in seconds: the patched copy read 63, 63 and 74 mV at
-typical, slow and fast against 7.7 mV (``signoff sim``, extracted core, on
-the circuits of commit 3878d27). The same fault read 2.09 to 9.82 fC of net
-charge at the points of ``net_charge_between`` in the CI run of commit
-4f24ac7. With the trim's bits crossed, the code steps by five fingers from 3
-to 4 and back by seven from 7 to 8, and ``trim_step`` read steps of -22.3 and
-+16.0% at fast on a patched copy of commit b2ad538.
+repeats under the fault in seconds. In the run of 0e6670c the patched copy
+read 63.0, 63.0 and 73.2 mV at typical, slow and fast against 7.7 mV. The
+same fault read 2.09 to 9.82 fC of net charge at the points of
+``net_charge_between`` in the CI run of commit 4f24ac7. With the trim's bits
+crossed, the code steps by five fingers from 3 to 4 and back by seven from 7
+to 8, and ``trim_step`` read steps of -23.2 to -22.1% and +16.0 to +16.6% at
+the three corners in the run of 0e6670c.
 
 Open items
 ----------
@@ -760,6 +764,6 @@ because the drivers still shorten the dump-switch gate pulse there. The
 stretch row for noise is missed, because the bias gate filters must keep
 their corners near 400 kHz for the recovery. The net charge at fast stays
 above the aim of 0.5 fC, mostly because of the dump buffer's systematic
-offset of 5.4 mV there (model of the run of 4f24ac7). A supply step moves the dump node away from
+offset of 5.4 mV there (row ``buffer_offset`` in the run of 0e6670c). A supply step moves the dump node away from
 ``cpout`` and raises the net charge for tens of ns, and no row holds that
 case yet.

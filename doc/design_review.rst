@@ -305,8 +305,13 @@ the output ramping in a filter without a DC path, not from the bias filters.
        pump's default point takes about 8 minutes and a charge point about
        2 minutes with the machine loaded. On commit 4f24ac7 the pump runs
        settle for 48 cycles and the charge runs for 20 and are read at 3 ps,
-       the input-width fault reruns the row ``net_charge_between``, and CI
-       on a clean clone took 29 minutes 40 seconds on 8 cores.
+       and CI on a clean clone took 29 minutes 40 seconds on 8 cores. With
+       the trim's rows, the settling runs use the trapezoidal rule and the
+       input-width fault reruns the DC row ``buffer_offset``. CI on a clean
+       clone of commit 0e6670c took 31 minutes 25 seconds, and the trim's
+       long pump runs now start first among the own rows.
+       CI on a clean clone of commit 909390b then took 28 minutes
+       28 seconds.
      - CI on a clean clone, with each configuration's time printed
    * - 24
      - The charge testbench stopped with an error when its last two windows
@@ -317,11 +322,14 @@ the output ramping in a filter without a DC path, not from the bias filters.
      - Every pump and charge reading is printed with its drift between the
        last two windows, and the drift is judged by own rows of its own at
        the same tolerances. The fault now fails the row ``net_charge`` with a
-       value at every point. Its entry now names ``net_charge_between``, which
-       it fails at every point with fewer reruns (2.09 to 9.82 fC in the run
-       of commit 4f24ac7).
+       value at every point. It fails ``net_charge_between`` at every point
+       (2.09 to 9.82 fC in the run of commit 4f24ac7). Its entry now names
+       the own row ``buffer_offset``, a DC sweep of the dump buffer's offset,
+       which it fails at every corner (63.0 to 73.2 mV against 7.7 mV in the
+       run of commit 0e6670c).
      - Own rows ``pump_settled``, ``net_charge_settled`` and the other drift
-       rows, the fault entry of ``amp_input_width_halved``
+       rows, own row ``buffer_offset`` and the fault entry of
+       ``amp_input_width_halved``
    * - 25
      - The start-up and recovery figures counted ``vbp``, ``vbn0`` and
        ``vbn`` only. The main DN trim gates ``vbnf`` settled 4.5 to 5.5 us

@@ -1402,3 +1402,13 @@ and 83 with the gear settling. That is about 25 CPU-minutes less, short of
 the 40 that the trim rows ask for. The rest must come from a dump buffer
 whose loop settles in fewer cycles, because the pump's settling length is
 set by that loop's response to the phase error.
+
+The clean-clone CI of commit 0e6670c, with the trapezoidal settling and the
+input-width fault aimed at the DC row ``buffer_offset`` (70 to 80 seconds of
+fault reruns instead of over four minutes), took 31 minutes 25 seconds. Its
+row check ran only the two pump points of the trim's end codes in its last
+four minutes, because signoff started them last, after every other run of
+the rows that came before them in the configuration. With those rows first
+among the own rows, the clean-clone CI of commit 909390b took 28 minutes
+28 seconds and gave the same figures. The margin to 30 minutes is small, and
+a faster dump-buffer loop is still the lever for more.

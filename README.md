@@ -114,49 +114,59 @@ every corner, the main curves and the model's records.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit
-4f24ac7 with an empty HOME on 8 cores, which took 29 minutes 40 seconds in
-all. Its `signoff run signoff/chargepump.toml` took 28 minutes 22 seconds, of
-which 4 minutes 16 seconds went to the planted faults. It simulated every row at typical
+0e6670c with an empty HOME on 8 cores. Its `signoff run
+signoff/chargepump.toml` took 30 minutes 6 seconds, of which 1 minute 19
+seconds went to the planted faults. It simulated every row at typical
 (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 105 C), with
 `cp_core` from its extracted layout (capacitance only) and the other blocks
-from their schematics. It ended `SIGNOFF PASS`, and
-`signoff run signoff/cp_core.toml` ended `SIGNOFF PASS` in 13 seconds. The
-only rows missed are the stretch rows for noise and for a 100 ps overlap,
-which gate nothing and are listed in `signoff/pending`.
+from their schematics, with trim code 8 unless a row names another. It ended
+`SIGNOFF PASS`, and `signoff run signoff/cp_core.toml` ended `SIGNOFF PASS` in
+11 seconds. The only rows missed are the stretch rows for noise and for a
+100 ps overlap, which gate nothing and are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 102.3 uA | | extracted core | met |
-| Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 102.3 uA | 105.2 uA (fast) | extracted core | met |
-| Pump gain near lock centred at typical (own row) | 97 to 103 uA | 102.3 uA | | extracted core | met |
-| Pump gain against the DC cell current (own row) | 3% | 1.34% | 1.49% (fast) | extracted core | met |
-| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.25% | 1.25% (typical) | extracted core | met |
-| Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 102.6 uA | 105.4 uA (fast) | extracted core | met |
-| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 103.6 uA | 107.1 uA (slow) | extracted core | met |
-| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 101.4 uA | 104.1 uA (fast) | extracted core | met |
-| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 112.8 uA | 140.7 uA (slow) | extracted core | missed |
+| Pump gain near lock, typical (`pump_typical`) | 95 to 105 uA | 101.8 uA | | extracted core | met |
+| Pump gain near lock, every corner (`pump_corners`) | 90 to 110 uA | 101.8 uA | 104.8 uA (fast) | extracted core | met |
+| Pump gain near lock centred at typical (own row) | 97 to 103 uA | 101.8 uA | | extracted core | met |
+| Pump gain against the DC cell current (own row) | 3% | 1.36% | 1.49% (fast) | extracted core | met |
+| UP/DN pump-gain asymmetry near lock (own row) | 2% | 1.30% | 1.30% (typical) | extracted core | met |
+| Pump gain with 10 ps phase errors (own row) | 90 to 110 uA | 102.1 uA | 104.9 uA (fast) | extracted core | met |
+| Pump gain near lock with a 150 ps overlap (own row) | 90 to 110 uA | 103.2 uA | 106.0 uA (slow) | extracted core | met |
+| Pump gain at 200 ps phase errors (own row) | 90 to 110 uA | 100.9 uA | 103.6 uA (fast) | extracted core | met |
+| Pump gain near lock with a 100 ps overlap (stretch row) | 90 to 110 uA | 112.3 uA | 139.4 uA (slow) | extracted core | missed |
 | Settling of every pump reading, drift over its tolerance (own rows) | 1 | 0.14 | 0.22 (fast) | extracted core | met |
-| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.062% | 0.062% (typical) | extracted core | met |
-| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.20 to 3.60% | | extracted core | met |
-| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 64.9 deg | 61.4 deg (fast) | extracted core | met |
+| Worst UP/DN mismatch, 0.42 V to vdd - 0.42 V | 2% | 0.067% | 0.067% (typical) | extracted core | met |
+| Random UP/DN mismatch at mid-rail, mean and 3 sigma of 50 samples | -5 to 5% | -3.28 to 2.98% | | extracted core | met |
+| Its sigma over the model's prediction (own row) | 0.83 to 1.25 | 0.96 | | model and extracted core | met |
+| Phase margin, dump buffer, steer -1, 0, 1, three output voltages | 55 deg | 65.0 deg | 61.4 deg (fast) | extracted core | met |
 | Phase margin, replica loop, same points | 55 deg | 73.6 deg | 68.1 deg (fast) | extracted core | met |
 | Net charge per cycle at 625 MHz, three output voltages | 2 fC | 0.47 fC | 1.31 fC (fast) | extracted core | met |
-| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 0.35 fC | 1.24 fC (fast) | extracted core | met |
-| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -1.22 to 1.59 fC | | extracted core | met |
-| Settling of every net-charge reading, drift over its tolerance (own rows) | 1 | 0.052 | 0.40 (fast) | extracted core | met |
+| Net charge at a quarter and three quarters of the range (own row) | 2 fC | 0.35 fC | 1.23 fC (fast) | extracted core | met |
+| Net charge at mid-rail, mean and 3 sigma of 30 samples (own row) | -2 to 2 fC | -1.29 to 1.33 fC | | extracted core | met |
+| Its sigma over the model's prediction (own row) | 0.83 to 1.25 | 1.04 | | model and extracted core | met |
+| Settling of every net-charge reading, drift over its tolerance (own rows) | 1 | 0.11 | 0.37 (fast) | extracted core | met |
+| Dump buffer offset over the output range, PFD quiet (own row) | 7.7 mV | 0.81 mV | 5.39 mV (fast) | extracted core | met |
 | Tri-state leakage, fast only | 20 nA | | 0.69 nA (fast) | extracted core | met |
 | Test-pin error, UP only and DN only | 1% | 0.006% | 0.016% (slow) | extracted core | met |
-| Power in lock, typical only | 0.9 mW | 0.773 mW | | extracted core | met |
-| Start-up, every cell gate settled and `cpout` in range, after a 1 us supply ramp | 5 us | 3.67 us | 4.54 us (slow) | extracted core | met |
-| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 19.0 pA/rtHz | 20.5 pA/rtHz (fast) | extracted core | missed |
-| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0005 pp | 0.0023 pp (fast) | model and extracted core | met |
+| Power in lock, typical only | 0.9 mW | 0.794 mW | | extracted core | met |
+| Start-up, every cell gate settled and `cpout` in range, after a 1 us supply ramp | 5 us | 3.79 us | 4.72 us (slow) | extracted core | met |
+| Output current noise at 1 MHz (stretch row, .noise estimate) | 10 pA/rtHz | 18.9 pA/rtHz | 20.4 pA/rtHz (fast) | extracted core | missed |
+| Model against transistors, worst mismatch difference over the range | 0.5 pp | 0.0005 pp | 0.0020 pp (fast) | model and extracted core | met |
 | Sequencer testbench failures | 0 | 0 | | logic | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | logic | met |
 | Sequencer routing violations (stock OpenROAD flow) | 0 | 0 | | sg13g2_stdcell | met |
 | Sequencer setup slack, slow and fast with a 5% derate | 0 ns | | 58.6 ns (slow) | sg13g2_stdcell | met |
 | Sequencer hold slack, slow and fast with a 5% derate | 0 ns | | 0.14 ns (fast) | sg13g2_stdcell | met |
-| Recovery after `cpout` was held at either rail, every cell gate (own row) | 2 us | 1.68 us | 1.76 us (fast) | extracted core | met |
+| Recovery after `cpout` was held at either rail, every cell gate (own row) | 2 us | 1.66 us | 1.76 us (fast) | extracted core | met |
 | Precharge margin with the PFD quiet, UP or DN held (own row) | 0 mV | 180 mV | 118 mV (slow) | extracted core | met |
+| Trim step between adjacent codes, UP cells, over the code-8 current (own row) | 2 to 4% | 2.87 to 2.97% | 2.68% (slow) | extracted core | met |
+| Mismatch over the output range at trim codes 0 and 15 (own row) | 2% | 0.071% | 0.071% (typical) | extracted core | met |
+| Net charge at mid-rail at trim codes 0 and 15 (own row) | 2 fC | 0.23 fC | 1.39 fC (fast) | extracted core | met |
+| Pump gain near lock against its DC current at codes 0 and 15, typical (own row) | 5% | 1.78% | | extracted core | met |
+| Start-up and precharge margin at code 15, slow (own rows) | 5 us, 0 mV | | 4.63 us, 118 mV (slow) | extracted core | met |
+| Trimmed current after the tester's search, references of 8.5, 10 and 11.5 uA (own row) | 98 to 102 uA | +1.57% | -1.00% (slow), +1.57% (typical) | extracted core | met |
+| References out of the trim's reach among those three (own row) | 0 | 0 | 0 | extracted core | met |
 | LU.b violations, project's own script (own row) | 0 | 0 | | drawn core | met |
 | Wide-metal spacing violations, project's own script (own row) | 0 | 0 | | drawn core | met |
 | Cell current drift across the output range, `cp_core` alone (own row) | 1% | 0.42% | 0.57% (fast) | extracted core | met |
@@ -193,19 +203,28 @@ their corners near 400 kHz, because a slower filter holds the step that a
 rail hold puts on the cell gates well past the 2 us recovery, and they leave
 the noise at about 19 pA/rtHz.
 
-CI took 29 minutes 40 seconds on 8 cores, inside its aim of 30 minutes with
-little to spare. The row check of the macro spends about 88 CPU-minutes on
-the 15 pump points and 64 on the 45 charge runs, and signoff reruns the row
-`net_charge_between` under the input-width fault on 2 cores. Every ngspice
-run takes at most 7.7 minutes (the pump's default point, with the machine
-loaded). What sets the length of the pump runs is the ringing of the dump
-buffer's loop after the phase error's mean current reaches the dump node, as
-the design failures note records.
+The run of 0e6670c took 31 minutes 25 seconds in all, above the aim of 30
+minutes. The row check of the macro spent about 90 CPU-minutes on the 17 pump
+points and 71 on the 51 charge runs, and its last four minutes ran only the
+two pump points of the trim's end codes, whose rows stood last in the
+configuration. Those rows now come first among the own rows, so that their
+runs start early. CI on a clean clone of commit 909390b, which differs from
+0e6670c only in that order, took 28 minutes 28 seconds on 8 cores and gave
+the same figures. Its row check of the macro took 26 minutes, with 70
+seconds of fault reruns. Every ngspice run takes at most 8.6 minutes (the
+pump's default point, with the machine loaded). The lock runs settle with the
+trapezoidal rule and are read with gear, which saves about a quarter of the
+settling time. What sets the length of the pump runs is the ringing of the
+dump buffer's loop after the phase error's mean current reaches the dump
+node, as the design failures note records.
 
 The planted faults are `tests/faults/replica_inputs_swapped.patch`, caught by
 the row `mismatch_range`, `tests/faults/amp_input_width_halved.patch` by
-`net_charge_between`, `tests/faults/state_without_reset.patch` by `sequencer_reset`,
-and `tests/faults/local_via_misplaced.patch` by LVS. All four were caught in the run of 4f24ac7. The input-width fault read 2.09 to 9.82 fC at the points of the row `net_charge_between`, beyond its 2 fC at every point, with each reading and its drift given as figures.
+`buffer_offset`, `tests/faults/trim_bits_crossed.patch` by `trim_step`,
+`tests/faults/state_without_reset.patch` by `sequencer_reset`, and
+`tests/faults/local_via_misplaced.patch` by LVS. All five were caught in the
+run of 0e6670c. The input-width fault read 63.0 to 73.2 mV of buffer offset
+against 7.7 mV, and the crossed trim bits read steps of -23.2% and +16.6%.
 
 ## Getting started
 
