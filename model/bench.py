@@ -94,7 +94,7 @@ def run(corner):
     drive = blocks.drive(corner, switching_points, vbn_at(switching_points))
     i_up_points = np.interp(switching_points, voltages, cells["i_up"])
     i_down_points = np.interp(switching_points, voltages, cells["i_down"])
-    block_charge, t_up_points, t_down_points = charge.zero_phase(drive["lock_charge"], drive["lead"], i_up_points,
+    block_charge, t_up_points, t_down_points = charge.zero_phase(drive["lock_charge"], drive["advance"], i_up_points,
                                                                  i_down_points, drive["t_up"], drive["t_down"])
     residual_points = charge.switching_residual(block_charge, i_up_points, i_down_points,
                                                 t_up_points, t_down_points, drive["dump_offset"] * steer)
@@ -119,7 +119,7 @@ def run(corner):
     # loop
     offset_time = loop.phase_offset(net, icp)
     # The output current's shape in lock is carried across the range phase by
-    # phase, with the charge that the bench's lead left, which the loop cancels.
+    # phase, with the charge that the bench's advance left, which the loop cancels.
     phase = np.arange(blocks.SHAPE_BINS) / blocks.SHAPE_BINS / loop.UPDATE_RATE
     shapes = np.array([smooth(switching_points, column, voltages) for column in drive["shape"].T]).T
     edge = smooth(switching_points, drive["edge"], voltages)

@@ -273,39 +273,39 @@ def steering(corner, points, vbn):
     return np.array(values)
 
 
-def read_lead(path):
-    """The lead of one pulse, in s, that the driver bench applied (UP leading positive)."""
+def read_advance(path):
+    """The advance of one pulse, in s, that the driver bench applied (UP leading positive)."""
     try:
         with open(path) as handle:
             fields = handle.read().split()
         return float(fields[-1])
     except (OSError, ValueError, IndexError) as error:
-        raise ModelError(f"{path} gives no lead: {error}") from error
+        raise ModelError(f"{path} gives no advance: {error}") from error
 
 
 def drive(corner, points, vbn):
     """The drivers pulsing the cells in lock into the loop filter, whose mean is held.
 
-    The bench leads one pulse by the net charge of its coarse run over
+    The bench advances one pulse by the net charge of its coarse run over
     100 uA, as a locked loop does. This gives the on-times of both switch
-    pairs, the charge a cycle that is left, the lead, the dump buffer's
+    pairs, the charge a cycle that is left, the advance, the dump buffer's
     offset, the output current over a cycle and the time of the leading
     switch edge.
     """
-    names = ("t_up", "t_down", "lock_charge", "lead", "dump_offset", "edge")
+    names = ("t_up", "t_down", "lock_charge", "advance", "dump_offset", "edge")
     result = {name: np.zeros(len(points)) for name in names}
     result["shape"] = np.zeros((len(points), SHAPE_BINS))
     for k, vout in enumerate(points):
         progress(f"drivers pulsing the cells at {vout:.3f} V")
-        path, lead_path = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]),
-                                     ["drive.txt", "drive_lead.txt"])
-        lead = read_lead(lead_path)
+        path, advance_path = corner.run(f"drive_{k}", "drive", dict(vout=vout, vbn=vbn[k]),
+                                     ["drive.txt", "drive_advance.txt"])
+        advance = read_advance(advance_path)
         data = measure.read_table(path)
         t = measure.column(data, "time")
         up = measure.column(data, "v(sw_up)") - measure.column(data, "v(sw_upb)")
         down = measure.column(data, "v(sw_dn)") - measure.column(data, "v(sw_dnb)")
         window = t[-1] - CYCLES * PERIOD
-        result["lead"][k] = lead
+        result["advance"][k] = advance
         result["t_up"][k] = charge.on_time(t, up, window - PERIOD, CYCLES)
         result["t_down"][k] = charge.on_time(t, down, window - PERIOD, CYCLES)
         try:

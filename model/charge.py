@@ -50,17 +50,17 @@ def folded_shape(t, y, start, period, cycles, bins):
     return phase, np.mean(samples, axis=0)
 
 
-def zero_phase(lock_charge, lead, i_up, i_down, t_up, t_down):
-    """Net charge and on-times at zero phase error, from a run in which one pulse led by lead.
+def zero_phase(lock_charge, advance, i_up, i_down, t_up, t_down):
+    """Net charge and on-times at zero phase error, from a run in which one pulse started early by advance.
 
-    A lead of UP (positive) adds i_up lead to the charge and lead to UP's
-    on-time, and a lead of DN takes i_down |lead| and adds it to DN's.
+    An advance of UP (positive) adds i_up advance to the charge and advance to UP's
+    on-time, and an advance of DN takes i_down |advance| and adds it to DN's.
     Derived here.
     """
-    up_lead = np.maximum(lead, 0)
-    down_lead = np.maximum(-np.asarray(lead, dtype=float), 0)
-    return (np.asarray(lock_charge) - i_up * up_lead + i_down * down_lead,
-            np.asarray(t_up) - up_lead, np.asarray(t_down) - down_lead)
+    up_advance = np.maximum(advance, 0)
+    down_advance = np.maximum(-np.asarray(advance, dtype=float), 0)
+    return (np.asarray(lock_charge) - i_up * up_advance + i_down * down_advance,
+            np.asarray(t_up) - up_advance, np.asarray(t_down) - down_advance)
 
 
 def switching_residual(block_charge, i_up, i_down, t_up, t_down, buffer_charge):

@@ -182,10 +182,10 @@ def write_drive_table(folder, charge_of_time, up_width=210e-12, down_width=200e-
         for row in zip(t, current, current, np.full_like(t, 0.601), np.full_like(t, 0.6), up, -up * 0, down,
                        -down * 0):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    lead = os.path.join(folder, "drive_lead.txt")
-    with open(lead, "w") as handle:
+    advance = os.path.join(folder, "drive_advance.txt")
+    with open(advance, "w") as handle:
         handle.write("-1.5e-11\n")
-    return [path, lead]
+    return [path, advance]
 
 
 def test_drive_reads_the_settled_end(tmp_path):
@@ -193,7 +193,7 @@ def test_drive_reads_the_settled_end(tmp_path):
     result = blocks.drive(TableCorner(paths), [0.6], [0.35])
     print("driver figures:", result)
     assert result["lock_charge"][0] == pytest.approx(-1.5e-15, abs=0.01e-15)
-    assert result["lead"][0] == pytest.approx(-15e-12)
+    assert result["advance"][0] == pytest.approx(-15e-12)
     assert result["t_up"][0] == pytest.approx(210e-12, abs=1.5e-12)
     assert result["t_down"][0] == pytest.approx(200e-12, abs=1.5e-12)
     assert result["dump_offset"][0] == pytest.approx(1e-3, rel=1e-6)
@@ -239,22 +239,22 @@ def test_on_time_fails_without_pulses():
         charge.on_time(t, -np.ones_like(t), 2.8e-9, 3)
 
 
-@pytest.mark.parametrize("lead, charge_fc, t_up, t_down", [(10e-12, -1.0, 200e-12, 210e-12),
+@pytest.mark.parametrize("advance, charge_fc, t_up, t_down", [(10e-12, -1.0, 200e-12, 210e-12),
                                                            (-10e-12, 1.0, 210e-12, 200e-12)])
-def test_zero_phase_takes_the_lead_back(lead, charge_fc, t_up, t_down):
+def test_zero_phase_takes_the_advance_back(advance, charge_fc, t_up, t_down):
     # the leading pulse carried 100 uA for 10 ps more than at zero phase error
-    net, up, down = charge.zero_phase(0.0, lead, 100e-6, 100e-6, 210e-12, 210e-12)
+    net, up, down = charge.zero_phase(0.0, advance, 100e-6, 100e-6, 210e-12, 210e-12)
     print("zero phase:", net, up, down)
     assert net == pytest.approx(charge_fc * 1e-15, rel=1e-9)
     assert up == pytest.approx(t_up, rel=1e-9)
     assert down == pytest.approx(t_down, rel=1e-9)
 
 
-def test_driver_lead_of_a_garbled_file_fails(tmp_path):
-    path = tmp_path / "drive_lead.txt"
-    path.write_text("lead\n")
+def test_driver_advance_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "drive_advance.txt"
+    path.write_text("advance\n")
     with pytest.raises(ModelError):
-        blocks.read_lead(str(path))
+        blocks.read_advance(str(path))
 
 
 def test_switching_residual_removes_the_static_charges():

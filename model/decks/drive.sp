@@ -85,23 +85,23 @@ option trtol=1 method=trap
 tran 20p 32n 0 20p
 wrnodev drive.ic
 
-* lead one pulse as a locked loop does
+* advance one pulse as a locked loop does
 * In lock the loop starts one pulse early by the net charge over the pump
 * current, and the charges of that pulse's edges move with it, so the fine run
-* is read with that lead. The coarse run's last eight cycles give it, with
+* is read with that advance. The coarse run's last eight cycles give it, with
 * 100 uA for the current, and the model corrects what charge is left.
 meas tran coarse_charge integ i(vout) from=19.2n to=32n
-let lead = -coarse_charge/8/100u
+let advance = -coarse_charge/8/100u
 let up_start = 0.2n
 let dn_start = 0.2n
-if lead > 0
-let up_start = 0.2n - lead
+if advance > 0
+let up_start = 0.2n - advance
 else
-let dn_start = 0.2n + lead
+let dn_start = 0.2n + advance
 end
 let up_top = 370p - up_start
 let dn_top = 370p - dn_start
-echo $&lead > drive_lead.txt
+echo $&advance > drive_advance.txt
 
 echo * drivers pulsing the cells from their settled state > drive_fine.sp
 echo .include drive.ic >> drive_fine.sp
