@@ -7,6 +7,7 @@ import sys
 
 from benches import measure
 from model import spice
+from model.bench import environment, number
 from model.spice import ModelError
 
 # target and band of the trimmed UP-only current
@@ -144,20 +145,6 @@ def reading(path, code):
     if codes.size != 1 or codes[0] != code:
         raise TrimError(f"{path} holds codes {list(codes)}, not code {code} alone")
     return float(currents[0]) * 1e6
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    try:
-        return float(environment(name))
-    except ValueError as error:
-        raise TrimError(f"{name} is not a number") from error
 
 
 def write_reads(path, readings, nodes):

@@ -127,13 +127,17 @@ def split_sigma(fixed, trim, fixed_share=DN_FIXED_SHARE):
     return math.sqrt((fixed_share * fixed) ** 2 + ((1 - fixed_share) * trim) ** 2)
 
 
-def draws_mismatch(run_deck):
-    """Whether a run's deck loads the kit's MOS library with its mismatch section, as a Monte Carlo sample does."""
+def read_deck(run_deck):
     try:
         with open(run_deck) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise ModelError(f"cannot read {run_deck}: {error}") from error
+
+
+def draws_mismatch(run_deck):
+    """Whether a run's deck loads the kit's MOS library with its mismatch section, as a Monte Carlo sample does."""
+    text = read_deck(run_deck)
     found = re.search(r"^\.lib\s+\S+cornerMOSlv\.lib\s+(\w+)\s*$", text, re.MULTILINE)
     if not found:
         raise ModelError(f"{run_deck} does not load the kit's MOS corner library")
@@ -142,11 +146,7 @@ def draws_mismatch(run_deck):
 
 def header_library(run_deck):
     """The kit's library lines and temperature of a run's deck, on the plain corner without mismatch."""
-    try:
-        with open(run_deck) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ModelError(f"cannot read {run_deck}: {error}") from error
+    text = read_deck(run_deck)
     libraries = re.findall(r"^\.lib\s+(\S+)\s+(\w+?)(?:_mismatch)?\s*$", text, re.MULTILINE)
     if not any(path.endswith("cornerMOSlv.lib") for path, _ in libraries):
         raise ModelError(f"{run_deck} does not load the kit's MOS corner library")

@@ -271,7 +271,7 @@ def test_bench_refuses_a_silent_simulator(tmp_path, monkeypatch):
 def test_bench_needs_its_reference(tmp_path, monkeypatch):
     bench_environment(tmp_path, monkeypatch, 10)
     monkeypatch.delenv("SIGNOFF_IREF_UA")
-    with pytest.raises(trim_search.TrimError, match="SIGNOFF_IREF_UA"):
+    with pytest.raises(ModelError, match="SIGNOFF_IREF_UA"):
         trim_search.main()
 
 
