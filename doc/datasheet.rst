@@ -110,10 +110,11 @@ the dump node and ``cpout`` is in tri-state.
 If ``cpout`` is held at a rail, for example while the loop is out of lock, the
 replica amplifier loses control and drives its DN gate to a rail. The main DN
 trim gates then keep their last level instead of following it, so the cells
-are back at their current within 2 us of the end of the hold (the row
-``recovery``). During a hold of more than a few tens of microseconds at 105 C
-the held gates drift by about 1 mV a microsecond, and they settle again
-through their 400 kHz filter once the hold ends.
+are back at their current within 2 us of the end of a hold of a few
+microseconds (the row ``recovery``). During a longer hold the held gates drift
+(about 1 mV a microsecond at 105 C) and settle again through their 400 kHz
+filter once the hold ends, so after an endless hold at 27 C the cells take
+longer than 2 us to return.
 
 Self-test
 ---------
@@ -147,7 +148,11 @@ state 0.
    * - 3
      - 0
      - 0
-     - tri-state leakage, near 0
+     - tri-state leakage and the test switch's gate leakage, near 0
+
+At 105 C the state-3 reading is mostly the gate leakage of the closed test
+switch, so it is not the output's tri-state leakage, which the row ``leakage``
+gives with ``pump_en`` low.
 
 Trim
 ----

@@ -38,7 +38,8 @@ the mirror gate (20 uA) and a trim part (5 uA) on `vbnf`, which follows `vbn`
 through a 400 kHz filter. While the replica loop has lost control, for example
 with `cpout` held at a rail, `vbn` leaves a window around its working level
 and a pass device in the filter holds `vbnf`, so the main DN cells keep their
-current and the pump recovers within 2 us once the hold ends.
+current and the pump recovers within 2 us once a hold of a few microseconds
+ends.
 
 `cp_bias` scales the pin current by (25 + code)/33 with the static inputs
 `trim3` to `trim0` before its reference diode, so every current of the macro
